@@ -1,0 +1,59 @@
+Broadcoil system bench: the whole receiver from a dead tank, 50 us
+* Coil 10 uH with 3.14 ohm (Q = 20 at 1 MHz), EMF 150 mV peak at 1 MHz, C_R 2.53 nF off chip.
+* vBAT through 1 ohm; VCTL from the same rail after that 1 ohm, so the power into the battery
+* is net of every supply current. 1 uA bias through 10 Mohm; CLK 1 MHz through 50 ohm with
+* 2 ns edges; EN rises at 1 us. The tank starts dead (all initial conditions zero).
+* Figures: t_cal_us here; eff_pct, t_start_us, reverse_pct, i_ctrl_ua and the review figures
+* from benches/system_post.py, which reads system.raw.
+
+.include $ROOT/ip/broadcoil.spice
+
+* Calibration logic through d_cosim (Icarus), built by `make rtl`.
+.model cal_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar.vvp"]
+* Analog to digital at vBAT/2 with in_low = in_high: a comparator output is never 'unknown'.
+.model bc_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
+.model bc_dac dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
+
+.param nstrap=0
+
+* ---- tank: a floating loop LA - L_R - R_SER - EMF - C_R - LB ----
+Lr la n1 10u
+Rser n1 n2 3.14
+Vemf n2 n3 sin(0 0.15 1meg 0 0 0)
+Cr n3 lb 2.53n
+* DC reference for the floating loop only (1 Gohm, no load at 1 MHz).
+Rfl n3 0 1g
+
+* ---- battery through 1 ohm; ammeters on the chip's VBAT and VCTL pins ----
+Vbat bat 0 {vdd}
+Rbat bat vrail 1
+Vibat vrail vbat_chip 0
+Victl vrail vctl_chip 0
+
+* ---- bias, clock, enable, strap ----
+Iref 0 ibias 1u
+Rref ibias 0 10meg
+Vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+Rclk clk_src clk 50
+Ven en_src 0 pwl(0 0 1u 0 1.002u {vdd})
+Ren en_src en 1k
+Vn1 n1_src 0 {nstrap*vdd}
+Rn1 n1_src n1s 1k
+
+xdut la lb vbat_chip vctl_chip 0 ibias clk en n1s cal_done
++ ts4 ts3 ts2 ts1 ts0 ta4 ta3 ta2 ta1 ta0 tb4 tb3 tb2 tb1 tb0 broadcoil
+
+.save v(en) v(cal_done) i(vbat) i(vibat) i(victl) v(vrail)
++ v(xdut.la_p) v(xdut.lb_p) v(xdut.g) v(xdut.m) v(xdut.zs) v(xdut.open) v(xdut.cut)
++ v(xdut.xda.gp) v(xdut.xdb.gp) v(ts4) v(ts0) v(ta4) v(tb4)
+
+.control
+set num_threads=1
+tran 0.2n 50u 0 1n
+meas tran t_en when v(en)={vdd/2} rise=1
+meas tran t_done when v(cal_done)={vdd/2} rise=1
+let t_cal_us = (t_done - t_en) * 1e6
+print t_cal_us
+write system.raw
+.endc
+.end

@@ -1,0 +1,82 @@
+* broadcoil: top level of the Broadcoil inductive power receiver.
+*
+* Pins: LA, LB    coil and resonant capacitor (the series tank closes through S_R)
+*       VBAT      power output into the storage rail
+*       VCTL      control supply (vBAT outside), VSS ground
+*       IBIAS     1 uA reference current in
+*       CLK       1 MHz clock for the calibration logic
+*       EN        enable; low: S_R closed, diodes off, comparators off
+*       N1        strap: 0 = a window every third vC peak (the design), 1 = every peak
+*       CAL_DONE  calibration finished; TRIM_S/A/B[4:0] the three comparators' trim codes
+*
+* The calibration logic cal_sar (SystemVerilog) runs in ngspice through d_cosim; the bench
+* supplies the model line `.model cal_sar_cosim d_cosim simulation="ivlng" sim_args=[...]` and
+* the bridge models bc_adc (threshold vBAT/2, in_low = in_high) and bc_dac (0 / vBAT).
+* Everything else is transistors, in the leaf blocks named below.
+*
+* Wire loads are estimates until the top is drawn (Rw*, Cw*): the pin straps are wide top
+* metal (20 mohm, 0.5 pF a pin), the S_R gate net is 1 ohm and 0.2 pF, logic nets 5 fF.
+.subckt broadcoil LA LB VBAT VCTL VSS IBIAS CLK EN N1 CAL_DONE
++ TRIM_S4 TRIM_S3 TRIM_S2 TRIM_S1 TRIM_S0
++ TRIM_A4 TRIM_A3 TRIM_A2 TRIM_A1 TRIM_A0
++ TRIM_B4 TRIM_B3 TRIM_B2 TRIM_B1 TRIM_B0
+
+* ---- calibration logic (d_cosim) --------------------------------------------------------
+* CMP[2:0] = {zcd_b, zcd_a, zcd_s}; vectors are listed MSB first.
+acal_in [CLK EN zb za zs] [d_clk d_en d_zb d_za d_zs] bc_adc
+acal [d_clk d_en d_zb d_za d_zs]
++ [d_s4 d_s3 d_s2 d_s1 d_s0 d_a4 d_a3 d_a2 d_a1 d_a0 d_b4 d_b3 d_b2 d_b1 d_b0 d_cal d_done]
++ cal_sar_cosim
+acal_out [d_s4 d_s3 d_s2 d_s1 d_s0 d_a4 d_a3 d_a2 d_a1 d_a0 d_b4 d_b3 d_b2 d_b1 d_b0 d_cal d_done]
++ [TRIM_S4 TRIM_S3 TRIM_S2 TRIM_S1 TRIM_S0 TRIM_A4 TRIM_A3 TRIM_A2 TRIM_A1 TRIM_A0
++  TRIM_B4 TRIM_B3 TRIM_B2 TRIM_B1 TRIM_B0 cal CAL_DONE] bc_dac
+
+* ---- bias ---------------------------------------------------------------------------------
+xbias IBIAS EN ib_s ib_a ib_b ib_w VCTL VSS bias
+
+* ---- comparators ---------------------------------------------------------------------------
+* zcd_s across S_R: high while the current flows LA -> LB; its edges are the vC peaks.
+xzs la_s lb_s zs EN cal TRIM_S4 TRIM_S3 TRIM_S2 TRIM_S1 TRIM_S0 ib_s VCTL VSS zcd
+* zcd_a: high when LB is below VSS (current leaves through the ground nfet of LB): pfet A may conduct.
+xza VSS lb_s za zen cal TRIM_A4 TRIM_A3 TRIM_A2 TRIM_A1 TRIM_A0 ib_a VCTL VSS zcd
+* zcd_b: the mirror, for pfet B.
+xzb VSS la_s zb zen cal TRIM_B4 TRIM_B3 TRIM_B2 TRIM_B1 TRIM_B0 ib_b VCTL VSS zcd
+
+* ---- window timer -------------------------------------------------------------------------
+xwin zs CAL_DONE cal N1 open cut arm_a arm_b zen ib_w VCTL VSS window
+
+* ---- S_R: latch, driver, switch ------------------------------------------------------------
+xlat cut open EN q VCTL VSS sr_latch
+xdrv q g_drv m pga pgb goff VCTL VSS sr_driver
+xsw la_p lb_p g m VSS sr_switch
+
+* ---- bridge ---------------------------------------------------------------------------------
+xgp la_p lb_p VSS ground_pair
+xcl la_p lb_p g VSS cm_clamp
+xda la_p VBAT arm_a za goff cut pga VCTL VSS active_diode
+xdb lb_p VBAT arm_b zb goff cut pgb VCTL VSS active_diode
+
+* ---- estimated wire loads --------------------------------------------------------------------
+* Pin straps from the pads to the power devices.
+RwLA LA la_p 0.02
+RwLB LB lb_p 0.02
+CwLA la_p VSS 0.5p
+CwLB lb_p VSS 0.5p
+* Kelvin sense lines from the power devices to the comparators (no load current flows).
+RwSA la_p la_s 2
+RwSB lb_p lb_s 2
+CwSA la_s VSS 20f
+CwSB lb_s VSS 20f
+* S_R gate net, driver to the switch's gate fingers.
+RwG g_drv g 1
+CwG g VSS 0.2p
+* Logic nets between blocks.
+Cwzs zs VSS 5f
+Cwopen open VSS 5f
+Cwcut cut VSS 5f
+Cwq q VSS 5f
+
+* ---- VCTL decap: >= 100 pF; it supplies the ~30 pC that S_R's gate takes at each closing ----
+* 60 MIM units of 30 um x 30 um, about 1.8 pF each: 108 pF.
+XCdec VCTL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=60
+.ends broadcoil

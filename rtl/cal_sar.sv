@@ -1,0 +1,74 @@
+// cal_sar: start-up calibration of Broadcoil's three zero-current comparators.
+//
+// Three 5-bit successive-approximation searches run at once, MSB first, one bit a clock.
+// During the search CAL is high: each comparator's inputs are tied to VSS behind its own
+// switches, so its output is the sign of its trimmed offset. A comparator's trip point rises
+// with its code, so a trial bit is kept while the output still reads 1 (trip point still below
+// zero) and cleared when it reads 0. The codes are then held and DONE rises.
+//
+// EN low clears everything at once (DONE, CAL, codes, search state), asynchronously; only the
+// release is synchronised to CLK, by two flip-flops. A low pulse on EN of any length that the
+// analog side obeys therefore restarts the search from its first bit.
+//
+// Timing from EN rising: 2 clocks of synchroniser, 1 clock to raise CAL and set the first trial
+// bit, 5 decisions: DONE on the 8th rising edge of CLK after EN (8 us at 1 MHz).
+`timescale 1ns / 1ps
+
+module cal_sar (
+    input  logic       CLK,
+    input  logic       EN,
+    input  logic [2:0] CMP,   // comparator outputs: [0] zcd_s, [1] zcd_a, [2] zcd_b
+    output logic [4:0] T_S,   // trim code of zcd_s
+    output logic [4:0] T_A,   // trim code of zcd_a
+    output logic [4:0] T_B,   // trim code of zcd_b
+    output logic       CAL,   // search in progress: comparator inputs tied to VSS
+    output logic       DONE   // codes final and held
+);
+    localparam logic [4:0] MID = 5'b10000;  // first trial: the MSB
+
+    // Reset synchroniser: asserts with EN low at once, releases two clock edges after EN rises.
+    logic [1:0] sync;
+    always_ff @(posedge CLK or negedge EN) begin
+        if (!EN) sync <= 2'b00;
+        else     sync <= {sync[0], 1'b1};
+    end
+    wire rst_n = sync[1];
+
+    // One-hot pointer to the bit under trial.
+    logic [4:0] bit_ptr;
+
+    // One decision of one search: keep the trial bit if the comparator still reads 1, then set
+    // the next bit as the new trial.
+    function automatic logic [4:0] step(input logic [4:0] code, input logic [4:0] ptr,
+                                        input logic cmp);
+        logic [4:0] kept;
+        kept = cmp ? code : (code & ~ptr);
+        return kept | (ptr >> 1);
+    endfunction
+
+    always_ff @(posedge CLK or negedge rst_n) begin
+        if (!rst_n) begin
+            T_S     <= MID;
+            T_A     <= MID;
+            T_B     <= MID;
+            bit_ptr <= MID;
+            CAL     <= 1'b0;
+            DONE    <= 1'b0;
+        end else if (!CAL && !DONE) begin
+            CAL     <= 1'b1;          // start: inputs to VSS, MSB on trial
+            T_S     <= MID;
+            T_A     <= MID;
+            T_B     <= MID;
+            bit_ptr <= MID;
+        end else if (CAL) begin
+            T_S     <= step(T_S, bit_ptr, CMP[0]);
+            T_A     <= step(T_A, bit_ptr, CMP[1]);
+            T_B     <= step(T_B, bit_ptr, CMP[2]);
+            bit_ptr <= bit_ptr >> 1;
+            if (bit_ptr == 5'b00001) begin
+                CAL  <= 1'b0;         // last bit decided
+                DONE <= 1'b1;
+            end
+        end
+    end
+endmodule

@@ -1,0 +1,158 @@
+"""Tests of the system bench's measurement code on waveforms with known answers."""
+
+import os
+import struct
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure as m  # noqa: E402
+
+
+def test_reference_power():
+    # 150 mV, 3.14 ohm: 0.0225 / 25.12 = 895.7 uW (specification: the product).
+    assert m.p_o_prime(0.150, 3.14) == pytest.approx(895.7e-6, rel=1e-3)
+    with pytest.raises(m.MeasureError):
+        m.p_o_prime(0.150, 0.0)
+
+
+def test_crossings_direction_and_time():
+    t = np.linspace(0.1e-6, 2e-6, 19001)
+    y = np.sin(2 * np.pi * 1e6 * t)
+    rises = m.crossings(t, y, 0.0, "rise")
+    falls = m.crossings(t, y, 0.0, "fall")
+    assert falls[0] == pytest.approx(0.5e-6, abs=1e-10)
+    assert rises[0] == pytest.approx(1.0e-6, abs=1e-10)
+    # a swapped edge would put the first rise at 0.5 us
+    assert rises[0] != pytest.approx(falls[0], abs=1e-8)
+
+
+def test_integral_and_mean_uneven_steps():
+    t = np.array([0.0, 1e-9, 3e-9, 4e-9, 10e-9])
+    y = 2.0 * t / 10e-9  # ramp to 2
+    assert m.integral(t, y, 0.0, 10e-9) == pytest.approx(10e-9, rel=1e-9)
+    assert m.mean(t, y, 0.0, 10e-9) == pytest.approx(1.0, rel=1e-9)
+    assert m.mean(t, y, 5e-9, 10e-9) == pytest.approx(1.5, rel=1e-9)
+    with pytest.raises(m.MeasureError):
+        m.integral(t, y, 0.0, 20e-9)
+
+
+def test_settled_power_value_and_check():
+    t = np.linspace(0, 50e-6, 50001)
+    p = 500e-6 + 100e-6 * np.sin(2 * np.pi * 1e6 * t)  # ripple averages out over whole us
+    value, spread = m.settled_power(t, p, 50e-6)
+    assert value == pytest.approx(500e-6, rel=1e-3)
+    assert spread < 0.01
+    assert m.efficiency_pct(value, 1000e-6) == pytest.approx(50.0, rel=1e-3)
+    # still climbing over the last 12 us: refused
+    with pytest.raises(m.MeasureError):
+        m.settled_power(t, 500e-6 * t / 50e-6, 50e-6)
+    # nothing delivered: refused
+    with pytest.raises(m.MeasureError):
+        m.settled_power(t, -p, 50e-6)
+
+
+def test_start_time_of_a_step():
+    t = np.linspace(0, 40e-6, 40001)
+    p = np.where(t > 10e-6, 600e-6, 0.0)
+    # a sliding 3 us mean reaches half at 10 + 1.5 us; enable at 1 us
+    assert m.start_time(t, p, 1e-6, 600e-6) == pytest.approx(10.5e-6, abs=0.11e-6)
+    # twice the settled value is never half-reached earlier than the step
+    assert m.start_time(t, p, 1e-6, 1200e-6) == pytest.approx(12e-6, abs=0.11e-6)
+    with pytest.raises(m.MeasureError):
+        m.start_time(t, np.zeros_like(t), 1e-6, 600e-6)
+
+
+def _pulses(fractions):
+    """Current into VBAT: one 30 ns 24 mA pulse a cycle, then a reverse pulse of the given share."""
+    t = np.linspace(0, 1.5e-6 * (len(fractions) + 1), 300001)
+    i = np.zeros_like(t)
+    windows = []
+    for k, frac in enumerate(fractions):
+        tw = 0.75e-6 + 1.5e-6 * k + 0.75e-6
+        windows.append(tw)
+        i[(t >= tw) & (t < tw + 30e-9)] = 24e-3
+        i[(t >= tw + 40e-9) & (t < tw + 70e-9)] = -24e-3 * frac
+    return t, i, windows
+
+
+@pytest.mark.parametrize("order", [(0.01, 0.03), (0.03, 0.01)])
+def test_reverse_share_takes_the_worst_cycle(order):
+    t, i, windows = _pulses(order)
+    worst, shares = m.reverse_share(t, i, windows)
+    assert worst == pytest.approx(3.0, rel=0.02)
+    assert sorted(shares) == pytest.approx([1.0, 3.0], rel=0.02)
+    # the sign matters: the same current read the other way is all reverse
+    worst_flipped, _ = m.reverse_share(t, -i, windows)
+    assert worst_flipped > 100
+
+
+def test_reverse_share_needs_a_cycle():
+    t, i, _ = _pulses([0.01])
+    with pytest.raises(m.MeasureError):
+        m.reverse_share(t, i, [])
+
+
+def test_dead_times_and_overlap():
+    t = np.linspace(0, 100e-9, 100001)
+    sr_on = np.where((t < 20e-9) | (t > 60e-9), 1.0, 0.0)        # off 20..60 ns
+    pf_on = np.where((t > 20.5e-9) & (t < 59.3e-9), 1.0, 0.0)     # on 20.5..59.3 ns
+    before, after = m.dead_times(t, sr_on, pf_on, 0, 100e-9)
+    assert before == pytest.approx(0.5e-9, abs=2e-12)
+    assert after == pytest.approx(0.7e-9, abs=2e-12)
+    assert m.overlap_time(t, sr_on, 0.5, pf_on, 0.5, 0, 100e-9) == 0.0
+    # a pfet that turns on before S_R is off: negative dead time and a 1 ns overlap
+    pf_early = np.where((t > 19e-9) & (t < 59.3e-9), 1.0, 0.0)
+    before, _ = m.dead_times(t, sr_on, pf_early, 0, 100e-9)
+    assert before == pytest.approx(-1e-9, abs=2e-12)
+    assert m.overlap_time(t, sr_on, 0.5, pf_early, 0.5, 0, 100e-9) == pytest.approx(1e-9, rel=0.01)
+    with pytest.raises(m.MeasureError):
+        m.dead_times(t, sr_on, np.zeros_like(t), 0, 100e-9)
+
+
+def _write_raw(path, names, table, binary=True):
+    head = ["Title: test", "Date: now", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
+    kinds = ["time"] + ["voltage"] * (len(names) - 1)
+    head += [f"\t{k}\t{n}\t{kind}" for k, (n, kind) in enumerate(zip(names, kinds))]
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(head) + "\n").encode())
+        if binary:
+            handle.write(b"Binary:\n")
+            handle.write(table.astype("<f8").tobytes())
+        else:
+            handle.write(b"Values:\n")
+            for k, row in enumerate(table):
+                handle.write(f" {k}\t{row[0]:.12e}\n".encode())
+                for value in row[1:]:
+                    handle.write(f"\t{value:.12e}\n".encode())
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_read_raw(tmp_path, binary):
+    table = np.array([[0.0, 1.0, -2.0], [1e-9, 1.5, -2.5], [2e-9, 1.25, -3.0]])
+    path = tmp_path / "a.raw"
+    _write_raw(path, ["time", "v(la)", "i(vbat)"], table, binary)
+    vec = m.read_raw(path)
+    assert list(vec["v(la)"]) == [1.0, 1.5, 1.25]
+    assert list(vec["i(vbat)"]) == [-2.0, -2.5, -3.0]
+    assert m.need(vec, "v(la)")[0][1] == 1.5
+    with pytest.raises(m.MeasureError):
+        m.need(vec, "v(lb)")
+
+
+def test_read_raw_refuses_damage(tmp_path):
+    table = np.array([[0.0, 1.0], [1e-9, 1.5], [2e-9, 1.25]])
+    path = tmp_path / "a.raw"
+    _write_raw(path, ["time", "v(la)"], table, True)
+    data = path.read_bytes()
+    (tmp_path / "cut.raw").write_bytes(data[:-10])
+    with pytest.raises(m.MeasureError):
+        m.read_raw(tmp_path / "cut.raw")
+    with pytest.raises(m.MeasureError):
+        m.read_raw(tmp_path / "missing.raw")
+    (tmp_path / "junk.raw").write_bytes(b"not a raw file at all")
+    with pytest.raises(m.MeasureError):
+        m.read_raw(tmp_path / "junk.raw")
