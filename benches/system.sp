@@ -3,8 +3,8 @@ Broadcoil system bench: the whole receiver from a dead tank, 50 us
 * vBAT through 1 ohm; VCTL from the same rail after that 1 ohm, so the power into the battery
 * is net of every supply current. 1 uA bias through 10 Mohm; CLK 1 MHz through 50 ohm with
 * 2 ns edges; EN rises at 1 us. The tank starts dead (all initial conditions zero).
-* Figures: t_cal_us here; eff_pct, t_start_us, reverse_pct, i_ctrl_ua and the review figures
-* from benches/system_post.py, which reads system.raw.
+* Figures: benches/system_post.py reads system.raw and prints t_cal_us, eff_pct, t_start_us,
+* reverse_pct, i_ctrl_ua and the review figures.
 
 .include $ROOT/ip/broadcoil.spice
 
@@ -45,15 +45,12 @@ xdut la lb vbat_chip vctl_chip 0 ibias clk en n1s cal_done
 
 .save v(en) v(cal_done) i(vbat) i(vibat) i(victl) v(vrail)
 + v(xdut.la_p) v(xdut.lb_p) v(xdut.g) v(xdut.m) v(xdut.zs) v(xdut.open) v(xdut.cut)
-+ v(xdut.xda.gp) v(xdut.xdb.gp) v(ts4) v(ts0) v(ta4) v(tb4)
++ v(xdut.xda.pg) v(xdut.xdb.pg) v(ts4) v(ts0) v(ta4) v(tb4)
 
+.options method=gear
 .control
 set num_threads=1
-tran 0.2n 50u 0 1n
-meas tran t_en when v(en)={vdd/2} rise=1
-meas tran t_done when v(cal_done)={vdd/2} rise=1
-let t_cal_us = (t_done - t_en) * 1e6
-print t_cal_us
+tran 1n 50u 0 5n
 write system.raw
 .endc
 .end

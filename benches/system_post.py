@@ -29,12 +29,16 @@ def figures(vec, vdd, out):
     i_bat, i_pin, i_ctl = m.need(vec, "i(vbat)", "i(vibat)", "i(victl)")
     la, lb, g, src = m.need(vec, "v(xdut.la_p)", "v(xdut.lb_p)", "v(xdut.g)", "v(xdut.m)")
     zs, opn = m.need(vec, "v(xdut.zs)", "v(xdut.open)")
-    gpa, gpb, rail = m.need(vec, "v(xdut.xda.gp)", "v(xdut.xdb.gp)", "v(vrail)")
+    gpa, gpb, rail = m.need(vec, "v(xdut.xda.pg)", "v(xdut.xdb.pg)", "v(vrail)")
 
     t_en = m.crossings(t, en, vdd / 2, "rise")
     if t_en.size == 0:
         raise m.MeasureError("EN never rises")
     t_en = t_en[0]
+    t_done = m.crossings(t, done, vdd / 2, "rise")
+    if t_done.size == 0:
+        raise m.MeasureError("CAL_DONE never rises")
+    out.append(("t_cal_us", 1e6 * (t_done[0] - t_en)))
 
     # Power into the battery: i(vbat) is the current into its + terminal (charging).
     p_bat = vdd * i_bat
@@ -91,10 +95,8 @@ def figures(vec, vdd, out):
     out.append(("pin_over_ns_max", 1e9 * max(over)))
 
     # Pin common mode at the vC peaks (zcd_s edges) while S_R is closed, after calibration.
-    t_done = m.crossings(t, done, vdd / 2, "rise")
     edges = m.crossings(t, zs, vdd / 2, "both")
-    if t_done.size:
-        edges = edges[edges > t_done[0]]
+    edges = edges[edges > t_done[0]]
     if edges.size:
         cm = 0.5 * (np.interp(edges, t, la) + np.interp(edges, t, lb))
         out.append(("pin_cm_mv_max", 1e3 * float(np.max(np.abs(cm)))))

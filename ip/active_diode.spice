@@ -1,9 +1,11 @@
 * active_diode: pfet rectifier from a coil pin to VBAT, with its gate driver, nwell selector
 * and pin-high sense.
-* The pfet turns on (gate to VSS) only when ARM = 1, ZC = 1, the pin is sensed above VBAT,
-* GOFF = 1 (S_R's gate sensed off) and CUT = 0. The pin-high condition is latched, so the
-* pfet stays on while its own drop holds the pin only tens of mV above VBAT; CUT = 1 turns
-* it off and clears the latch.
+* The pfet turns on (gate to VSS) only when ARM = 1, ZC = 1, GOFF = 1 (S_R's gate sensed
+* off), CUT = 0 and the pin is sensed above VBAT. The pin-high sense acts on the pre-driver
+* directly (three stages from the sense node to the gate; the first cut went through seven,
+* and the pfet came 0.1 to 0.15 ns later in the bridge bench); the pre-driver's output holds
+* the on state, so the pfet stays on while its drop holds the pin only tens of mV above VBAT.
+* The hold clears as soon as CUT rises or GOFF, ARM or ZC falls.
 * Off level of the gate: VBAT. With the gate at VBAT and the pin below VBAT + |Vtp| the
 * channel is off; above that, the channel conducts as a diode and clamps the pin near
 * VBAT + |Vtp| in the dead times (window start before the sense acts, window end before S_R
@@ -11,7 +13,7 @@
 * The nwell NW follows max(PIN, VBAT) through two small cross-coupled pfets, so the drain
 * junction of an off pfet is never forward biased by more than a selector's threshold.
 * Ports: PIN coil pin; VBAT storage rail (the pfet's source); ARM, ZC, GOFF, CUT logic inputs
-* (0/VCTL); PGOFF logic output, 1 while the pfet gate is above about VBAT - 0.4 V (off);
+* (0/VCTL); PGOFF logic output, 1 while the pfet gate is above about VBAT - 0.9 V (off);
 * VCTL logic supply; VSS.
 
 .subckt active_diode PIN VBAT ARM ZC GOFF CUT PGOFF VCTL VSS
@@ -24,41 +26,65 @@
 XMP PIN pg VBAT nw sky130_fd_pr__pfet_01v8 L=0.18 W=10 nf=2 m=200 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * nwell selector. XW1 connects NW to the pin when PIN > VBAT + |Vtp|; XW2 connects NW to VBAT
-* when PIN < VBAT - |Vtp|. pfet_01v8 at L = 0.25 (0.7 pA/um off at ff_hot), 20 um: moves the
-* well's junction charge (about 1 pF) in about 1 ns at the pin's clamp level.
-XW1 nw VBAT PIN nw sky130_fd_pr__pfet_01v8 L=0.25 W=10 nf=2 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XW2 nw PIN VBAT nw sky130_fd_pr__pfet_01v8 L=0.25 W=10 nf=2 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* when PIN < VBAT - |Vtp|. pfet_01v8 at L = 0.25 (0.7 pA/um off at ff_hot), 40 um: with the
+* pin rising at 4 V/ns the well lags it by about 0.1 V at ff_hot (bridge bench), and the
+* model's forward drain-junction charge stays below 1e-6 pC a window at every corner.
+XW1 nw VBAT PIN nw sky130_fd_pr__pfet_01v8 L=0.25 W=10 nf=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XW2 nw PIN VBAT nw sky130_fd_pr__pfet_01v8 L=0.25 W=10 nf=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Pin-high sense: an lvt pfet (L = 0.35, the kit's shortest for lvt pfets) with its gate on
 * VBAT conducts once PIN > VBAT + |Vtp,lvt|, before the main pfet clamps the pin; it has no
-* drain-source voltage while the pin is low, so it does not leak from VBAT. 10 um against its
-* load, a long nfet (about 10 uA), so it trips at small overdrive; the sense draws current only while the pin is above VBAT.
-XS sn VBAT PIN nw sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* drain-source voltage while the pin is low, so it does not leak from VBAT. 120 um against a
+* long nfet load (about 10 uA); it draws current only while the pin is above VBAT. In the
+* bridge bench SN passes 0.8 V with the pin about 0.3 V above VBAT at ff_hot and 0.7 V above
+* at ss_cold (with 40 um), about 0.15 to 0.2 ns after the pin crosses VBAT.
+XS sn VBAT PIN nw sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=2 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XSL sn VCTL VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSI1 sn snb VCTL VSS bc_inv wn=0.84 wp=0.42
-XSI2 snb ph VCTL VSS bc_inv wn=0.84 wp=1.68
 
-* Latch of the turn-on decision: set by ARM, ZC and PH together, cleared by CUT.
-XCB CUT cutb VCTL VSS bc_inv wn=1 wp=2
-XSET ARM ZC ph setb VCTL VSS bc_nand3
-XLQ setb qb q VCTL VSS bc_nand2
-XLQB cutb q qb VCTL VSS bc_nand2
-* Gate: PG = nand(Q, not CUT, GOFF), buffered twice; taper about 5 to the last stage.
-XG0 q cutb GOFF g0 VCTL VSS bc_nand3 wn=6 wp=4
-XG1 g0 g1 VCTL VSS active_diode_buf wn=12 wp=24
-* Last stage, off level VBAT. Pull-up 120 um pfet (about 30 ohm) moves the gate (about 2 pF)
-* off within 0.3 ns; pull-down 60 um nfet turns it on in about 0.3 ns.
-XG2P pg g1 VBAT VBAT sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XG2N pg g1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Enable, settled before the window: EN = ARM and ZC and not CUT. CUT reaches the pre-driver
+* through this one gate, so the pfet turns off two stages after it.
+XAZ ARM ZC azb VCTL VSS bc_nand2
+XEN azb CUT en VCTL VSS bc_nor2 wn=0.84 wp=3.36
 
-* PGOFF: the gate sensed off. A strong pfet against a weak nfet puts the trip point near
-* 1.4 V (VBAT - 0.4 V, less than |Vtp|); a second inverter gives PGOFF = 1 when off.
-XPS1 pg pgl VCTL VSS bc_inv wn=0.42 wp=4
-XPS2 pgl PGOFF VCTL VSS bc_inv wn=0.84 wp=1.68
+* Pre-driver: G0 = not(GOFF and EN and (SN or G1)). GOFF and SN act on it directly; SN is
+* the last condition to arrive at a window start, so its nfet sits next to G0 (the nodes
+* below are already discharged). G1 (its inverted output) holds it on after the sense falls
+* back. Three-high nfet stack, 8 um each, into the next stage's 72 um of gate; the SN nfet
+* is an lvt device, so it conducts at a lower sense voltage (at ss_cold the sense node rises
+* at about 20 V/ns through the threshold). pfets 4 um (single) and 8 um (the SN-G1 pair).
+XA1 g0 sn a1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+XA2 g0 g1 a1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XA3 a1 en a2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+XA4 a2 GOFF VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+XA5 g0 GOFF VCTL VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XA6 g0 en VCTL VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XA7 g0 sn a3 VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+XA8 a3 g1 VCTL VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+* Buffer, taper about 5 to the last stage. Its pfet, off between windows, leaks about
+* 2.4 uA at ff_hot; it stays at L = 0.15 because it raises G1 on the turn-on path (at
+* L = 0.18, even at 64 um, the opening dead time at ss_cold grew from 0.79 to 0.81 ns).
+XG1 g0 g1 VCTL VSS active_diode_buf wn=24 wp=48
+* Last stage, off level VBAT. Pull-up 160 um pfet (about 20 ohm) moves the gate (about 4 pF)
+* off and holds it near VBAT while the pin's edges couple into it; pull-down 200 um nfet
+* turns it on.
+XG2P pg g1 VBAT VBAT sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XG2N pg g1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* PGOFF: the gate sensed off. A strong pfet (10 um, L = 0.18, the main pfet's type and
+* length) against a 1 um nfet trips at PG = VBAT - 0.87 V (ss_cold), VBAT - 0.91 V (tt),
+* VBAT - 0.90 V (ff_hot) (DC): near the main pfet's own threshold. (A 0.42 um nfet of
+* L = 0.5 moves the trip to VBAT - 0.75 V at ff_hot, but the closing dead time at ss_cold
+* grew from 0.54 to 0.72 ns and the pin spent 1.06 ns above vBAT + 0.3 V.) The pfet is at
+* L = 0.18 because it is off, and would leak, while the gate is off. A second inverter gives
+* PGOFF = 1 when off and drives one input of the S_R driver's nand3.
+XPS1P pgl pg VCTL VCTL sky130_fd_pr__pfet_01v8 L=0.18 W=10 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPS1N pgl pg VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPS2 pgl PGOFF VCTL VSS bc_inv wn=1.5 wp=3
 .ends active_diode
 
-* Inverter for the pre-driver: units of two 1 um fingers. wn, wp: total widths in um.
-.subckt active_diode_buf A Y VDD VSS wn=10 wp=20
-XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=2 m={wp/2} ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=2 m={wn/2} ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Inverter for the pre-driver: units of two 1 um fingers. wn, wp: total widths in um;
+* lenn, lenp: lengths in um.
+.subckt active_diode_buf A Y VDD VSS wn=10 wp=20 lenn=0.15 lenp=0.15
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 L={lenp} W=2 nf=2 m={wp/2} ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 L={lenn} W=2 nf=2 m={wn/2} ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends active_diode_buf
