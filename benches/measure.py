@@ -283,3 +283,26 @@ def dead_times(t, sr_on, pf_on, t0, t1):
     if not (sr_off and sr_back and pf_up and pf_down):
         raise MeasureError("a window lacks one of its four gate edges")
     return pf_up[0] - sr_off[0], sr_back[-1] - pf_down[-1]
+
+
+def peak_offset(t, i, t_open, t_close, half_period=500e-9):
+    """Window centre minus the time of the current's peak nearest to it.
+
+    The peak is the extremum of |i| within half a half-period of the centre, refined by a
+    parabola through the three samples around it. Positive: the window comes late.
+    """
+    t, i = _check(t, i)
+    centre = 0.5 * (t_open + t_close)
+    sel = np.nonzero((t > centre - half_period / 2) & (t < centre + half_period / 2))[0]
+    if sel.size < 3:
+        raise MeasureError("too few samples around the window")
+    k = sel[np.argmax(np.abs(i[sel]))]
+    if k in (sel[0], sel[-1]):
+        raise MeasureError("no current peak near the window")
+    t0, t1, t2 = t[k - 1], t[k], t[k + 1]
+    y0, y1, y2 = np.abs(i[k - 1]), np.abs(i[k]), np.abs(i[k + 1])
+    denom = (t0 - t1) * (t0 - t2) * (t1 - t2)
+    a = (t2 * (y1 - y0) + t1 * (y0 - y2) + t0 * (y2 - y1)) / denom
+    b = (t2 * t2 * (y0 - y1) + t1 * t1 * (y2 - y0) + t0 * t0 * (y1 - y2)) / denom
+    peak = -b / (2 * a) if a < 0 else t1
+    return float(centre - peak)

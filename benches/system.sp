@@ -15,11 +15,19 @@ Broadcoil system bench: the whole receiver from a dead tank, 50 us
 .model bc_dac dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 
 .param nstrap=0
+* Review variants (signoff sim ... --at NAME=VALUE): emf, the EMF peak; t_off, EN falls there
+* and rises 5 us later (beyond the run: never); iglitch, a 50 ns current pulse into LA at the
+* end of calibration (a glitch on zcd_s).
+.param emf=0.15
+.param t_off=1
+.param iglitch=0
 
 * ---- tank: a floating loop LA - L_R - R_SER - EMF - C_R - LB ----
-Lr la n1 10u
+Lr la n0 10u
+* ammeter of the tank current (into LA is negative)
+Vil n0 n1 0
 Rser n1 n2 3.14
-Vemf n2 n3 sin(0 0.15 1meg 0 0 0)
+Vemf n2 n3 sin(0 {emf} 1meg 0 0 0)
 Cr n3 lb 2.53n
 * DC reference for the floating loop only (1 Gohm, no load at 1 MHz).
 Rfl n3 0 1g
@@ -35,15 +43,16 @@ Iref 0 ibias 1u
 Rref ibias 0 10meg
 Vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 Rclk clk_src clk 50
-Ven en_src 0 pwl(0 0 1u 0 1.002u {vdd})
+Ven en_src 0 pwl(0 0 1u 0 1.002u {vdd} {t_off} {vdd} {t_off+2n} 0 {t_off+5u} 0 {t_off+5.002u} {vdd})
 Ren en_src en 1k
 Vn1 n1_src 0 {nstrap*vdd}
 Rn1 n1_src n1s 1k
+Iglitch 0 la pulse(0 {iglitch} 8.52u 2n 2n 50n 1)
 
 xdut la lb vbat_chip vctl_chip 0 ibias clk en n1s cal_done
 + ts4 ts3 ts2 ts1 ts0 ta4 ta3 ta2 ta1 ta0 tb4 tb3 tb2 tb1 tb0 broadcoil
 
-.save v(en) v(cal_done) i(vbat) i(vibat) i(victl) v(vrail)
+.save i(vil) v(en) v(cal_done) i(vbat) i(vibat) i(victl) v(vrail)
 + v(xdut.la_p) v(xdut.lb_p) v(xdut.g) v(xdut.m) v(xdut.zs) v(xdut.open) v(xdut.cut)
 + v(xdut.xda.pg) v(xdut.xdb.pg) v(ts4) v(ts0) v(ta4) v(tb4)
 

@@ -1,8 +1,8 @@
 zcd: untrimmed offset over mismatch samples
 * 20 zcd instances in one deck, each with its own mismatch draw (models tt_mm, seed 1),
 * at trim code 16, driven by one differential source at common mode 0 V (INP = +vd/2,
-* INN = -vd/2, 10 ohm each). A dc sweep of vd (0.2 mV steps) finds each instance's trip
-* point (OUT crossing VCTL/2). Figures:
+* INN = -vd/2, 10 ohm each). A dc sweep of vd from -20 to +20 mV (0.2 mV steps) finds each
+* instance's trip point (OUT crossing VCTL/2). Figures:
 *   offset_mv_sK                     sample K's trip point at code 16 (untrimmed offset)
 *   offset_mean_mv, offset_sigma_mv  over the samples
 * Each bias sink is the bench's stand-in for the bias block: 1 uA from IB to VSS.
@@ -94,9 +94,9 @@ CL20 out20 0 50f
 set num_threads=1
 set rndseed=1
 let nsamp = 20
-let vstart = -0.03
-let vstop = 0.03
-dc Vvd -0.03 0.03 0.0002
+let vstart = -0.02
+let vstop = 0.02
+dc Vvd -0.02 0.02 0.0002
 let npts = length(v(vd))
 let s = 0
 let s2 = 0

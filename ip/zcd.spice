@@ -1,30 +1,37 @@
-* Broadcoil zcd: common-gate zero-current comparator with a 5-bit binary trim DAC.
+* Broadcoil zcd: common-gate zero-current comparator with a 5-bit current-steering trim DAC.
 *
 * Ports
-*   INP INN  inputs near 0 V common mode; each is the source side of one input device, so
-*            each takes its branch bias current from the comparator (0.6 uA at tt).
+*   INP INN  inputs near 0 V common mode; each is the source side of one common-gate input
+*            device, so each passes its branch current (0.95 uA at tt) into its pin.
 *   OUT      1 (VCTL) when V(INP) - V(INN) > v_trip, else 0; 0 while EN = 0.
 *   EN       1 = on; 0 = every bias current off, input switches open, OUT = 0.
 *   CAL      1 = both internal inputs tied to VSS, each through its own switch, a copy of
 *            the switch that connects it to its pin when CAL = 0.
-*   T4..T0   trim code (T4 = MSB); v_trip rises with the code (+4.4 mV at 16 at tt; the
-*            nominal trip point crosses 0 V between codes 11 and 12).
+*   T4..T0   trim code (T4 = MSB); v_trip rises with the code, 1.29 mV a code at tt
+*            (1.15 at ss_cold, 1.47 at ff_hot); code 16 at +0.9 mV at the four corners
+*            without mismatch.
 *   IB       bias input: an external sink of about 1 uA, drawn through a diode-connected
-*            pfet to VCTL (IB sits at 0.44 V at tt, 1.8 V).
+*            pfet to VCTL (IB sits at VCTL - 1.07 V at tt, through a series enable switch).
 *   VCTL VSS supply and ground.
 *
 * How it works
-*   M1 (diode) and M2 share gate VG. M1's source follows INP, M2's source follows INN,
-*   so I2 = I1 exp((V(INP) - V(INN)) / (n Ut)) with I1 fixed by a mirror: the common mode
-*   of the pins cancels, only their difference moves I2. I2 is mirrored K = 4 times
-*   onto node X against a fixed nfet sink plus the trim DAC's sink:
-*     K I2 = I_base + T I_u  at the trip point, so
-*     v_trip = n Ut ln((I_base + T I_u) / (K I1)),  1.0 mV per code on average at tt
-*     (0.7 to 1.4 mV: the steps shrink as the code rises).
-*   X is the high-gain node; two inverters and a NAND with EN square it up.
+*   Input stage. M1 (diode) and M2 share gate VG; M1's source follows INP, M2's source
+*   follows INN. Each branch carries the same fixed current I0 from matched pfets plus its
+*   share of the trim DAC, so at the trip point
+*     I(M2) / I(M1) = exp((V(INP) - V(INN)) / (n Ut)),
+*     v_trip = n Ut ln((I0 + T Iu) / (I0 + (31 - T) Iu))   (T = code, Iu = DAC unit),
+*   nearly linear in T because each DAC unit is steered to one branch or the other.
+*   Cascodes MC1 (diode) and MC2 hold M2's drain at M1's drain voltage (both at VG), so
+*   the pair sees equal Vds, and keep M2's large drain off the high-gain node D2.
+*   Stage 2. D2 (M2's current against the I0 source) drives MN2 into node X. Two
+*   followers from X back onto D2 (MFN sources D2 when X is high, MFP sinks it when X is
+*   low) clamp D2 within a few tens of mV of the threshold of MN2 in either state, so D2
+*   never slews far: the speed comes from that clamp, not from a larger bias current.
+*   Stage 3. MN3, a copy of MN2 against a current-limited pull-up of about the same
+*   current, has its threshold near D2's level, inside X's dead band; then an inverter, a
+*   NAND with EN and the output inverter.
 *   A series poly resistor in each input limits the current from a pin that is driven
-*   far outside the rails (55 uA at tt with the pin at -0.5 V or VCTL + 0.6 V); it drops
-*   the same I R on both sides and in both modes, so it adds no offset beyond its mismatch.
+*   outside the rails; it drops the same I R on both sides and in both modes.
 
 .subckt zcd INP INN OUT EN CAL T4 T3 T2 T1 T0 IB VCTL VSS
 
@@ -35,136 +42,172 @@ XICAL CAL calb VCTL VSS bc_inv
 XGRUN enb CAL grun VCTL VSS bc_nor2
 * gcal = EN and CAL: input switches to VSS
 XGCAL enb calb gcal VCTL VSS bc_nor2
+* trim bit complements for the DAC's steering switches
+XIT0 T0 t0b VCTL VSS bc_inv
+XIT1 T1 t1b VCTL VSS bc_inv
+XIT2 T2 t2b VCTL VSS bc_inv
+XIT3 T3 t3b VCTL VSS bc_inv
+XIT4 T4 t4b VCTL VSS bc_inv
 
 * ---- bias: 1 uA from IB ------------------------------------------------------------
-* series switch: opens the IB path when EN = 0, so an enabled bias sink draws nothing
-* here; an nfet, as IB sits 1.35 V below VCTL; L = 1: at L = 0.15 its off leakage with
-* 1.8 V across it was most of a 11 nA off current
+* series switch: opens the IB path when EN = 0; L = 1 for low off leakage
 XMSIB pb EN IB VSS sky130_fd_pr__nfet_01v8 L=1 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* reference diode: W/L = 2/8 at 1 uA, strong inversion (Vsg 1.35 V), so that the copies'
-* threshold mismatch moves their currents by 2 dVth/Vov rather than dVth/(n Ut)
-XMPB pb pb VCTL VCTL sky130_fd_pr__pfet_01v8 L=8 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* reference diode: four unit pfets W/L = 2/4 (0.25 uA each). Every pfet on this line is
+* the same unit as a separate instance: the kit's pfet bins by total width, so mirrors
+* of unequal width do not hold their ratio, and the I0 sources average four draws each
+XMPB1 pb pb VCTL VCTL sky130_fd_pr__pfet_01v8 L=4 W=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XMPB2 pb pb VCTL VCTL sky130_fd_pr__pfet_01v8 L=4 W=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XMPB3 pb pb VCTL VCTL sky130_fd_pr__pfet_01v8 L=4 W=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XMPB4 pb pb VCTL VCTL sky130_fd_pr__pfet_01v8 L=4 W=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
 * EN = 0: gate line to VCTL, all pfet mirrors off
 XMPOFF pb EN VCTL VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* I1 into the input diode M1, half the reference (0.61 uA at tt); this is the DC current
-* each input passes into its pin; 8 um2 for matching against the sink's reference copy
-XMP1S vg pb VCTL VCTL sky130_fd_pr__pfet_01v8 L=8 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* the same current into the nfet reference diode of the X sink and of the DAC
-XMPRS nr pb VCTL VCTL sky130_fd_pr__pfet_01v8 L=8 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* nfet reference diode: W/L = 2/2 (about 0.6 V at 0.6 uA)
-XMNR nr nr VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* EN = 0: nfet gate lines and VG to VSS
+* I0 = 0.75 uA (three units) into the M1 branch through the cascode diode MC1
+XMP0A1 vcn pb VCTL VCTL sky130_fd_pr__pfet_01v8 L=4 W=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XMP0A2 vcn pb VCTL VCTL sky130_fd_pr__pfet_01v8 L=4 W=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XMP0A3 vcn pb VCTL VCTL sky130_fd_pr__pfet_01v8 L=4 W=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+* I0 = 0.75 uA (three units) into D2, matched to the M1 side
+XMP0B1 d2 pb VCTL VCTL sky130_fd_pr__pfet_01v8 L=4 W=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XMP0B2 d2 pb VCTL VCTL sky130_fd_pr__pfet_01v8 L=4 W=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XMP0B3 d2 pb VCTL VCTL sky130_fd_pr__pfet_01v8 L=4 W=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+* 0.25 uA into the nfet reference line
+XMPNR nr pb VCTL VCTL sky130_fd_pr__pfet_01v8 L=4 W=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+* nfet reference diode: three units W/L = 1/4 (83 nA each)
+XMNR1 nr nr VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNR2 nr nr VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNR3 nr nr VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNROFF nr enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.5 uA (six units) into the stage bias diode PQ
+XMNPQ1 pq nr VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNPQ2 pq nr VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNPQ3 pq nr VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNPQ4 pq nr VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNPQ5 pq nr VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNPQ6 pq nr VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PQ: pfet diode W/L = 1/0.5; its copies at L = 0.5 bias stages 2 and 3 (accuracy not needed)
+XMPQ pq pq VCTL VCTL sky130_fd_pr__pfet_01v8 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPQOFF pq EN VCTL VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.17 uA (two units) into the DAC reference: 13 DAC units as a diode, 13 nA each
+XMNPD1 pdr nr VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNPD2 pdr nr VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUR0 pdr pdr VCTL VCTL zcd_unit
+XUR1 pdr pdr VCTL VCTL zcd_unit
+XUR2 pdr pdr VCTL VCTL zcd_unit
+XUR3 pdr pdr VCTL VCTL zcd_unit
+XUR4 pdr pdr VCTL VCTL zcd_unit
+XUR5 pdr pdr VCTL VCTL zcd_unit
+XUR6 pdr pdr VCTL VCTL zcd_unit
+XUR7 pdr pdr VCTL VCTL zcd_unit
+XUR8 pdr pdr VCTL VCTL zcd_unit
+XUR9 pdr pdr VCTL VCTL zcd_unit
+XUR10 pdr pdr VCTL VCTL zcd_unit
+XUR11 pdr pdr VCTL VCTL zcd_unit
+XUR12 pdr pdr VCTL VCTL zcd_unit
+XMPDOFF pdr EN VCTL VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* EN = 0: VG to VSS
 XMVGOFF vg enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* cascode gate biases, a quarter of the reference each. vcn: nfet diode W/L = 0.42/4
-* (0.73 V at tt: too low for the sink to stay saturated, see the nfet cascode)
-XMPCB vcn pb VCTL VCTL sky130_fd_pr__pfet_01v8 L=8 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMNCB vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* vcp: pfet diode W/L = 0.42/4 (VCTL - 1.18 V at tt), so the pfet cascode holds the
-* copy's drain 0.25 to 0.5 V below VCTL
-XMNPB vcp nr VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPPB vcp vcp VCTL VCTL sky130_fd_pr__pfet_01v8 L=4 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- input switches: four equal nfets ----------------------------------------------
-* W = 1: R_on under 1 kohm at Vgs = 1.8 V, small beside the 10 kohm limiter;
-* the same device carries the same current in both modes
+* W = 1: R_on under 1 kohm at Vgs = 1.8 V; the same device carries the same current in
+* both modes
 XSPR INP grun nps VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSPC VSS gcal nps VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSNR INN grun nns VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSNC VSS gcal nns VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* limiters: 10 kohm (325 ohm/sq, 9 um long) hold a pin driven to -0.5 V or to
-* VCTL + 0.6 V to 55 uA; 0.6 uA x 10 kohm = 6 mV drop, equal on both sides
+* limiters: 10 kohm (9 um of 0.35 um high-resistance poly) limit the current from a pin
+* driven to -0.5 V or VCTL + 0.6 V; 1 uA x 10 kohm = 10 mV, equal on both sides
 XRP nps npc VSS sky130_fd_pr__res_high_po_0p35 l=9
 XRN nns nnc VSS sky130_fd_pr__res_high_po_0p35 l=9
 
 * ---- input pair: separate instances, matched -------------------------------------
-* W/L = 4/1 at 0.6 uA: weak inversion (gm/I near 26 /V, from a dc sweep); 4 um2 each
-* for threshold matching
-XM1 vg vg npc VSS sky130_fd_pr__nfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2 d2 vg nnc VSS sky130_fd_pr__nfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt, W/L = 6/1 at 1 uA: weak inversion; lvt keeps VG low (0.47 V at tt), so that M2's
+* drain (held at VG) plus the cascode's headroom stays below D2's level (0.75 V at tt).
+* L = 1 rather than 2: the channel charge of a longer device kicked VG on every large
+* input step (slow recovery). 6 um2 each: offset sigma 3.7 mV over 20 samples at tt
+XM1 vg vg npc VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM2 m2d vg nnc VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* cascodes, lvt W/L = 2/0.5: MC1 a diode on top of M1 makes VCN; MC2 then holds M2's
+* drain at VG; small, so D2 sees little drain capacitance
+XMC1 vcn vcn vg VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC2 d2 vcn m2d VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- bootstrap capacitors ----------------------------------------------------------
-* VG = V(npc) + Vgs(I1) and V(d2) - V(nnc) = -(n_p/n_n) (Vgs2 - Vgs(I1)): in steady state
-* VG follows INP and d2 follows INN about 1:1, so a capacitor across each copies a fast
-* input edge at once instead of waiting on the sub-uA diode poles (several ns).
-* 100 fF against the gates of M1 and M2 on VG (half of that to INN through M2's Cgs)
-XCG npc vg sky130_fd_pr__cap_mim_m3_1 W=7 L=7
-* 100 fF on d2; the copy's gate there is about as large, so only part of an edge
-* passes at once (d2 moves 1.6 mV per mV of input in steady state, not 1:1)
-XCD nnc d2 sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+* ---- trim DAC: 31 unit pfets (17 nA each at tt), each its own instance --------------
+* Bit N's 2^N units feed node dbN, steered by two minimum pfets: to M2's drain (T = 1,
+* raises v_trip) or to VG, M1's drain (T = 0). Both ends are low-impedance nodes, so the
+* DAC adds no capacitance to D2; the sum in the two branches stays constant.
+XSA0 db0 t0b m2d VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSB0 db0 T0  vg  VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSA1 db1 t1b m2d VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSB1 db1 T1  vg  VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSA2 db2 t2b m2d VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSB2 db2 T2  vg  VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSA3 db3 t3b m2d VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSB3 db3 T3  vg  VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSA4 db4 t4b m2d VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSB4 db4 T4  vg  VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU0_0  db0 pdr VCTL VCTL zcd_unit
+XU1_0  db1 pdr VCTL VCTL zcd_unit
+XU1_1  db1 pdr VCTL VCTL zcd_unit
+XU2_0  db2 pdr VCTL VCTL zcd_unit
+XU2_1  db2 pdr VCTL VCTL zcd_unit
+XU2_2  db2 pdr VCTL VCTL zcd_unit
+XU2_3  db2 pdr VCTL VCTL zcd_unit
+XU3_0  db3 pdr VCTL VCTL zcd_unit
+XU3_1  db3 pdr VCTL VCTL zcd_unit
+XU3_2  db3 pdr VCTL VCTL zcd_unit
+XU3_3  db3 pdr VCTL VCTL zcd_unit
+XU3_4  db3 pdr VCTL VCTL zcd_unit
+XU3_5  db3 pdr VCTL VCTL zcd_unit
+XU3_6  db3 pdr VCTL VCTL zcd_unit
+XU3_7  db3 pdr VCTL VCTL zcd_unit
+XU4_0  db4 pdr VCTL VCTL zcd_unit
+XU4_1  db4 pdr VCTL VCTL zcd_unit
+XU4_2  db4 pdr VCTL VCTL zcd_unit
+XU4_3  db4 pdr VCTL VCTL zcd_unit
+XU4_4  db4 pdr VCTL VCTL zcd_unit
+XU4_5  db4 pdr VCTL VCTL zcd_unit
+XU4_6  db4 pdr VCTL VCTL zcd_unit
+XU4_7  db4 pdr VCTL VCTL zcd_unit
+XU4_8  db4 pdr VCTL VCTL zcd_unit
+XU4_9  db4 pdr VCTL VCTL zcd_unit
+XU4_10 db4 pdr VCTL VCTL zcd_unit
+XU4_11 db4 pdr VCTL VCTL zcd_unit
+XU4_12 db4 pdr VCTL VCTL zcd_unit
+XU4_13 db4 pdr VCTL VCTL zcd_unit
+XU4_14 db4 pdr VCTL VCTL zcd_unit
+XU4_15 db4 pdr VCTL VCTL zcd_unit
 
-* ---- current gain K = 4 onto X -----------------------------------------------------
-* diode load of M2: W/L = 4/1 (4 um2): its mismatch against the copy refers to the input
-* about 1:1 (both near weak inversion), so it is sized like the input pair
-XMP2 d2 d2 VCTL VCTL sky130_fd_pr__pfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* copy x4: 8 fingers of 2 um, L as the diode; K I2 = 2.7 uA at the trip point at tt
-XMP2O sp d2 VCTL VCTL sky130_fd_pr__pfet_01v8 L=1 W=16 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
-* fixed sink: I_base, set so that code 0 trips near -15 mV (-14.2 mV at tt)
-XMNX sn nr VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4.9 ad=1.42 as=1.42 pd=10.4 ps=10.4
-* cascodes: X sees only their two drains instead of the copies' and the DAC's. At tt the
-* nfet cascode's source sits at 0.03 to 0.12 V (vcn too low), so the sink is not held
-* in saturation and X swings 0.05 to 1.52 V
-XMPC x vcp sp VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNC x vcn sn VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* swing limit: two stacked nfet diodes hold X high at 1.52 V (1 uA through them at tt)
-* instead of near VCTL; at the inverter threshold they leak under 1 pA
-XMCL1 x x xcl VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMCL2 xcl xcl VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* EN = 0: X held low, so the first inverter draws nothing
+* ---- stage 2: MN2 into X, D2 clamped by two followers from X -----------------------
+* MN2 W/L = 0.42/0.5 at 1.9 uA: threshold of D2 about 0.75 V at tt, above the 0.57 V that
+* the cascode MC2 needs; small, for little gate capacitance on D2
+XMN2 x d2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pull-up of X: copy of PQ, W/L = 10/0.5 (1.9 uA at tt)
+XMP2 x pq VCTL VCTL sky130_fd_pr__pfet_01v8 L=0.5 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* followers, minimum size for little capacitance between X and D2. MFN lvt: X high sits
+* only a lvt threshold above D2. MFP a standard pfet: with an lvt pfet here X low sat so
+* near MN3's threshold at ff_hot that the loop oscillated near the trip point
+XMFN VCTL x d2 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMFP VSS x d2 VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* EN = 0: X held low
 XMXOFF x enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ---- trim DAC: 31 unit sinks (60 nA each at tt) onto X, each its own instance -------
-* unit W/L = 1/10.5 on the nfet reference line; long L for strong inversion and 10 um2
-* for matching; one switch a bit, all on the cascode's source, not on X
-XSW0 sn T0 db0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSW1 sn T1 db1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSW2 sn T2 db2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSW3 sn T3 db3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSW4 sn T4 db4 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.52 ps=2.52
-XU0_0  db0 nr VSS VSS zcd_unit
-XU1_0  db1 nr VSS VSS zcd_unit
-XU1_1  db1 nr VSS VSS zcd_unit
-XU2_0  db2 nr VSS VSS zcd_unit
-XU2_1  db2 nr VSS VSS zcd_unit
-XU2_2  db2 nr VSS VSS zcd_unit
-XU2_3  db2 nr VSS VSS zcd_unit
-XU3_0  db3 nr VSS VSS zcd_unit
-XU3_1  db3 nr VSS VSS zcd_unit
-XU3_2  db3 nr VSS VSS zcd_unit
-XU3_3  db3 nr VSS VSS zcd_unit
-XU3_4  db3 nr VSS VSS zcd_unit
-XU3_5  db3 nr VSS VSS zcd_unit
-XU3_6  db3 nr VSS VSS zcd_unit
-XU3_7  db3 nr VSS VSS zcd_unit
-XU4_0  db4 nr VSS VSS zcd_unit
-XU4_1  db4 nr VSS VSS zcd_unit
-XU4_2  db4 nr VSS VSS zcd_unit
-XU4_3  db4 nr VSS VSS zcd_unit
-XU4_4  db4 nr VSS VSS zcd_unit
-XU4_5  db4 nr VSS VSS zcd_unit
-XU4_6  db4 nr VSS VSS zcd_unit
-XU4_7  db4 nr VSS VSS zcd_unit
-XU4_8  db4 nr VSS VSS zcd_unit
-XU4_9  db4 nr VSS VSS zcd_unit
-XU4_10 db4 nr VSS VSS zcd_unit
-XU4_11 db4 nr VSS VSS zcd_unit
-XU4_12 db4 nr VSS VSS zcd_unit
-XU4_13 db4 nr VSS VSS zcd_unit
-XU4_14 db4 nr VSS VSS zcd_unit
-XU4_15 db4 nr VSS VSS zcd_unit
-
-* ---- output: squares X up, OUT = X and EN, drives about 50 fF ------------------------
-* first inverter small (minimum L, 1.26 um of gate width on X); nfet 2x the pfet lowers
-* its threshold towards the middle of X's swing
-XMI1P xb x VCTL VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMI1N xb x VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XI2 xb xp VCTL VSS bc_inv wn=0.42 wp=0.84
-XNO xp EN outb VCTL VSS bc_nand2 wn=0.84 wp=0.84
+* ---- stage 3 and output ------------------------------------------------------------
+* MN3 = MN2 (W/L = 0.42/0.5): same current density, so its threshold tracks D2's level
+* over the corners and stays clear of both clamp levels of X
+XMN3 y x VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pull-up: minimum pfet in series with a PQ copy W/L = 10/0.5, which limits the current
+* while X is high (about 2 uA); the minimum pfet keeps Y's load small
+XMP3G y x p3 VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP3L p3 pq VCTL VCTL sky130_fd_pr__pfet_01v8 L=0.5 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* EN = 0: Y to VCTL, so the inverter after it does not float
+XMYON y EN VCTL VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI2 y yb VCTL VSS bc_inv
+XNO yb EN outb VCTL VSS bc_nand2 wn=0.84 wp=0.84
 * final inverter: W = 1/2 for the 50 fF load
 XIO outb OUT VCTL VSS bc_inv wn=1 wp=2
 .ends zcd
 
-* DAC unit sink: nfet_01v8 W/L = 1/10.5 on the nfet reference line (60 nA at tt)
+* DAC unit source: pfet_01v8 W/L = 0.42/12 (17 nA at tt): long L for moderate inversion
+* and for matching between units
 .subckt zcd_unit D G S B
-XM D G S B sky130_fd_pr__nfet_01v8 L=10.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM D G S B sky130_fd_pr__pfet_01v8 L=12 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends zcd_unit

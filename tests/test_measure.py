@@ -156,3 +156,28 @@ def test_read_raw_refuses_damage(tmp_path):
     (tmp_path / "junk.raw").write_bytes(b"not a raw file at all")
     with pytest.raises(m.MeasureError):
         m.read_raw(tmp_path / "junk.raw")
+
+
+def test_peak_offset_sign_and_size():
+    t = np.linspace(0, 2e-6, 200001)
+    i = 24e-3 * np.sin(2 * np.pi * 1e6 * t)   # peaks at 0.25 us and (negative) 0.75 us
+    # a window centred 40 ns after the peak: +40 ns
+    assert m.peak_offset(t, i, 0.275e-6, 0.305e-6) == pytest.approx(40e-9, abs=0.5e-9)
+    # 30 ns before the negative peak: -30 ns
+    assert m.peak_offset(t, i, 0.705e-6, 0.735e-6) == pytest.approx(-30e-9, abs=0.5e-9)
+    with pytest.raises(m.MeasureError):
+        m.peak_offset(t[:2], i[:2], 0.1e-6, 0.2e-6)
+
+
+def test_system_post_refuses_a_raw_without_its_vectors(tmp_path, capsys):
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+    import system_post
+    t = np.linspace(0, 50e-6, 5001)
+    en = np.where(t > 1e-6, 1.8, 0.0)
+    _write_raw(tmp_path / "system.raw", ["time", "v(en)"], np.column_stack([t, en]), True)
+    assert system_post.main(["post", str(tmp_path), "1.8"]) == 1
+    printed = capsys.readouterr().out
+    assert "error: power: vector i(vbat) is missing" in printed
+    assert "eff_pct" not in printed
+    # no raw file at all
+    assert system_post.main(["post", str(tmp_path / "none"), "1.8"]) == 1

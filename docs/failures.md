@@ -1,0 +1,71 @@
+# Design failures
+
+Each failure met while designing Broadcoil: what failed, its cause, the fix. Newest last.
+
+## Power path
+
+1. **The lvt switch at its full width found no model.** ngspice bins the kit's models on the
+   total width, so `W=7000 nf=1400` matched no bin. Fix: 2-finger units of 2 x 5 um with m=.
+2. **pfet_01v8_lvt at L = 0.15 um has no model.** The kit's shortest lvt pfet is 0.35 um.
+   Fix: the pin-high sense pfet is drawn at L = 0.35 um.
+3. **S_R stayed weakly on after opening.** With G pulled only to M, the 32 pC of gate charge
+   lifted the floating common source M, and G with it, to about 0.45 V; the lvt pair then
+   conducted from the low pin and GOFF came about 1 ns late. Fix: an nfet ties M to VSS
+   while S_R is open, on the same gate as the pull-down.
+4. **GOFF tripped at about 0.1 V, 0.5 ns late.** The sense nfet was too strong for its pfet.
+   Fix: a minimum lvt nfet against a pfet of L = 0.5 um.
+5. **Closing dead time 0.9 ns.** Break-before-make waited for the pull-down to release only
+   after PGA and PGB. Fix: IN alone releases the pull-down; G stays low on its own 18 pF
+   until both pfet gates are sensed off. Closing dead time 0.42 ns at tt (bridge bench).
+6. **The diode pfet's off-leakage goal was first set 1000 times too tight** (nA instead of
+   uA: 0.5 % of 744 pC per 1.5 us is 2.5 uA). It led to an hvt pfet, whose larger |Vtp| let
+   the pin fly to 3.0 V in the dead times, and then to a pfet_01v8 at L = 0.15 um that leaked
+   80 uA at ff_hot. Fix: pfet_01v8 at L = 0.18 um, 2 mm: 0.32 uA at ff_hot, 0.065 % of the
+   delivered charge (diode_leak bench).
+7. **Bench: .param values are not readable inside .control, and a .meas on G caught the
+   bounce just after gate-off.** Fix: vdd read from v(vctl); measurements start later.
+
+8. **Reverse charge read 2.6 to 10.4 % per cycle at ff_hot in the bridge bench.** The
+   trapezoidal integrator rang from step to step after each pin edge (about a 4 ns period,
+   +-0.2 mA in VBAT, +-6 mA in S_R, the coil current smooth), and the rectified integral of
+   the outgoing part read as reverse charge. Fix: gear integration in the benches; the same
+   netlist then read 0.52 % at ff_hot.
+9. **Opening dead time 0.86 to 0.89 ns at the ss corners.** The L = 0.5 pfet of the GOFF
+   sense charged its node slowly, so GOFF came 0.5 ns after G fell. Fix: a faster GOFF sense,
+   the pin sense acting on the pre-driver directly, an lvt nfet on the sense input.
+10. **S_R driver idle current 3.6 uA at ff_hot.** The L = 0.15 pull-down (160 um) and the
+    buffer pfets that are off while S_R is closed leaked. Fix: L = 0.18 on those; 0.53 uA.
+11. **Closing dead time grew from 0.59 to 0.70 ns at ss_cold after that fix.** The closing
+    nfet had gone to L = 0.18 too. Fix: separate nfet and pfet lengths, a shorter pull-up
+    chain.
+12. **A subcircuit parameter named `ln` broke parsing** (it is ngspice's logarithm). Renamed.
+13. **A replica-biased (lower-threshold) pin sense was tried and dropped:** no dead-time gain
+    at ff_hot, reverse charge up 0.4 %, and its L = 20 nfet has no model at ss, -20 C.
+
+## Comparator (zcd)
+
+14. **The bias switch would not conduct.** A pfet switch between IB and the diode had 0.68 V
+    across it against a pfet |Vth| near 1 V. Fix: an nfet switch gated by EN.
+15. **Off-current read 1 uA.** The bench's own 1 uA reference was drawn from VCTL. Fix: a
+    separate supply for it in the bench.
+16. **Off-current 11 nA at tt.** The L = 0.15 um IB switch leaked with 1.8 V across it.
+    Fix: L = 1 um; 0.86 nA.
+17. **Step delay 25 to 41 ns in the first cut.** The high-gain node X had a large
+    capacitance, a rail-to-rail swing and about 0.3 uA of imbalance current. Partial fix:
+    cascodes, a clamp and bootstrap capacitors (13 to 18 ns); open (see the pending list).
+18. **Offset sigma 6.4 to 7 mV.** Bias mirrors in moderate inversion, a small signal mirror.
+    Fix: strong-inversion bias mirrors (L = 8 um) and a 4 um2 mirror diode with a gain of 4:
+    sigma 4.4 mV over 20 samples, but the delay grew again to 33 to 44 ns.
+19. **Cascode gate bias wrong both ways.** One nfet diode gives 0.73 V (too low), two stacked
+    1.4 V (too high). Open in the first cut.
+20. **Bench: the excursion pin current read 7.5 mA.** That was the bench's 3 pF pin capacitor
+    being charged. Fix: a 0 V source in series with the comparator's pin alone.
+
+## Calibration logic and flow
+
+21. **The flow's slack read 0.0000 ns at both corners.** `sta::worst_slack_cmd` returned 0
+   in the flow script's OpenSTA session. Fix: `report_worst_slack -max/-min`, parsed, with
+   an error when the line is missing; slow 0.889 ns, fast 0.146 ns (flow bench).
+22. **The logic bench's reset test counted 560 unknown outputs that were all known.** Icarus 13
+   returns 1 for `$isunknown` of a concatenation of known signals. Fix: each output is
+   tested on its own.
