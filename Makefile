@@ -41,3 +41,27 @@ offset: rtl
 
 clean:
 	rm -rf build spec
+
+# ---- review runs at tt (make targets, not rows; results in docs/review.md) ----------------
+REVIEW_SIM = $(SIGNOFF) sim $(CONFIG) system --corner tt
+
+# R1: a window at every vC peak (N = 1) against every third (N = 3, make sim)
+review-n1: rtl
+	$(REVIEW_SIM) --at nstrap=1 --out build/review/n1
+
+# R5: EN falls at a vC peak (30.000 us) and in a window at a current peak (30.765 us), and
+# rises 5 us later
+review-en-vcpeak: rtl
+	$(REVIEW_SIM) --at t_off=30e-6 --out build/review/en_vcpeak
+review-en-ipeak: rtl
+	$(REVIEW_SIM) --at t_off=30.765e-6 --out build/review/en_ipeak
+
+# R4: a 50 ns, 30 mA current pulse into LA just after calibration ends (a zcd_s glitch)
+review-glitch: rtl
+	$(REVIEW_SIM) --at iglitch=0.03 --out build/review/glitch
+
+# R8: no EMF at all: the receiver must idle safely
+review-no-emf: rtl
+	$(REVIEW_SIM) --at emf=0 --out build/review/no_emf
+
+.PHONY: review-n1 review-en-vcpeak review-en-ipeak review-glitch review-no-emf

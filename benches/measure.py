@@ -170,7 +170,7 @@ def mean(t, y, t0, t1):
 # ---------------------------------------------------------------------------------------------
 # Figures of the system bench
 
-def settled_power(t, p, t_end, pattern=3e-6, count=4, tolerance=0.05):
+def settled_power(t, p, t_end, pattern=3e-6, count=4, tolerance=0.02):
     """Mean of p over the last `count` whole patterns before t_end, after a settling check.
 
     The check: the mean of each pattern lies within `tolerance` (share of the overall mean)

@@ -7,9 +7,11 @@ once, so that every phase sees the same mismatch sample:
 
 1. 0 to 21 us: the comparator on, the SAR held in reset (code 16, the middle): a differential
    ramp up and down through +-25 mV at common mode 0 gives the untrimmed trip point.
-2. 21 us: EN of cal_sar rises; cal_sar (rtl/cal_sar.sv, through d_cosim) raises CAL, which ties
-   the comparator's inputs to VSS behind its own switches, and searches the 5-bit trim; DONE.
-3. 31 to 91 us: with the code held, ramps up and down through +-6 mV at common modes 0, +15 and
+2. 21 us: the comparator is turned off; at 23 us it and cal_sar are enabled together, as EN
+   does in the receiver, so the search runs while the comparator settles from cold. cal_sar
+   (rtl/cal_sar.sv, through d_cosim) raises CAL, which ties the comparator's inputs to VSS
+   behind its own switches, and searches the 5-bit trim; DONE.
+3. 37 to 97 us: with the code held, ramps up and down through +-6 mV at common modes 0, +15 and
    +30 mV give the trimmed trip points.
 
 Each trip point is the mean of the input at the output's rising edge on the up ramp and at its
@@ -30,11 +32,12 @@ import measure as m  # noqa: E402
 # Phases: (name, start s, common mode V, half range V). Each ramp lasts RAMP up and RAMP down.
 RAMP = 10e-6
 PHASES = [("untrimmed", 0.5e-6, 0.0, 25e-3),
-          ("trimmed", 31e-6, 0.0, 6e-3),
-          ("trimmed_cm15", 51e-6, 15e-3, 6e-3),
-          ("trimmed_cm30", 71e-6, 30e-3, 6e-3)]
-T_CAL_EN = 21e-6
-T_STOP = 91.5e-6
+          ("trimmed", 37e-6, 0.0, 6e-3),
+          ("trimmed_cm15", 57e-6, 15e-3, 6e-3),
+          ("trimmed_cm30", 77e-6, 30e-3, 6e-3)]
+T_OFF = 21e-6     # comparator off ...
+T_CAL_EN = 23e-6  # ... then comparator and cal_sar enabled together
+T_STOP = 97.5e-6
 R_SRC = 1.0     # source impedance of each input, ohm (the pins behind S_R and the wiring)
 C_PIN = 5e-12   # each pin's capacitance, F
 
@@ -74,8 +77,9 @@ Rp dp inp {R_SRC}
 Rn dn inn {R_SRC}
 Cp inp 0 {C_PIN}
 Cn inn 0 {C_PIN}
-* comparator enable from 0.1 us; cal_sar enable at {T_CAL_EN * 1e6:g} us; clock 1 MHz, 50 ohm, 2 ns edges
-Vzen zen_s 0 pwl(0 0 0.1u 0 0.102u {vdd})
+* comparator on from 0.1 us, off at {T_OFF * 1e6:g} us, on again with cal_sar's enable at
+* {T_CAL_EN * 1e6:g} us; clock 1 MHz, 50 ohm, 2 ns edges
+Vzen zen_s 0 pwl(0 0 0.1u 0 0.102u {vdd} {T_OFF:.9g} {vdd} {T_OFF + 2e-9:.9g} 0 {T_CAL_EN:.9g} 0 {T_CAL_EN + 2e-9:.9g} {vdd})
 Rzen zen_s zen 1k
 Ven en_s 0 pwl(0 0 {T_CAL_EN:.9g} 0 {T_CAL_EN + 2e-9:.9g} {vdd})
 Ren en_s en 1k

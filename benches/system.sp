@@ -56,7 +56,10 @@ xdut la lb vbat_chip vctl_chip 0 ibias clk en n1s cal_done
 + v(xdut.la_p) v(xdut.lb_p) v(xdut.g) v(xdut.m) v(xdut.zs) v(xdut.open) v(xdut.cut)
 + v(xdut.xda.pg) v(xdut.xdb.pg) v(ts4) v(ts0) v(ta4) v(tb4)
 
-.options method=gear
+* Gear integration: trapezoidal steps rang after each pin edge and the ringing read as reverse
+* charge. reltol 1e-4: at 1e-3 and at 3e-4 the window's flip-flops changed state with no
+* clock edge within a single large step, and no window ever opened (see the failure log).
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 tran 1n 50u 0 5n

@@ -1,18 +1,25 @@
-zcd: trip point against trim code, and settling in calibration
+zcd: trip point against trim code, and the calibration search
 * One zcd (models tt, no mismatch), inputs at common mode 0 V: INP = +vd/2, INN = -vd/2,
-* each through 10 ohm. For every code 0..31 a dc sweep of vd (0.1 mV steps, OUT crossing
-* VCTL/2) gives the trip point. Then CAL = 1 (inputs tied to VSS inside the comparator)
-* and the code steps every 1 us, as the calibration search does: 0, 31, c_lo, c_hi, c_lo,
-* where c_lo is the last code with its trip point below 0 and c_hi the next one.
+* each through 10 ohm. First, with CAL = 1 (inputs tied to VSS inside the comparator), one
+* transient in 1 us steps: code 0, code 31, then the five decisions of the calibration
+* search (MSB first; a trial bit is kept while OUT reads 1), then code 31, the code found
+* (c) and c + 1. Then, with CAL = 0, for every code 0..31 a dc sweep of vd (0.1 mV steps,
+* OUT crossing VCTL/2) gives the trip point in use. The half unit that CAL steers puts the
+* trip point in use half an LSB above the one the search sees, so the search's code leaves
+* a residual trip point in use within about +-0.5 LSB.
 * Figures:
-*   trip_mv_codeN        trip point at code N (N = 0, 8, 15, 16, 24, 31)
+*   trip_mv_codeN        trip point in use at code N (N = 0, 8, 15, 16, 24, 31)
 *   lsb_mv               (trip(31) - trip(0)) / 31
 *   lsb_min_mv, lsb_max_mv  smallest and largest step between adjacent codes
 *   monotonic            1 when the trip point rises at every code step 0..31
-*   cal_code             c_hi, the code the search ends on at this sample
-*   cal_residual_lo_mv, cal_residual_hi_mv  trip(c_lo), trip(c_hi): what is left to trim
-*   t_cal_settle_ns      longest time from a code change to OUT settled (CAL = 1)
-*   cal_out_ok           1 when OUT ends each 1 us step at the sign the trip point gives
+*   cal_code             c, the code the search (CAL = 1) ends on
+*   cal_residual_mv      trip(c) in use: what is left after the trim
+*   cal_residual_lsb     the same in LSB (lsb_mv)
+*   cal_residual_next_mv trip(c + 1) in use: the search's zero lies between the two
+*   t_cal_settle_ns      longest time from a code change to OUT settled (CAL = 1), over
+*                        the steps 0 -> 31, 31 -> c and c -> c + 1
+*   cal_out_ok           1 when OUT (CAL = 1) reads 1 at codes 0 and c and 0 at codes 31
+*                        and c + 1
 * The bias sink is the bench's stand-in for the bias block: 1 uA from IB to VSS.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -51,6 +58,136 @@ CL out 0 50f
 
 .control
 set num_threads=1
+* ---- calibration search, CAL = 1, vd = 0: one transient, the code changed at each
+* 1 us stop (the bits switch through 1 kohm). Its vectors live in the transient plot.
+alter VCAL dc = $&vsup
+stop when time = 1u
+stop when time = 2u
+stop when time = 3u
+stop when time = 4u
+stop when time = 5u
+stop when time = 6u
+stop when time = 7u
+stop when time = 8u
+stop when time = 9u
+* 0 - 1 us: code 0
+tran 1n 10u
+let o_code0 = v(out)[length(v(out))-1] gt vhalf
+* 1 - 2 us: code 31
+alter VT4 dc = $&vsup
+alter VT3 dc = $&vsup
+alter VT2 dc = $&vsup
+alter VT1 dc = $&vsup
+alter VT0 dc = $&vsup
+resume
+let o_code31 = v(out)[length(v(out))-1] gt vhalf
+* 2 - 7 us: the search; ptr is the bit under trial
+let kept = 0
+let ptr = 16
+while ptr > 0.5
+  let trial = kept + ptr
+  let b4 = floor(trial/16)*vsup
+  let b3 = (floor(trial/8) - 2*floor(trial/16))*vsup
+  let b2 = (floor(trial/4) - 2*floor(trial/8))*vsup
+  let b1 = (floor(trial/2) - 2*floor(trial/4))*vsup
+  let b0 = (trial - 2*floor(trial/2))*vsup
+  alter VT4 dc = b4
+  alter VT3 dc = b3
+  alter VT2 dc = b2
+  alter VT1 dc = b1
+  alter VT0 dc = b0
+  resume
+  if v(out)[length(v(out))-1] gt vhalf
+    let kept = trial
+  end
+  let ptr = floor(ptr/2)
+end
+let cc = kept
+let cn = kept + 1
+let at_top = 0
+if cn > 31
+  let cn = 31
+  let at_top = 1
+end
+set cal_c = "$&cc"
+set cal_n = "$&cn"
+* 7 - 8 us: code 31 again, 8 - 9 us: code c, 9 - 10 us: code c + 1
+alter VT4 dc = $&vsup
+alter VT3 dc = $&vsup
+alter VT2 dc = $&vsup
+alter VT1 dc = $&vsup
+alter VT0 dc = $&vsup
+resume
+let b4 = floor(cc/16)*vsup
+let b3 = (floor(cc/8) - 2*floor(cc/16))*vsup
+let b2 = (floor(cc/4) - 2*floor(cc/8))*vsup
+let b1 = (floor(cc/2) - 2*floor(cc/4))*vsup
+let b0 = (cc - 2*floor(cc/2))*vsup
+alter VT4 dc = b4
+alter VT3 dc = b3
+alter VT2 dc = b2
+alter VT1 dc = b1
+alter VT0 dc = b0
+resume
+let o_codec = v(out)[length(v(out))-1] gt vhalf
+let b4 = floor(cn/16)*vsup
+let b3 = (floor(cn/8) - 2*floor(cn/16))*vsup
+let b2 = (floor(cn/4) - 2*floor(cn/8))*vsup
+let b1 = (floor(cn/2) - 2*floor(cn/4))*vsup
+let b0 = (cn - 2*floor(cn/2))*vsup
+alter VT4 dc = b4
+alter VT3 dc = b3
+alter VT2 dc = b2
+alter VT1 dc = b1
+alter VT0 dc = b0
+resume
+let o_coden = v(out)[length(v(out))-1] gt vhalf
+let calok = 1
+if o_code0 = 0
+  let calok = 0
+end
+if o_code31 = 1
+  let calok = 0
+end
+if o_codec = 0
+  let calok = 0
+end
+if at_top = 0
+  if o_coden = 1
+    let calok = 0
+  end
+end
+echo cal_code = $&cc
+echo cal_out_ok = $&calok
+* settling: last crossing of VCTL/2 in each 1 us step after its code change; each of
+* these steps changes OUT's sign when cal_out_ok = 1, and each crossing must fall inside
+* its own step
+if calok = 1
+  meas tran tc1 when v(out)=$&vhalf cross=LAST from=1u to=2u
+  meas tran tc8 when v(out)=$&vhalf cross=LAST from=8u to=9u
+  let ts = vector(3)
+  let ts[0] = tc1 - 1u
+  let ts[1] = tc8 - 8u
+  let ts[2] = 0
+  if at_top = 0
+    meas tran tc9 when v(out)=$&vhalf cross=LAST from=9u to=10u
+    let ts[2] = tc9 - 9u
+  end
+  let t_cal_settle_ns = vecmax(ts)*1e9
+  if vecmin(ts) < 0
+    echo settle_event_not_found = 1
+  end
+  echo t_cal_settle_ns = $&t_cal_settle_ns
+else
+  echo settle_not_measured = 1
+end
+
+* ---- trip point in use against code, CAL = 0 --------------------------------------
+* the stops belong to the transient; vectors made in the const plot are seen from every
+* dc plot
+delete all
+setplot const
+alter VCAL dc = 0
 let vstart = -0.03
 let vstop = 0.03
 let trips = vector(32)*0
@@ -87,7 +224,6 @@ let lsb_mv = (trips[31] - trips[0])/31*1000
 let mono = 1
 let dmin = 1
 let dmax = 0
-let clo = -1
 let c = 1
 while c < 32
   let d = trips[c] - trips[c-1]
@@ -102,175 +238,17 @@ while c < 32
   end
   let c = c + 1
 end
-let c = 0
-while c < 31
-  if trips[c] < 0
-    let clo = c
-  end
-  let c = c + 1
-end
 let lsb_min_mv = dmin*1000
 let lsb_max_mv = dmax*1000
 echo lsb_mv = $&lsb_mv
 echo lsb_min_mv = $&lsb_min_mv
 echo lsb_max_mv = $&lsb_max_mv
 echo monotonic = $&mono
-if clo < 0
-  echo cal_code_found = 0
-  let clo = 0
-end
-let chi = clo + 1
-let rlo = trips[clo]*1000
-let rhi = trips[chi]*1000
-echo cal_code = $&chi
-echo cal_residual_lo_mv = $&rlo
-echo cal_residual_hi_mv = $&rhi
-
-* calibration: CAL = 1, vd = 0; OUT must be 1 when the code's trip point is below 0.
-* Vectors of the dc plots are not seen from the transient plot: keep what the transient
-* needs in variables.
-alter Vvd dc = 0
-alter VCAL dc = $&vsup
-let code = 0
-let b4 = floor(code/16)*vsup
-let b3 = (floor(code/8) - 2*floor(code/16))*vsup
-let b2 = (floor(code/4) - 2*floor(code/8))*vsup
-let b1 = (floor(code/2) - 2*floor(code/4))*vsup
-let b0 = (code - 2*floor(code/2))*vsup
-set b0_0 = "$&b0"
-set b1_0 = "$&b1"
-set b2_0 = "$&b2"
-set b3_0 = "$&b3"
-set b4_0 = "$&b4"
-let w = trips[0] lt 0
-set want_0 = "$&w"
-let code = 31
-let b4 = floor(code/16)*vsup
-let b3 = (floor(code/8) - 2*floor(code/16))*vsup
-let b2 = (floor(code/4) - 2*floor(code/8))*vsup
-let b1 = (floor(code/2) - 2*floor(code/4))*vsup
-let b0 = (code - 2*floor(code/2))*vsup
-set b0_1 = "$&b0"
-set b1_1 = "$&b1"
-set b2_1 = "$&b2"
-set b3_1 = "$&b3"
-set b4_1 = "$&b4"
-let w = trips[31] lt 0
-set want_1 = "$&w"
-let code = clo
-let b4 = floor(code/16)*vsup
-let b3 = (floor(code/8) - 2*floor(code/16))*vsup
-let b2 = (floor(code/4) - 2*floor(code/8))*vsup
-let b1 = (floor(code/2) - 2*floor(code/4))*vsup
-let b0 = (code - 2*floor(code/2))*vsup
-set b0_2 = "$&b0"
-set b1_2 = "$&b1"
-set b2_2 = "$&b2"
-set b3_2 = "$&b3"
-set b4_2 = "$&b4"
-let w = trips[clo] lt 0
-set want_2 = "$&w"
-let code = chi
-let b4 = floor(code/16)*vsup
-let b3 = (floor(code/8) - 2*floor(code/16))*vsup
-let b2 = (floor(code/4) - 2*floor(code/8))*vsup
-let b1 = (floor(code/2) - 2*floor(code/4))*vsup
-let b0 = (code - 2*floor(code/2))*vsup
-set b0_3 = "$&b0"
-set b1_3 = "$&b1"
-set b2_3 = "$&b2"
-set b3_3 = "$&b3"
-set b4_3 = "$&b4"
-let w = trips[chi] lt 0
-set want_3 = "$&w"
-let code = clo
-let b4 = floor(code/16)*vsup
-let b3 = (floor(code/8) - 2*floor(code/16))*vsup
-let b2 = (floor(code/4) - 2*floor(code/8))*vsup
-let b1 = (floor(code/2) - 2*floor(code/4))*vsup
-let b0 = (code - 2*floor(code/2))*vsup
-set b0_4 = "$&b0"
-set b1_4 = "$&b1"
-set b2_4 = "$&b2"
-set b3_4 = "$&b3"
-set b4_4 = "$&b4"
-let w = trips[clo] lt 0
-set want_4 = "$&w"
-alter VT4 dc = $b4_0
-alter VT3 dc = $b3_0
-alter VT2 dc = $b2_0
-alter VT1 dc = $b1_0
-alter VT0 dc = $b0_0
-stop when time = 1u
-stop when time = 2u
-stop when time = 3u
-stop when time = 4u
-* one transient, the code changed at each 1 us stop; the bits switch through 1 kohm
-tran 1n 5u
-let last = v(out)[length(v(out))-1] gt vhalf
-set got_0 = "$&last"
-alter VT4 dc = $b4_1
-alter VT3 dc = $b3_1
-alter VT2 dc = $b2_1
-alter VT1 dc = $b1_1
-alter VT0 dc = $b0_1
-resume
-let last = v(out)[length(v(out))-1] gt vhalf
-set got_1 = "$&last"
-alter VT4 dc = $b4_2
-alter VT3 dc = $b3_2
-alter VT2 dc = $b2_2
-alter VT1 dc = $b1_2
-alter VT0 dc = $b0_2
-resume
-let last = v(out)[length(v(out))-1] gt vhalf
-set got_2 = "$&last"
-alter VT4 dc = $b4_3
-alter VT3 dc = $b3_3
-alter VT2 dc = $b2_3
-alter VT1 dc = $b1_3
-alter VT0 dc = $b0_3
-resume
-let last = v(out)[length(v(out))-1] gt vhalf
-set got_3 = "$&last"
-alter VT4 dc = $b4_4
-alter VT3 dc = $b3_4
-alter VT2 dc = $b2_4
-alter VT1 dc = $b1_4
-alter VT0 dc = $b0_4
-resume
-let last = v(out)[length(v(out))-1] gt vhalf
-set got_4 = "$&last"
-let calok = 1
-if $got_0 != $want_0
-  let calok = 0
-end
-if $got_1 != $want_1
-  let calok = 0
-end
-if $got_2 != $want_2
-  let calok = 0
-end
-if $got_3 != $want_3
-  let calok = 0
-end
-if $got_4 != $want_4
-  let calok = 0
-end
-* settling: last crossing of VCTL/2 in each 1 us step after its code change; every
-* step of the sequence changes OUT's sign, so each must have one
-let tsettle = 0
-meas tran tc1 when v(out)=$&vhalf cross=LAST from=1u to=2u
-meas tran tc2 when v(out)=$&vhalf cross=LAST from=2u to=3u
-meas tran tc3 when v(out)=$&vhalf cross=LAST from=3u to=4u
-meas tran tc4 when v(out)=$&vhalf cross=LAST from=4u to=5u
-let ts = vector(4)
-let ts[0] = tc1 - 1u
-let ts[1] = tc2 - 2u
-let ts[2] = tc3 - 3u
-let ts[3] = tc4 - 4u
-let t_cal_settle_ns = vecmax(ts)*1e9
-echo t_cal_settle_ns = $&t_cal_settle_ns
-echo cal_out_ok = $&calok
+let res = trips[$cal_c]*1000
+let resn = trips[$cal_n]*1000
+let resl = res/lsb_mv
+echo cal_residual_mv = $&res
+echo cal_residual_lsb = $&resl
+echo cal_residual_next_mv = $&resn
 .endc
 .end

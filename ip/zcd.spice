@@ -8,8 +8,9 @@
 *   CAL      1 = both internal inputs tied to VSS, each through its own switch, a copy of
 *            the switch that connects it to its pin when CAL = 0.
 *   T4..T0   trim code (T4 = MSB); v_trip rises with the code, 1.29 mV a code at tt
-*            (1.15 at ss_cold, 1.47 at ff_hot); code 16 at +0.9 mV at the four corners
-*            without mismatch.
+*            (1.15 at ss_cold, 1.47 at ff_hot). CAL also moves v_trip: with the same code,
+*            v_trip in use (CAL = 0) is half a code above v_trip while CAL = 1. Without
+*            mismatch, code 16 in use is at +1.15 mV at tt and +1.23 mV at ff_hot.
 *   IB       bias input: an external sink of about 1 uA, drawn through a diode-connected
 *            pfet to VCTL (IB sits at VCTL - 1.07 V at tt, through a series enable switch).
 *   VCTL VSS supply and ground.
@@ -19,8 +20,12 @@
 *   follows INN. Each branch carries the same fixed current I0 from matched pfets plus its
 *   share of the trim DAC, so at the trip point
 *     I(M2) / I(M1) = exp((V(INP) - V(INN)) / (n Ut)),
-*     v_trip = n Ut ln((I0 + T Iu) / (I0 + (31 - T) Iu))   (T = code, Iu = DAC unit),
-*   nearly linear in T because each DAC unit is steered to one branch or the other.
+*     v_trip = n Ut ln((I0 + (T + H/2) Iu) / (I0 + (31 - T + (1 - H)/2) Iu))
+*   (T = code, Iu = DAC unit, H = 1 in use and 0 while CAL = 1: the half unit), nearly
+*   linear in T because each DAC unit is steered to one branch or the other.
+*   Calibration. The search keeps a trial bit while OUT reads 1 with CAL = 1, so it ends
+*   on the largest code whose v_trip (H = 0) is below zero, in [-1, 0] code; in use
+*   (H = 1) the same code sits half a code higher, in [-0.5, +0.5] code.
 *   Cascodes MC1 (diode) and MC2 hold M2's drain at M1's drain voltage (both at VG), so
 *   the pair sees equal Vds, and keep M2's large drain off the high-gain node D2.
 *   Stage 2. D2 (M2's current against the I0 source) drives MN2 into node X. Two
@@ -130,7 +135,12 @@ XM2 m2d vg nnc VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=6 ad=1.74 as=1.74 pd=12.58 
 XMC1 vcn vcn vg VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC2 d2 vcn m2d VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- trim DAC: 31 unit pfets (17 nA each at tt), each its own instance --------------
+* ---- trim DAC: 31 unit pfets (13 nA each at tt), each its own instance --------------
+* and a half unit steered by CAL. The MSB is 16 separate units. The step at the major
+* carry (code 15 to 16) sums the mismatch of all 31 units: 1.26 mV mean, sigma 0.27 mV
+* (0.21 code) over 20 samples at tt. A unit of four times the area would halve that
+* sigma but load PDR with four times the gate: PDR already takes about 5 us from EN to
+* bring the unit current within 1 % (it passes 67 % at 3.9 us).
 * Bit N's 2^N units feed node dbN, steered by two minimum pfets: to M2's drain (T = 1,
 * raises v_trip) or to VG, M1's drain (T = 0). Both ends are low-impedance nodes, so the
 * DAC adds no capacitance to D2; the sum in the two branches stays constant.
@@ -144,6 +154,16 @@ XSA3 db3 t3b m2d VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1
 XSB3 db3 T3  vg  VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSA4 db4 t4b m2d VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSB4 db4 T4  vg  VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Half unit, steered by CAL: to VG while CAL = 1 (as a 0 bit), to M2's drain while
+* CAL = 0 (as a 1 bit), so v_trip in use = v_trip in the search + half a code. Two units
+* in series on the same gate and bulk (the unit at twice the length, the same device, so
+* it tracks the unit over the corners): 0.51 of a unit's current at tt, 0.52 at ff_hot;
+* the shift from CAL = 1 to CAL = 0 is 0.50 to 0.52 of the local code step at codes 13
+* to 18 at tt, 0.51 to 0.53 at ff_hot (no mismatch)
+XSAH dbh CAL  m2d VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSBH dbh calb vg  VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XUH_0  uhm pdr VCTL VCTL zcd_unit
+XUH_1  dbh pdr uhm  VCTL zcd_unit
 XU0_0  db0 pdr VCTL VCTL zcd_unit
 XU1_0  db1 pdr VCTL VCTL zcd_unit
 XU1_1  db1 pdr VCTL VCTL zcd_unit
@@ -206,7 +226,7 @@ XNO yb EN outb VCTL VSS bc_nand2 wn=0.84 wp=0.84
 XIO outb OUT VCTL VSS bc_inv wn=1 wp=2
 .ends zcd
 
-* DAC unit source: pfet_01v8 W/L = 0.42/12 (17 nA at tt): long L for moderate inversion
+* DAC unit source: pfet_01v8 W/L = 0.42/12 (13 nA at tt): long L for moderate inversion
 * and for matching between units
 .subckt zcd_unit D G S B
 XM D G S B sky130_fd_pr__pfet_01v8 L=12 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -11,7 +11,10 @@
 // analog side obeys therefore restarts the search from its first bit.
 //
 // Timing from EN rising: 2 clocks of synchroniser, 1 clock to raise CAL and set the first trial
-// bit, 5 decisions: DONE on the 8th rising edge of CLK after EN (8 us at 1 MHz).
+// bit, SETTLE clocks for the comparators (enabled with EN) to settle with their inputs tied to
+// VSS, 5 decisions: DONE on the 12th rising edge of CLK after EN (12 us at 1 MHz). The
+// comparators' trim DAC takes about 5 us from EN to settle within 1 %; the first decision
+// comes 7 us after EN.
 `timescale 1ns / 1ps
 
 module cal_sar (
@@ -25,6 +28,7 @@ module cal_sar (
     output logic       DONE   // codes final and held
 );
     localparam logic [4:0] MID = 5'b10000;  // first trial: the MSB
+    localparam int SETTLE = 4;              // clocks with CAL high before the first decision
 
     // Reset synchroniser: asserts with EN low at once, releases two clock edges after EN rises.
     logic [1:0] sync;
@@ -34,8 +38,9 @@ module cal_sar (
     end
     wire rst_n = sync[1];
 
-    // One-hot pointer to the bit under trial.
+    // One-hot pointer to the bit under trial; settle counts the clocks before the first decision.
     logic [4:0] bit_ptr;
+    logic [2:0] settle;
 
     // One decision of one search: keep the trial bit if the comparator still reads 1, then set
     // the next bit as the new trial.
@@ -52,6 +57,7 @@ module cal_sar (
             T_A     <= MID;
             T_B     <= MID;
             bit_ptr <= MID;
+            settle  <= 3'd0;
             CAL     <= 1'b0;
             DONE    <= 1'b0;
         end else if (!CAL && !DONE) begin
@@ -60,6 +66,9 @@ module cal_sar (
             T_A     <= MID;
             T_B     <= MID;
             bit_ptr <= MID;
+            settle  <= 3'd0;
+        end else if (CAL && settle != SETTLE[2:0]) begin
+            settle  <= settle + 3'd1; // comparators settle on the first trial code
         end else if (CAL) begin
             T_S     <= step(T_S, bit_ptr, CMP[0]);
             T_A     <= step(T_A, bit_ptr, CMP[1]);

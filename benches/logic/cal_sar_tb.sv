@@ -67,7 +67,7 @@ module cal_sar_tb;
         time t_done;
         fork
             begin wait (done === 1'b1); end
-            begin #20000; end
+            begin #24000; end
         join_any
         disable fork;
         if (done !== 1'b1) begin
@@ -75,7 +75,7 @@ module cal_sar_tb;
             return;
         end
         t_done = $time;
-        if (t_done - t_en > 8500) fail({name, ": DONE later than 8 clocks after EN"});
+        if (t_done - t_en > 12500) fail({name, ": DONE later than 12 clocks after EN"});
         if (cal !== 1'b0) fail({name, ": CAL still high with DONE"});
         if (t_s !== expected(vos[0])) fail($sformatf("%s: T_S %0d, expected %0d", name, t_s, expected(vos[0])));
         if (t_a !== expected(vos[1])) fail($sformatf("%s: T_A %0d, expected %0d", name, t_a, expected(vos[1])));
@@ -112,7 +112,7 @@ module cal_sar_tb;
         vos[0] = 3.3; vos[1] = -7.6; vos[2] = 11.2;
         en = 1'b0; #2000;
         en = 1'b1;
-        #4000;                          // search under way (EN synchronised, bits deciding)
+        #7600;                          // search under way (EN synchronised, bits deciding)
         @(posedge clk); #50;            // just after a clock edge
         en = 1'b0; garble = 1'b1;
         #10;

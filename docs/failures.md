@@ -61,11 +61,49 @@ Each failure met while designing Broadcoil: what failed, its cause, the fix. New
 20. **Bench: the excursion pin current read 7.5 mA.** That was the bench's 3 pF pin capacitor
     being charged. Fix: a 0 V source in series with the comparator's pin alone.
 
+21. **Mirror ratios off by 1.4 times, and a model bin that stops ngspice.** pfet mirrors of
+    unequal total width came out about 1.4 times the intended ratio; W = 4 to 5 um at
+    L = 4 um selects a bin whose Vsat is negative. Fix: identical W = 2 / L = 4 um units as
+    separate instances throughout the pfet bias line.
+22. **Output stalled near the trip point** (X hung at 1.0 V for over 200 ns at -2 mV).
+    Follower leakage absorbed the small overdrive current. Fix: the output device's
+    threshold placed inside X's dead band.
+23. **Oscillation at ff_hot** (a 22 ns period near the trip point, 20 uA). X's low clamp sat
+    near the output device's threshold. Fix: a standard pfet follower and an output device
+    copied from the gain device (1.5 ns slower on rising edges).
+24. **Slow recovery (100 to 190 ns) after large negative steps.** The L = 2 um input device's
+    channel charge moved VG by about 100 mV. Fix: L = 1 um, 1 uA a branch, no bootstrap
+    capacitor.
+25. **Too slow at 0.5 uA a branch** (6 to 10 ns at 20 mV). Fix: 1 uA a branch; the pin
+    current is then 0.95 uA an input, over its 0.5 uA aim (open).
+26. **Step delay still 5.8 to 8.5 ns at 20 mV** against the block budget of 3 ns (second
+    round). Open; the diode comparators see their input a few mV past the trip point a
+    quarter period before each window, so their delay does not delay the pfet.
+
+## Window timer, latch, bias
+
+27. **Node names collided.** ngspice is case-insensitive, so internal `ck`/`q` were the ports
+    `CK`/`Q` and `run`/`open` were `RUN`/`OPEN`; the clock inverter drove the clock input and
+    no pulse got through. Fix: internal nodes renamed (`cki`, `qi`, `runi`, `openi`).
+28. **Flip-flops changed state with no clock edge** under trapezoidal integration on large
+    steps, and under gear at the default tolerance the window's start flop flipped about
+    30 ns into each window (a false tau, windows ended early, double windows at ss_cold).
+    Fix in the window bench: gear with trtol = 1 and reltol = 1e-4, checked against a
+    0.5 ns maximum step; the tau capacitor was then set again.
+29. **The period ramp's current was 0.43 uA, not 0.25 uA** (W = 0.5, L = 4: narrow-width
+    effect), so the timeout fired at 730 ns and no window ever opened. Fix: L = 8 um and
+    capacitors set from simulation.
+30. **The first rising edge after RUN was judged a short period** (the ramps had not charged).
+    Fix: ramps held in reset while RUN is low; a flop enables the check after the first
+    rising edge.
+31. **That enable flop was clocked on the same edge as the check flop**, so its reset released
+    just after the clock. Fix: it is clocked at the end of the edge pulse.
+
 ## Calibration logic and flow
 
-21. **The flow's slack read 0.0000 ns at both corners.** `sta::worst_slack_cmd` returned 0
+32. **The flow's slack read 0.0000 ns at both corners.** `sta::worst_slack_cmd` returned 0
    in the flow script's OpenSTA session. Fix: `report_worst_slack -max/-min`, parsed, with
    an error when the line is missing; slow 0.889 ns, fast 0.146 ns (flow bench).
-22. **The logic bench's reset test counted 560 unknown outputs that were all known.** Icarus 13
+33. **The logic bench's reset test counted 560 unknown outputs that were all known.** Icarus 13
    returns 1 for `$isunknown` of a concatenation of known signals. Fix: each output is
    tested on its own.
