@@ -33,8 +33,9 @@ pytest:
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)
 
-bench: rtl
-	$(SIGNOFF) sim $(CONFIG) $(B) --corner $(CORNER)
+# block benches are plain decks, run at a product corner by benches/run_block.sh
+bench:
+	bash benches/run_block.sh $(B) $(CORNER)
 
 offset: rtl
 	$(SIGNOFF) sim $(CONFIG) offset --corner $(CORNER)
@@ -42,19 +43,20 @@ offset: rtl
 clean:
 	rm -rf build spec
 
-# ---- review runs at tt (make targets, not rows; results in docs/review.md) ----------------
+# ---- review runs (make targets, not rows; results in docs/review.md) ----------------
 REVIEW_SIM = $(SIGNOFF) sim $(CONFIG) system --corner tt
+REVIEW_SIM_FF = $(SIGNOFF) sim $(CONFIG) system --corner ff_hot
 
 # R1: a window at every vC peak (N = 1) against every third (N = 3, make sim)
 review-n1: rtl
 	$(REVIEW_SIM) --at nstrap=1 --out build/review/n1
 
-# R5: EN falls at a vC peak (30.000 us) and in a window at a current peak (30.765 us), and
+# R5 (at ff_hot): EN falls at a vC peak (30.000 us) and in a window at a current peak (30.765 us), and
 # rises 5 us later
 review-en-vcpeak: rtl
-	$(REVIEW_SIM) --at t_off=30e-6 --out build/review/en_vcpeak
+	$(REVIEW_SIM_FF) --at t_off=30e-6 --out build/review/en_vcpeak
 review-en-ipeak: rtl
-	$(REVIEW_SIM) --at t_off=30.765e-6 --out build/review/en_ipeak
+	$(REVIEW_SIM_FF) --at t_off=30.765e-6 --out build/review/en_ipeak
 
 # R4: a 50 ns, 30 mA current pulse into LA just after calibration ends (a zcd_s glitch)
 review-glitch: rtl

@@ -3,8 +3,9 @@
 Run by signoff after each run of the deck (post), from the project's root, with SIGNOFF_DIR
 set to the run's folder; or by hand: python3 benches/system_post.py RUN_FOLDER [VDD] [EMF].
 Prints `name = value` lines. The figures come in groups (calibration, power, control
-current, windows, review); a group that cannot be measured prints `error: ...` with the
-reason instead of its figures, the others are still printed, and the exit status is 1.
+current, reverse charge: the rows; then the review figures); a group that cannot be measured
+prints `error: ...` with the reason instead of its figures, the others are still printed, and
+the exit status is 1 when a row's group failed.
 """
 
 import os
@@ -129,7 +130,10 @@ def review(run):
     for tw in opens:
         later = closes[closes > tw]
         if later.size and later[0] < t[-1] - 300e-9:
-            shifts.append(m.peak_offset(t, i_tank, tw, later[0]))
+            try:
+                shifts.append(m.peak_offset(t, i_tank, tw, later[0]))
+            except m.MeasureError:
+                pass  # no current peak near this window (a window at small current)
     if shifts:
         out += [("window_centre_ns_mean", 1e9 * float(np.mean(shifts))),
                 ("window_centre_ns_worst", 1e9 * float(max(shifts, key=abs)))]
@@ -161,7 +165,10 @@ def idle(run):
             ("i_ctrl_all_ua", 1e6 * m.mean(t, i_ctl, run.t_en, t[-1]))]
 
 
-GROUPS = [calibration, power, control_current, reverse, review, common_mode, idle]
+# Groups whose figures are rows of the specification: one that cannot be measured makes the
+# run fail. The others are review figures: their errors are printed, and the rows stand.
+ROW_GROUPS = [calibration, power, control_current, reverse]
+GROUPS = ROW_GROUPS + [review, common_mode, idle]
 
 
 def main(argv):
@@ -179,7 +186,8 @@ def main(argv):
                 print(f"{name} = {value:.6g}")
         except m.MeasureError as err:
             print(f"error: {group.__name__}: {err}")
-            status = 1
+            if group in ROW_GROUPS:
+                status = 1
     return status
 
 

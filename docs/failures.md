@@ -77,33 +77,63 @@ Each failure met while designing Broadcoil: what failed, its cause, the fix. New
 25. **Too slow at 0.5 uA a branch** (6 to 10 ns at 20 mV). Fix: 1 uA a branch; the pin
     current is then 0.95 uA an input, over its 0.5 uA aim (open).
 26. **Step delay still 5.8 to 8.5 ns at 20 mV** against the block budget of 3 ns (second
-    round). Open; the diode comparators see their input a few mV past the trip point a
-    quarter period before each window, so their delay does not delay the pfet.
+    round). Open. In the system bench at tt (gear, reltol 1e-4, second-round comparator) every
+    window's pfet turned on 0.35 to 0.60 ns after S_R turned off: the diode comparator had
+    tripped before the window, as S_R's drop puts the falling pin about 2.5 mV below VSS at
+    the current peak.
+
+27. **Trimmed offset up to 1.79 mV at tt** (offset bench, 20 samples; limit 2 mV). The
+    search ends on the largest code whose trip point is below zero, so the residual lies in
+    [-1, 0] LSB, and the step is widest at the major carry (code 15 to 16). Fix: a half-unit
+    trim cell steered by CAL (to VG while calibrating, to M2's drain in use) moves the
+    residual to [-0.5, +0.5] LSB: 0.72 mV at tt, 0.57 mV at ff_hot, 0.65 mV at ss_cold.
+28. **A wider and longer DAC unit (W = 0.84, L = 24) has no model in the kit.** Fix: the half
+    cell is two L = 12 units in series (0.51 of a unit at tt).
+29. **The trim DAC settles about 5 us after EN (67 % at 3.9 us), but the search decided its
+    MSB 4 us after EN**, and the offset bench never showed it (it enabled the comparator 21 us
+    before the search). Fix: cal_sar holds CAL for 4 clocks before the first decision (DONE
+    12 us after EN), and the offset bench enables the comparator and the search together.
+30. **Bench: the trim bench's transient stop points stayed active in the later dc sweeps, and
+    its pass check assumed the search sees the in-use trip points.** Fix: `delete all` and
+    `setplot const` before the dc loop; the bench runs the search itself with CAL = 1.
 
 ## Window timer, latch, bias
 
-27. **Node names collided.** ngspice is case-insensitive, so internal `ck`/`q` were the ports
+31. **Node names collided.** ngspice is case-insensitive, so internal `ck`/`q` were the ports
     `CK`/`Q` and `run`/`open` were `RUN`/`OPEN`; the clock inverter drove the clock input and
     no pulse got through. Fix: internal nodes renamed (`cki`, `qi`, `runi`, `openi`).
-28. **Flip-flops changed state with no clock edge** under trapezoidal integration on large
+32. **Flip-flops changed state with no clock edge** under trapezoidal integration on large
     steps, and under gear at the default tolerance the window's start flop flipped about
     30 ns into each window (a false tau, windows ended early, double windows at ss_cold).
     Fix in the window bench: gear with trtol = 1 and reltol = 1e-4, checked against a
     0.5 ns maximum step; the tau capacitor was then set again.
-29. **The period ramp's current was 0.43 uA, not 0.25 uA** (W = 0.5, L = 4: narrow-width
+33. **The period ramp's current was 0.43 uA, not 0.25 uA** (W = 0.5, L = 4: narrow-width
     effect), so the timeout fired at 730 ns and no window ever opened. Fix: L = 8 um and
     capacitors set from simulation.
-30. **The first rising edge after RUN was judged a short period** (the ramps had not charged).
+34. **The first rising edge after RUN was judged a short period** (the ramps had not charged).
     Fix: ramps held in reset while RUN is low; a flop enables the check after the first
     rising edge.
-31. **That enable flop was clocked on the same edge as the check flop**, so its reset released
+35. **That enable flop was clocked on the same edge as the check flop**, so its reset released
     just after the clock. Fix: it is clocked at the end of the edge pulse.
+
+## Whole receiver
+
+36. **No window opened in the system bench** (three 50 us runs at tt: trapezoidal, gear at
+    reltol 1e-3, gear at reltol 3e-4). The window's flip-flops (both the transmission-gate
+    flop and a static six-NAND flop tried in its place) changed state within one large time
+    step with no clock edge: the whole-period check's flag set itself, which cleared the
+    hold-off again at every period. Fix for now: the system bench runs gear at reltol 1e-4
+    (windows open; 62 minutes a run at tt). Open: a window whose flops hold their state at
+    the looser tolerance, so the bench can run faster.
+37. **The system deck's `.meas` in `.control` compared with `{vdd/2}`**, which ngspice does not
+    evaluate there: the measure failed (seen in a 4 us copy of the deck). Fix: t_cal_us is
+    measured by the post script from the saved waveforms.
 
 ## Calibration logic and flow
 
-32. **The flow's slack read 0.0000 ns at both corners.** `sta::worst_slack_cmd` returned 0
+38. **The flow's slack read 0.0000 ns at both corners.** `sta::worst_slack_cmd` returned 0
    in the flow script's OpenSTA session. Fix: `report_worst_slack -max/-min`, parsed, with
    an error when the line is missing; slow 0.889 ns, fast 0.146 ns (flow bench).
-33. **The logic bench's reset test counted 560 unknown outputs that were all known.** Icarus 13
+39. **The logic bench's reset test counted 560 unknown outputs that were all known.** Icarus 13
    returns 1 for `$isunknown` of a concatenation of known signals. Fix: each output is
    tested on its own.
