@@ -16,11 +16,12 @@ Broadcoil system bench: the whole receiver from a dead tank, 50 us
 
 .param nstrap=0
 * Review variants (signoff sim ... --at NAME=VALUE): emf, the EMF peak; t_off, EN falls there
-* and rises 5 us later (beyond the run: never); iglitch, a 50 ns current pulse into LA at the
-* end of calibration (a glitch on zcd_s).
+* and rises 5 us later (beyond the run: never); iglitch, a 50 ns current pulse into LA at
+* t_glitch, just after calibration ends (12.5 us at tt): a glitch on zcd_s.
 .param emf=0.15
 .param t_off=1
 .param iglitch=0
+.param t_glitch=12.52e-6
 
 * ---- tank: a floating loop LA - L_R - R_SER - EMF - C_R - LB ----
 Lr la n0 10u
@@ -47,7 +48,7 @@ Ven en_src 0 pwl(0 0 1u 0 1.002u {vdd} {t_off} {vdd} {t_off+2n} 0 {t_off+5u} 0 {
 Ren en_src en 1k
 Vn1 n1_src 0 {nstrap*vdd}
 Rn1 n1_src n1s 1k
-Iglitch 0 la pulse(0 {iglitch} 8.52u 2n 2n 50n 1)
+Iglitch 0 la pulse(0 {iglitch} {t_glitch} 2n 2n 50n 1)
 
 xdut la lb vbat_chip vctl_chip 0 ibias clk en n1s cal_done
 + ts4 ts3 ts2 ts1 ts0 ta4 ta3 ta2 ta1 ta0 tb4 tb3 tb2 tb1 tb0 broadcoil
