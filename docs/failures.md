@@ -129,11 +129,15 @@ Each failure met while designing Broadcoil: what failed, its cause, the fix. New
     evaluate there: the measure failed (seen in a 4 us copy of the deck). Fix: t_cal_us is
     measured by the post script from the saved waveforms.
 
+38. **At ss_cold the system's power never settled** (clean-clone sign-off run: 14 windows in
+    50 us against 25 at tt, the four 3 us pattern means spread 124 %; reverse charge 0.33 %,
+    dead times 0.27 to 0.55 ns). Cause not yet found; open (signoff/pending).
+
 ## Calibration logic and flow
 
-38. **The flow's slack read 0.0000 ns at both corners.** `sta::worst_slack_cmd` returned 0
+39. **The flow's slack read 0.0000 ns at both corners.** `sta::worst_slack_cmd` returned 0
    in the flow script's OpenSTA session. Fix: `report_worst_slack -max/-min`, parsed, with
    an error when the line is missing; slow 0.889 ns, fast 0.146 ns (flow bench).
-39. **The logic bench's reset test counted 560 unknown outputs that were all known.** Icarus 13
+40. **The logic bench's reset test counted 560 unknown outputs that were all known.** Icarus 13
    returns 1 for `$isunknown` of a concatenation of known signals. Fix: each output is
    tested on its own.
