@@ -54,7 +54,7 @@ f3dbc97 had not finished when this page was written.
 | offset_trimmed | <= 2 mV, every corner, 20 samples | 0.72 / 0.65 / 0.69 / 0.57 mV worst (tt / ss_cold / ss_hot / ff_hot); 0.76 mV worst at +15 and +30 mV common mode | sign-off run |
 | offset_untrimmed (reported) | | mean 1.6 mV, sigma 2.2 mV at each corner | sign-off run |
 | efficiency_typ | >= 50 % at tt | 76.2 % (682 uW into vBAT, net) | system deck, tt |
-| efficiency | >= 40 %, every corner | tt 76.2 %; other corners not yet run on the system deck (power path alone, bridge bench: 78.6 to 81.2 %) | system deck, tt |
+| efficiency | >= 40 %, every corner | tt 76.2 % (system deck, tt); ss_cold: not measured, the power never settled (14 windows in 50 us; sign-off run); ss_hot, ff_hot not finished (power path alone, bridge bench: 78.6 to 81.2 %) | system deck, tt; sign-off run |
 | reverse_charge | <= 2 %, worst cycle | 0.40 % at tt (median 0.39 %, 25 windows) | system deck, tt |
 | cal_time | <= 20 us | 7.5 us at tt (that design; 11.5 us with the settling clocks, glitch run below) | system deck, tt |
 | startup | <= 30 us | 11.8 us at tt | system deck, tt |
