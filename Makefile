@@ -51,12 +51,12 @@ REVIEW_SIM_FF = $(SIGNOFF) sim $(CONFIG) system --corner ff_hot
 review-n1: rtl
 	$(REVIEW_SIM) --at nstrap=1 --out build/review/n1
 
-# R5 (at ff_hot): EN falls at a vC peak (30.000 us) and in a window at a current peak (30.765 us), and
-# rises 5 us later
+# R5 (at ff_hot): after 30 us, EN falls at the first rising edge of zcd_s (a vC peak), or
+# 15 ns after the first window opens (the current peak), and rises 5 us later
 review-en-vcpeak: rtl
-	$(REVIEW_SIM_FF) --at t_off=30e-6 --out build/review/en_vcpeak
+	$(REVIEW_SIM_FF) --at trig=1 --at t_arm=30e-6 --out build/review/en_vcpeak
 review-en-ipeak: rtl
-	$(REVIEW_SIM_FF) --at t_off=30.765e-6 --out build/review/en_ipeak
+	$(REVIEW_SIM_FF) --at trig=2 --at t_arm=30e-6 --out build/review/en_ipeak
 
 # R4: a 50 ns, 30 mA current pulse into LA just after calibration ends (a zcd_s glitch)
 review-glitch: rtl
@@ -66,4 +66,14 @@ review-glitch: rtl
 review-no-emf: rtl
 	$(REVIEW_SIM) --at emf=0 --out build/review/no_emf
 
-.PHONY: review-n1 review-en-vcpeak review-en-ipeak review-glitch review-no-emf
+# Second review, case 1: about 2 mV of offset on zcd_s (tests/cases/zcd_s_offset_2mv.patch,
+# applied to a copy of the sources in build/review/zcd_s_offset/tree)
+ZSOS := build/review/zcd_s_offset
+review-zcd-s-offset:
+	rm -rf $(ZSOS)/tree && mkdir -p $(ZSOS)/tree
+	cp -r ip benches rtl signoff Makefile $(ZSOS)/tree/
+	patch -p1 -d $(ZSOS)/tree < tests/cases/zcd_s_offset_2mv.patch
+	$(MAKE) -C $(ZSOS)/tree rtl
+	cd $(ZSOS)/tree && $(SIGNOFF) sim $(CONFIG) system --corner tt --out ../run
+
+.PHONY: review-n1 review-en-vcpeak review-en-ipeak review-glitch review-no-emf review-zcd-s-offset

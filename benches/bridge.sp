@@ -4,12 +4,12 @@ Bridge power path with a real coil: S_R, its driver, ground pair, clamp and two 
 .temp 27
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
-.include /work/main/ip/gates.spice
-.include /work/main/ip/sr_switch.spice
-.include /work/main/ip/sr_driver.spice
-.include /work/main/ip/ground_pair.spice
-.include /work/main/ip/cm_clamp.spice
-.include /work/main/ip/active_diode.spice
+.include ../ip/gates.spice
+.include ../ip/sr_switch.spice
+.include ../ip/sr_driver.spice
+.include ../ip/ground_pair.spice
+.include ../ip/cm_clamp.spice
+.include ../ip/active_diode.spice
 
 * Window timing (the window block's role): every third half cycle (1.5 us) a window of
 * tau = N vEMF / (8 vBAT f) with N = 3 (31 ns at 1.8 V, 35 ns at 1.62 V, 28 ns at 1.98 V)

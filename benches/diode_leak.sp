@@ -4,8 +4,8 @@ active_diode off-leakage from VBAT into a grounded pin, and its share of the del
 .temp 85
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
 
-.include /work/main/ip/gates.spice
-.include /work/main/ip/active_diode.spice
+.include ../ip/gates.spice
+.include ../ip/active_diode.spice
 
 * Delivered charge per window period: about 24 mA x 31 ns per 1.5 us.
 .param qdel=744p

@@ -4,7 +4,7 @@ ground_pair: on-resistance of the conducting nfet and off-leakage of the other, 
 .temp 27
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
-.include /work/main/ip/ground_pair.spice
+.include ../ip/ground_pair.spice
 
 * Inside a window on side A: LA at vBAT (the gate of MGB), LB 20 mV off VSS, as the loop
 * current returns through MGB. The ammeter on LB gives R_on of MGB (20 mV / I); the one on

@@ -241,6 +241,29 @@ def reverse_share(t, i_in, windows, cycle=1.5e-6):
     return max(shares), shares
 
 
+def charge_per_cycle(t, i, windows, cycle=1.5e-6):
+    """Charge of the positive part of i in each whole switching cycle around a window.
+
+    Each window time opens a cycle [t_w - cycle/2, t_w + cycle/2); a cycle cut by the record's
+    ends is left out. Returns the list of charges, in coulombs, in the windows' order.
+    """
+    t, i = _check(t, i)
+    windows = np.asarray(windows, dtype=float)
+    if windows.size == 0:
+        raise MeasureError("no switching cycle to judge")
+    pos = np.clip(i, 0.0, None)
+    out = []
+    for tw in windows:
+        t0 = max(tw - cycle / 2, t[0])
+        t1 = min(tw + cycle / 2, t[-1])
+        if t1 - t0 < 0.9 * cycle:
+            continue
+        out.append(integral(t, pos, t0, t1))
+    if not out:
+        raise MeasureError("no whole switching cycle in the record")
+    return out
+
+
 def intervals_above(t, y, level):
     """(start, end) pairs of the intervals in which y > level."""
     t, y = _check(t, y)

@@ -19,7 +19,7 @@ out="$root/build/blocks/$bench/$corner"
 mkdir -p "$out"
 sed -e "s#^\.lib .*sky130\.lib\.spice.*#.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $proc#" \
     -e "s#^\.param vdd=.*#.param vdd=$vdd#" -e "s#^\.temp .*#.temp $temp#" \
-    -e "s#/work/main/#$root/#g" "$deck" > "$out/$bench.sp"
+    -e "s#^\.include \.\./ip/#.include $root/ip/#" "$deck" > "$out/$bench.sp"
 cd "$out"
 ngspice -b "$bench.sp" > "$bench.log" 2>&1 || { tail -20 "$bench.log"; echo "error: ngspice failed"; exit 1; }
 grep -E '^[A-Za-z_][A-Za-z0-9_]* += ' "$bench.log" | grep -v ' from=\| at=\|targ=' || true

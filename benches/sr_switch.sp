@@ -4,9 +4,9 @@ sr_switch with sr_driver: on-resistance, drive charge per open-close cycle, gate
 .temp 27
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
-.include /work/main/ip/gates.spice
-.include /work/main/ip/sr_switch.spice
-.include /work/main/ip/sr_driver.spice
+.include ../ip/gates.spice
+.include ../ip/sr_switch.spice
+.include ../ip/sr_driver.spice
 
 * Supplies. VCTL has its own source so the driver's charge is measured alone.
 Vctl vctl 0 {vdd}

@@ -17,11 +17,14 @@ Broadcoil system bench: the whole receiver from a dead tank, 50 us
 .param nstrap=0
 * Review variants (signoff sim ... --at NAME=VALUE): emf, the EMF peak; t_off, EN falls there
 * and rises 5 us later (beyond the run: never); iglitch, a 50 ns current pulse into LA at
-* t_glitch, just after calibration ends (12.5 us at tt): a glitch on zcd_s.
+* t_glitch, just after calibration ends (12.5 us at tt): a glitch on zcd_s; trig with t_arm,
+* EN falls at an event after t_arm and rises 5 us later (see EN below).
 .param emf=0.15
 .param t_off=1
 .param iglitch=0
 .param t_glitch=12.52e-6
+.param trig=0
+.param t_arm=30e-6
 
 * ---- tank: a floating loop LA - L_R - R_SER - EMF - C_R - LB ----
 Lr la n0 10u
@@ -44,7 +47,21 @@ Iref 0 ibias 1u
 Rref ibias 0 10meg
 Vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 Rclk clk_src clk 50
-Ven en_src 0 pwl(0 0 1u 0 1.002u {vdd} {t_off} {vdd} {t_off+2n} 0 {t_off+5u} 0 {t_off+5.002u} {vdd})
+Ven en_pwl 0 pwl(0 0 1u 0 1.002u {vdd} {t_off} {vdd} {t_off+2n} 0 {t_off+5u} 0 {t_off+5.002u} {vdd})
+* EN off on an event (review variant trig): after t_arm, the first rising edge of zcd_s
+* (trig = 1: a vC peak) or the first window opening plus 15 ns (trig = 2: the current
+* peak, half of tau) takes EN low for 5 us. hit latches the event; ramp counts 1 V/us from
+* it; off has a 1 ns edge. trig = 0 (the rows): off stays 0 and EN is the pwl above.
+Btrg trg 0 V = (time > {t_arm}) * ( ({trig} == 1) * (v(xdut.zs) > {vdd/2}) + ({trig} == 2) * (v(xdut.open) > {vdd/2}) )
+Bhit hit0 0 V = (v(hit) > 0.5) + (v(hit) <= 0.5) * (v(trg) > 0.5)
+Rhit hit0 hit 1k
+Chit hit 0 10f
+Gramp 0 ramp hit 0 1u
+Cramp ramp 0 1p
+Boff off0 0 V = (v(ramp) > {0.015*(trig == 2)}) * (v(ramp) < {0.015*(trig == 2) + 5})
+Roff off0 off 1k
+Coff off 0 1p
+Ben en_src 0 V = v(en_pwl) * (1 - v(off))
 Ren en_src en 1k
 Vn1 n1_src 0 {nstrap*vdd}
 Rn1 n1_src n1s 1k
@@ -56,6 +73,7 @@ xdut la lb vbat_chip vctl_chip 0 ibias clk en n1s cal_done
 .save i(vil) v(en) v(cal_done) i(vbat) i(vibat) i(victl) v(vrail)
 + v(xdut.la_p) v(xdut.lb_p) v(xdut.g) v(xdut.m) v(xdut.zs) v(xdut.open) v(xdut.cut)
 + v(xdut.xda.pg) v(xdut.xdb.pg) v(ts4) v(ts0) v(ta4) v(tb4)
++ @m.xdut.xda.xmp.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xdb.xmp.msky130_fd_pr__pfet_01v8[ibd]
 
 * Gear integration: trapezoidal steps rang after each pin edge and the ringing read as reverse
 * charge. reltol 1e-4: at 1e-3 and at 3e-4 the window's flip-flops changed state with no

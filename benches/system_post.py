@@ -22,6 +22,7 @@ PATTERN = 3e-6     # two windows at N = 3: one on each side
 CYCLE = 1.5e-6     # one switching cycle: three half periods
 VTH_ON = 0.4       # a gate this far past its source counts as conducting, V
 PIN_MARGIN = 0.3   # pins may exceed vBAT by this only briefly (architecture: interlocks)
+IBD = "@m.xdut.{}.xmp.msky130_fd_pr__pfet_01v8[ibd]"  # a main pfet's drain junction current
 
 
 class Run:
@@ -155,6 +156,17 @@ def common_mode(run):
     return [("pin_cm_mv_max", 1e3 * float(np.max(np.abs(cm))))]
 
 
+def junction(run):
+    """Forward drain-to-nwell junction charge of the two main pfets per switching cycle
+    (design review R6: in silicon that charge is injected into the substrate). The device
+    model reports the junction current as ibd, positive when forward biased."""
+    t = run.t
+    opens, _ = run.windows()
+    ja, jb = run.v(IBD.format("xda"), IBD.format("xdb"))
+    q = m.charge_per_cycle(t, np.clip(ja, 0.0, None) + np.clip(jb, 0.0, None), opens, CYCLE)
+    return [("qj_drain_nwell_pc_max", 1e12 * max(q))]
+
+
 def idle(run):
     """Highest pin voltage and mean control current over the record after enable."""
     t = run.t
@@ -168,7 +180,7 @@ def idle(run):
 # Groups whose figures are rows of the specification: one that cannot be measured makes the
 # run fail. The others are review figures: their errors are printed, and the rows stand.
 ROW_GROUPS = [calibration, power, control_current, reverse]
-GROUPS = ROW_GROUPS + [review, common_mode, idle]
+GROUPS = ROW_GROUPS + [review, common_mode, junction, idle]
 
 
 def main(argv):

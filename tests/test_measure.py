@@ -181,3 +181,25 @@ def test_system_post_refuses_a_raw_without_its_vectors(tmp_path, capsys):
     assert "eff_pct" not in printed
     # no raw file at all
     assert system_post.main(["post", str(tmp_path / "none"), "1.8"]) == 1
+
+
+def test_charge_per_cycle_counts_forward_part_per_window():
+    t = np.linspace(0.0, 6e-6, 60001)
+    i = np.zeros_like(t)
+    # 1 uA for 100 ns in the cycle around 1.5 us, 3 uA for 100 ns in the one around 3 us,
+    # and a reverse current (negative) that must not count
+    i[(t >= 1.4e-6) & (t < 1.5e-6)] = 1e-6
+    i[(t >= 3.0e-6) & (t < 3.1e-6)] = 3e-6
+    i[(t >= 2.0e-6) & (t < 2.2e-6)] = -5e-6
+    q = m.charge_per_cycle(t, i, [1.5e-6, 3.0e-6], 1.5e-6)
+    assert q[0] == pytest.approx(0.1e-12, rel=2e-3)
+    assert q[1] == pytest.approx(0.3e-12, rel=2e-3)
+    # windows given in the other order give the charges in that order
+    q2 = m.charge_per_cycle(t, i, [3.0e-6, 1.5e-6], 1.5e-6)
+    assert q2[0] == pytest.approx(q[1]) and q2[1] == pytest.approx(q[0])
+    # a window whose cycle runs past the record is left out; none whole fails
+    assert len(m.charge_per_cycle(t, i, [1.5e-6, 5.9e-6], 1.5e-6)) == 1
+    with pytest.raises(m.MeasureError):
+        m.charge_per_cycle(t, i, [5.9e-6], 1.5e-6)
+    with pytest.raises(m.MeasureError):
+        m.charge_per_cycle(t, i, [], 1.5e-6)
