@@ -22,7 +22,7 @@ PATTERN = 3e-6     # two windows at N = 3: one on each side
 CYCLE = 1.5e-6     # one switching cycle: three half periods
 VTH_ON = 0.4       # a gate this far past its source counts as conducting, V
 PIN_MARGIN = 0.3   # pins may exceed vBAT by this only briefly (architecture: interlocks)
-IBD = "@m.xdut.{}.xmp.msky130_fd_pr__pfet_01v8[ibd]"  # a main pfet's drain junction current
+IBD = "i(@m.xdut.{}.xmp.msky130_fd_pr__pfet_01v8[ibd])"  # a main pfet's drain junction current
 
 
 class Run:
@@ -152,6 +152,13 @@ def common_mode(run):
     if t_done.size == 0 or edges[edges > t_done[0]].size == 0:
         raise m.MeasureError("no zcd_s edge after calibration")
     edges = edges[edges > t_done[0]]
+    en, = run.v("v(en)")
+    off = m.crossings(t, en, vdd / 2, "fall")
+    off = off[off > run.t_en]
+    if off.size:
+        edges = edges[edges < off[0]]  # while enabled (a review run may take EN low)
+        if edges.size == 0:
+            raise m.MeasureError("no zcd_s edge while enabled after calibration")
     cm = 0.5 * (np.interp(edges, t, la) + np.interp(edges, t, lb))
     return [("pin_cm_mv_max", 1e3 * float(np.max(np.abs(cm))))]
 
@@ -167,6 +174,42 @@ def junction(run):
     return [("qj_drain_nwell_pc_max", 1e12 * max(q))]
 
 
+def enable(run):
+    """EN taken low after power is up and back 5 us later (design review R5): where the fall
+    landed, how fast S_R closed, the pins while disabled, and the restart."""
+    t, vdd = run.t, run.vdd
+    en, opn, g, src = run.v("v(en)", "v(xdut.open)", "v(xdut.g)", "v(xdut.m)")
+    la, lb, done = run.v("v(xdut.la_p)", "v(xdut.lb_p)", "v(cal_done)")
+    falls = m.crossings(t, en, vdd / 2, "fall")
+    falls = falls[falls > run.t_en]
+    if falls.size == 0:
+        return [("en_falls", 0.0)]
+    tf = falls[0]
+    rises = m.crossings(t, en, vdd / 2, "rise")
+    rises = rises[rises > tf]
+    tr = rises[0] if rises.size else t[-1]
+    closed = m.crossings(t, g - src, VTH_ON, "rise")
+    closed = closed[closed >= tf]
+    sel = (t >= tf) & (t <= tr)
+    out = [("en_falls", 1.0), ("en_fall_us", 1e6 * tf),
+           ("en_fall_in_window", float(np.interp(tf, t, opn) > vdd / 2)),
+           ("en_fall_to_sr_on_ns", 0.0 if np.interp(tf, t, g - src) > VTH_ON
+            else (1e9 * (closed[0] - tf) if closed.size else -1.0)),
+           ("pin_max_disabled_v", float(max(la[sel].max(), lb[sel].max()))),
+           ("pin_min_disabled_v", float(min(la[sel].min(), lb[sel].min())))]
+    t_on = tf if np.interp(tf, t, g - src) > VTH_ON else (closed[0] if closed.size else tr)
+    late = (t >= t_on + 2e-9) & (t <= tr)
+    if np.count_nonzero(late):
+        out.append(("pin_max_after_sr_on_v", float(max(la[late].max(), lb[late].max()))))
+    if rises.size:
+        redone = m.crossings(t, done, vdd / 2, "rise")
+        redone = redone[redone > tr]
+        out.append(("t_cal_again_us", 1e6 * (redone[0] - tr) if redone.size else -1.0))
+        opens = m.crossings(t, opn, vdd / 2, "rise")
+        out.append(("windows_after_enable", float(np.count_nonzero(opens > tr))))
+    return out
+
+
 def idle(run):
     """Highest pin voltage and mean control current over the record after enable."""
     t = run.t
@@ -180,7 +223,7 @@ def idle(run):
 # Groups whose figures are rows of the specification: one that cannot be measured makes the
 # run fail. The others are review figures: their errors are printed, and the rows stand.
 ROW_GROUPS = [calibration, power, control_current, reverse]
-GROUPS = ROW_GROUPS + [review, common_mode, junction, idle]
+GROUPS = ROW_GROUPS + [review, common_mode, junction, enable, idle]
 
 
 def main(argv):
