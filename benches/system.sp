@@ -78,7 +78,10 @@ xdut la lb vbat_chip vctl_chip 0 ibias clk en n1s cal_done
 * Gear integration: trapezoidal steps rang after each pin edge and the ringing read as reverse
 * charge. reltol 1e-4: at 1e-3 and at 3e-4 the window's flip-flops changed state with no
 * clock edge within a single large step, and no window ever opened (see the failure log).
-.options method=gear reltol=1e-4
+* itl4 50 (10 by default): at reltol 1e-4 a 5 ns step onto a timer's threshold crossing still
+* failed to converge twice, and in the cut step several window flip-flops took the other state
+* with no clock edge; more iterations let such a step converge instead of being cut.
+.options method=gear reltol=1e-4 itl4=50
 .control
 set num_threads=1
 tran 1n 50u 0 5n
