@@ -40,34 +40,35 @@ estimated wire loads. The calibration logic is `rtl/cal_sar.sv`.
 
 Every figure below comes from the schematic (no layout is drawn yet) and names its run.
 
-**Specification rows.** The offset rows come from the sign-off run of commit f3dbc97
-(`signoff run signoff/broadcoil.toml` on a clean clone, 2026-12-20; 20 fixed-seed mismatch
-samples a corner, cal_sar's search through d_cosim, trip point at common mode 0). The system
-figures come from the system deck at tt (gear, reltol 1e-4, 50 us from a dead tank, EN at
-1 us) run on 2026-12-20 outside signoff on the design just before f3dbc97: that design had
-the second-round comparator (no half-unit trim cell) and a search with no settling clocks
-(DONE 8 us after EN, now 12 us). The sign-off run's system bench at all four corners on
-f3dbc97 had not finished when this page was written.
+**Specification rows**, from the sign-off run: `signoff run signoff/broadcoil.toml` (what
+`make test` runs) on a clean clone of commit 6102817, 2026-12-21. Its offset bench draws 20
+fixed-seed mismatch samples a corner and runs cal_sar's search through d_cosim; its system
+bench runs the whole receiver for 50 us from a dead tank (EN at 1 us; gear, reltol 1e-4,
+itl4 50) at each corner. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot
+(1.62 V, 85 C), ff_hot (1.98 V, 85 C).
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| offset_trimmed | <= 2 mV, every corner, 20 samples | 0.72 / 0.65 / 0.69 / 0.57 mV worst (tt / ss_cold / ss_hot / ff_hot); 0.76 mV worst at +15 and +30 mV common mode | sign-off run |
-| offset_untrimmed (reported) | | mean 1.6 mV, sigma 2.2 mV at each corner | sign-off run |
-| efficiency_typ | >= 50 % at tt | 76.2 % (682 uW into vBAT, net) | system deck, tt |
-| efficiency | >= 40 %, every corner | tt 76.2 % (system deck, tt); ss_cold: not measured, the power never settled (14 windows in 50 us; sign-off run); ss_hot, ff_hot not finished (power path alone, bridge bench: 78.6 to 81.2 %) | system deck, tt; sign-off run |
-| reverse_charge | <= 2 %, worst cycle | 0.40 % at tt (median 0.39 %, 25 windows) | system deck, tt |
-| cal_time | <= 20 us | 7.5 us at tt (that design; 11.5 us with the settling clocks, glitch run below) | system deck, tt |
-| startup | <= 30 us | 11.8 us at tt | system deck, tt |
-| control_current | <= 230 uA at tt | 46.4 uA | system deck, tt |
-| model_agreement | <= 10 % | no model yet | pending |
-| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | logic bench, 2026-12-20 |
-| flow_violations, slack_slow, slack_fast | 0, >= 0, >= 0 ns | 0; 0.889 ns; 0.146 ns | flow bench, 2026-12-20 |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| efficiency_typ, efficiency | >= 50 % at tt; >= 40 % | not finished when this page was written | not settled (15 windows; simulator artifact, failure log 38) | 74.1 % | 71.2 % |
+| P_BAT into vBAT, net (uW) | | not finished when this page was written | not settled | 664 | 638 |
+| reverse_charge (worst cycle) | <= 2 % | not finished when this page was written | 0.33 % (void with the power) | 0.33 % | 0.52 % |
+| startup | <= 30 us | not finished when this page was written | not measured | 15.8 us | 15.8 us |
+| cal_time | <= 20 us | not finished when this page was written | 11.5 us (void with the power) | 11.5 us | 11.5 us |
+| control_current | <= 230 uA at tt | not finished when this page was written | (28.7 uA) | (43.3 uA) | (65.6 uA) |
+| offset_trimmed (worst of 20) | <= 2 mV | 0.72 mV (0.76 mV at +15 and +30 mV CM) | 0.65 mV | 0.69 mV | 0.57 mV |
+| offset_untrimmed (reported) | | mean 1.6 mV, sigma 2.2 mV over the 80 samples | | |  |
+| model_agreement | <= 10 % | no model yet (pending) | | | |
+| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs (logic bench, 2026-12-20) | | | |
+| flow_violations, slack_slow, slack_fast | 0, >= 0, >= 0 ns | 0; 0.889 ns; 0.146 ns (flow bench, 2026-12-20) | | | |
 
-Other figures of the same tt system run: tank current peak 24.8 mA; windows centred 13.8 ns
-after the current peak; dead times 0.35 to 0.60 ns (S_R off to pfet on) and -0.10 ns (pfet
-off to S_R on: a 0.1 ns commutation overlap at each closing, counting a pfet that conducts as
-a channel diode); pins from -0.35 V to 3.00 V, above vBAT + 0.3 V for 0.82 ns a window; pin
-common mode at the vC peaks 0.35 mV.
+Review figures of the same system runs (tt / ss_cold / ss_hot / ff_hot): tank current peak - / 32.8 / 24.5 / 25.1 mA; windows centred - / 27.7 / 15.3 / 12.4 ns after the current peak; dead times S_R off to pfet on - / 0.27-0.54 / 0.28-0.55 / 0.36-0.63 ns, pfet off to S_R on - / -0.19 / -0.17 / -0.07 ns (a commutation overlap at closing, counting a pfet that conducts as a channel diode); pins - / -0.35..2.92 / -0.29..2.78 / -0.29..3.05 V; pin common mode at the vC peaks - / 0.34 / 0.46 / 0.34 mV; forward drain-to-nwell charge - / 5e-8 / 1.1e-6 / 2e-7 pC a cycle. The tt run had not finished when this page was written; the CI run of commit 5eaf3e1 (same circuit, reltol 1e-4 without itl4) met efficiency at all four corners, 71.2 to 76.5 %.
+
+![System bench at ss_hot](docs/plots/system_ss_hot.png)
+
+*The system bench at ss_hot, from the sign-off run above (schematic; the tt run had not finished): tank current from a dead
+tank, power into vBAT (mean over one 3 us pattern) against P_O' and the 50 % row, and the
+last 3 us with both pins and the window. Generated by `benches/plot_system.py` from that run's
+waveforms.*
 
 **Blocks**, from the block benches (`make bench B=NAME CORNER=...`, plain ngspice decks, run
 on 2026-12-20 on the committed blocks; tt / ss_cold / ss_hot / ff_hot):
@@ -100,10 +101,7 @@ the comparator's step delay (5.3 to 8.5 ns against 3 ns), the pins' excursions a
 edges, and the window's tau tracking VCTL instead of 1/vBAT (28.3 ns at 1.62 V where the law
 wants 35 ns).
 
-**Bench run times** (one core each, this machine): system bench about 62 minutes a corner (tt, alone on a core; about 70 minutes with four corners at once); offset
-bench about 1 to 2 minutes a sample (80 samples); flow bench about 3 minutes; logic bench
-seconds; bridge bench 45 to 60 s; sr_switch, ground_pair, diode_leak about 10 s; zcd benches
-about 80 s; window bench about 15 minutes. CI wall time of the sign-off run: over 70 minutes (its system bench alone); the plan aims at 30.
+**Bench run times** (one core a run, this machine): system bench over 85 minutes a corner with four corners at once (sign-off run of 6102817; tt the slowest); N = 1 system run 83 minutes for 36 us; offset bench about 12 minutes for its 80 samples on 8 cores; flow bench about 3 minutes; logic bench seconds; bridge bench 45 to 60 s; sr_switch, ground_pair, diode_leak about 10 s; zcd benches about 80 s; window bench about 15 minutes. CI wall time: 89 minutes (the CI run of 5eaf3e1); the plan aims at 30.
 
 ## Pins
 
@@ -124,7 +122,7 @@ about 80 s; window bench about 15 minutes. CI wall time of the sign-off run: ove
 
 On a fresh machine, from the project's root:
 
-- `make sim`: the main job, the system bench at the typical corner (about an hour of one
+- `make sim`: the main job, the system bench at the typical corner (over an hour of one
   core); prints every figure of the run.
 - `make test`: what CI runs: the measurement code's unit tests, then `signoff run` on the
   configuration `signoff/broadcoil.toml` (every row at every corner, mismatch samples, the
@@ -134,7 +132,9 @@ Other targets: `make offset CORNER=ss_hot` (20 mismatch samples of the offset be
 `make bench B=sr_switch CORNER=ff_hot` (a block bench at a corner; benches `sr_switch`,
 `bridge`, `diode_leak`, `ground_pair`, `zcd_delay`, `zcd_trim`, `zcd_mismatch`, `window`,
 `sr_latch`), and the review runs `make review-n1`, `review-en-vcpeak`, `review-en-ipeak`,
-`review-glitch`, `review-no-emf`.
+`review-glitch`, `review-no-emf`, `review-zcd-s-offset` (results in `docs/review.md`).
+`python3 benches/plot_system.py RUN_FOLDER VDD OUT.png TITLE` draws a system run (it needs
+matplotlib, which `make test` does not).
 
 The project needs the machine's `signoff` command, its sign-off: it runs the benches at the
 corners of the locked limits (`signoff/broadcoil.limits.toml`, an identical copy of the

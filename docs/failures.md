@@ -129,9 +129,28 @@ Each failure met while designing Broadcoil: what failed, its cause, the fix. New
     evaluate there: the measure failed (seen in a 4 us copy of the deck). Fix: t_cal_us is
     measured by the post script from the saved waveforms.
 
-38. **At ss_cold the system's power never settled** (clean-clone sign-off run: 14 windows in
-    50 us against 25 at tt, the four 3 us pattern means spread 124 %; reverse charge 0.33 %,
-    dead times 0.27 to 0.55 ns). Cause not yet found; open (signoff/pending).
+38. **At ss_cold the system's power never settled** (clean-clone sign-off run of f3dbc97: 14
+    windows in 50 us against 25 at tt, the four 3 us pattern means spread 124 %; reverse
+    charge 0.33 %, dead times 0.27 to 0.55 ns). The CI run of the next commit, same circuit,
+    met every row at all four corners. Cause: a simulator artifact, not the circuit. The
+    same deck rerun with the window's internal nodes saved and with the sign-off's ngspice
+    settings (compatibility mode hsa) gave the same waveforms to the last digit, and showed
+    it: at 33.2483 us a 5 ns step onto the T_q timer's threshold crossing was cut twice (the
+    next point came 0.31 ns later), and in that one cut step two flip-flops of the hold-off
+    counter took the other state with no clock edge, RUN and the supplies steady. hd fell,
+    the window under way was cleared, and the hold-off counted 8 edges again: 5.5 us without
+    windows, three times in the run. The 2 mV zcd_s review run at tt showed the same thing:
+    one window missing at 27 us, because the divider's first flip-flop changed state in a
+    0.19 ns cut step (after a 2.9 ns step) with its clock low. Runs are repeatable: the same
+    deck gives the same result; a change of stop time, options or compatibility mode gives
+    another path, which is why one run failed and others did not. Fix for now: the system
+    bench allows 50 Newton iterations a step (itl4, 10 by default), so that such a step can
+    converge rather than be cut; whether that removes every such flip is not shown (a run
+    that does not show the flip proves little). It does not: the sign-off run of 6102817
+    (with itl4 50) shows the same signature at ss_cold (the hold-off restarted at 16.75 and
+    35.74 us; 15 windows in 50 us), so efficiency, startup, reverse charge and calibration
+    time at ss_cold stand in signoff/pending. Open: a window whose flip-flops hold their
+    state through a cut step, or simulator settings that stop it.
 
 ## Calibration logic and flow
 
@@ -141,3 +160,13 @@ Each failure met while designing Broadcoil: what failed, its cause, the fix. New
 40. **The logic bench's reset test counted 560 unknown outputs that were all known.** Icarus 13
    returns 1 for `$isunknown` of a concatenation of known signals. Fix: each output is
    tested on its own.
+
+## Review runs and benches
+
+41. **The N = 1 review run did not finish within the sign-off's 110 minutes** (`make
+    review-n1`, tt): with a window at every vC peak the run has three times as many switching
+    events. Fix: the N = 1 figures come from the same deck run outside signoff to 36 us.
+42. **`make bench B=window` found no include files**: some block decks included `../ip/`,
+    others an absolute path, and the runner copies a deck to `build/blocks/`. Fix: every block
+    deck includes `../ip/` (runnable from `benches/`), and the runner rewrites that to the
+    project's `ip/`.
