@@ -80,7 +80,8 @@ xdut la lb vbat_chip vctl_chip 0 ibias clk en n1s cal_done
 * clock edge within a single large step, and no window ever opened (see the failure log).
 * itl4 50 (10 by default): at reltol 1e-4 a 5 ns step onto a timer's threshold crossing still
 * failed to converge twice, and in the cut step several window flip-flops took the other state
-* with no clock edge; more iterations let such a step converge instead of being cut.
+* with no clock edge. More iterations are allowed so that such a step can converge rather than
+* be cut; the sign-off run of 6102817 still showed such a flip at ss_cold (failure log, 38).
 .options method=gear reltol=1e-4 itl4=50
 .control
 set num_threads=1

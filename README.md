@@ -101,7 +101,7 @@ the comparator's step delay (5.3 to 8.5 ns against 3 ns), the pins' excursions a
 edges, and the window's tau tracking VCTL instead of 1/vBAT (28.3 ns at 1.62 V where the law
 wants 35 ns).
 
-**Bench run times** (one core a run, this machine): system bench 85 to 99 minutes a corner with four corners at once (sign-off run of 6102817; tt the slowest); N = 1 system run 83 minutes for 36 us; offset bench about 12 minutes for its 80 samples on 8 cores; flow bench about 3 minutes; logic bench seconds; bridge bench 45 to 60 s; sr_switch, ground_pair, diode_leak about 10 s; zcd benches about 80 s; window bench about 15 minutes. CI wall time: 100 minutes (sign-off run of 6102817, its spec checks 5932 s); the plan aims at 30.
+**Bench run times** (one core a run, this machine): system bench 84 to 91 minutes a corner with four corners at once (sign-off run of 6102817; tt the slowest); N = 1 system run 83 minutes for 36 us; offset bench about 12 minutes for its 80 samples on 8 cores; flow bench about 3 minutes; logic bench seconds; bridge bench 45 to 60 s; sr_switch, ground_pair, diode_leak about 10 s; zcd benches about 80 s; window bench about 15 minutes. CI wall time: 100 minutes (sign-off run of 6102817, its spec checks 5932 s); the plan aims at 30.
 
 ## Pins
 

@@ -147,8 +147,8 @@ Each failure met while designing Broadcoil: what failed, its cause, the fix. New
     bench allows 50 Newton iterations a step (itl4, 10 by default), so that such a step can
     converge rather than be cut; whether that removes every such flip is not shown (a run
     that does not show the flip proves little). It does not: the sign-off run of 6102817
-    (with itl4 50) shows the same signature at ss_cold (the hold-off restarted at 16.75 and
-    35.74 us; 15 windows in 50 us), so efficiency, startup, reverse charge and calibration
+    (with itl4 50) shows the same signature at ss_cold (no windows from 16.75 to 20.75 us and
+    from 35.74 to 41.26 us; 15 windows in 50 us), so efficiency, startup, reverse charge and calibration
     time at ss_cold stand in signoff/pending. Open: a window whose flip-flops hold their
     state through a cut step, or simulator settings that stop it.
 
