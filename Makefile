@@ -1,6 +1,7 @@
 # Broadcoil: build, simulate, test.
 #   make sim     the system bench at tt (the main job), figures printed
 #   make test    unit tests of the measurement code, then signoff run on each configuration
+#                (signoff/broadcoil.toml and the drawn core's signoff/zcd.toml, side by side)
 # Block benches at a corner: make bench B=sr_switch CORNER=ss_hot
 # Offset over mismatch at one corner: make offset CORNER=tt
 
@@ -9,7 +10,9 @@ CORNER  ?= tt
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-RTL_VVP := build/rtl/cal_sar.vvp
+RTL_VVP := build/rtl/cal_sar.vvp build/rtl/broadcoil_logic.vvp build/rtl/window_ctl.vvp
+
+ZCD_CONFIG ?= signoff/zcd.toml
 
 .PHONY: all rtl sim test pytest signoff bench offset clean
 
@@ -17,24 +20,38 @@ all: rtl
 
 rtl: $(RTL_VVP)
 
-# cal_sar for d_cosim (Icarus): the benches load build/rtl/cal_sar.vvp
-$(RTL_VVP): rtl/cal_sar.sv
+# The logic for d_cosim (Icarus): the system bench loads the logic top
+# build/rtl/broadcoil_logic.vvp, the offset bench cal_sar alone, the window bench window_ctl.
+build/rtl/cal_sar.vvp: rtl/cal_sar.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+build/rtl/window_ctl.vvp: rtl/window_ctl.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+build/rtl/broadcoil_logic.vvp: rtl/cal_sar.sv rtl/window_ctl.sv rtl/broadcoil_logic.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s broadcoil_logic -o $@ $^
 
 sim: rtl
 	$(SIGNOFF) sim $(CONFIG) system --corner tt
 
-test: rtl pytest signoff
+test: rtl layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	$(SIGNOFF) run $(CONFIG)
+# Both configurations run whole, side by side; the target fails if either does not pass.
+signoff: rtl layout
+	mkdir -p build
+	( $(SIGNOFF) run $(ZCD_CONFIG) > build/signoff-zcd.log 2>&1; echo $$? > build/signoff-zcd.rc ) & \
+	status=0; $(SIGNOFF) run $(CONFIG) || status=1; wait; \
+	echo "== signoff run $(ZCD_CONFIG)"; cat build/signoff-zcd.log; \
+	[ "$$(cat build/signoff-zcd.rc)" = 0 ] || status=1; exit $$status
 
 # block benches are plain decks, run at a product corner by benches/run_block.sh
-bench:
+bench: rtl
 	bash benches/run_block.sh $(B) $(CORNER)
 
 offset: rtl
@@ -75,5 +92,8 @@ review-zcd-s-offset:
 	patch -p1 -d $(ZSOS)/tree < tests/cases/zcd_s_offset_2mv.patch
 	$(MAKE) -C $(ZSOS)/tree rtl
 	cd $(ZSOS)/tree && $(SIGNOFF) sim $(CONFIG) system --corner tt --out ../run
+
+include benches/zcd.mk
+include layout/layout.mk
 
 .PHONY: review-n1 review-en-vcpeak review-en-ipeak review-glitch review-no-emf review-zcd-s-offset

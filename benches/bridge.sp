@@ -1,4 +1,4 @@
-Bridge power path with a real coil: S_R, its driver, ground pair, clamp and two active diodes
+Bridge power path with a real coil: S_R, its driver, ground pair, clamp, two active diodes, the pads' ESD and the package
 * Corner: change the three lines below (tt 1.8 V 27 C; ss 1.62 V -20/85 C; ff 1.98 V 85 C).
 .param vdd=1.8
 .temp 27
@@ -10,6 +10,7 @@ Bridge power path with a real coil: S_R, its driver, ground pair, clamp and two 
 .include ../ip/ground_pair.spice
 .include ../ip/cm_clamp.spice
 .include ../ip/active_diode.spice
+.include ../ip/esd.spice
 
 * Window timing (the window block's role): every third half cycle (1.5 us) a window of
 * tau = N vEMF / (8 vBAT f) with N = 3 (31 ns at 1.8 V, 35 ns at 1.62 V, 28 ns at 1.98 V)
@@ -29,47 +30,75 @@ Lr x1 xl 10u
 Vil xl la 0
 Cr lb n2 2.53n
 
-* vBAT through 1 ohm; VCTL from the same voltage, its own source so its draw is measured,
-* with 100 pF of decoupling at the pin.
+* The application's supplies. vBAT through 1 ohm; VCTL from the same voltage, its own source
+* (through 1 ohm) so its draw is measured. Package: 1 nH and 0.1 ohm on each of VBAT, VCTL and
+* VSS between the bench's supply and the chip's pin, and 1 pF from each of those pins to the
+* board (without it the chip and the floating tank have no capacitance to the board, and the
+* VSS inductance rings at the time step), and 10 ohm across each inductor for the package's
+* loss at GHz (skin effect): without it the 1 nH rang with the pins' pF at 2 to 5 GHz with a
+* Q near 150, and the run stopped at a window edge (time step too small). Below about
+* 1.6 GHz the inductance acts in full. On chip: the top's VCTL decap (60 MIM units, 108 pF).
+* VSS is the chip's ground pin, vss; node 0 is the board's. For a run without the package,
+* replace each inductor with a 0 V source between its outer node and the chip's pin, and
+* remove the 0.1 ohm, 10 ohm and 1 pF elements (not a parameter: 1 fH and 1 uohm in their place
+* made the run stiff).
 Vbat vb0 0 {vdd}
-Rbat vb0 vbat 1
+Rbat vb0 vb1 1
+Lpb vb1 vb2 1n
+Rdb vb1 vb2 10
+Rpb vb2 vbat 0.1
+Cpb vbat 0 1p
 Vctl vc0 0 {vdd}
-Rctl vc0 vctl 1
-Cctl vctl 0 100p
+Rctl vc0 vc1 1
+Lpc vc1 vc2 1n
+Rdc vc1 vc2 10
+Rpc vc2 vctl 0.1
+Cpc vctl 0 1p
+Lps 0 vs2 1n
+Rds 0 vs2 10
+Rps vs2 vss 0.1
+Cps vss 0 1p
+XCdec vctl vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=60
+* The coil's stray capacitance to the board, 1 pF at its EMF end.
+Cst n3 0 1p
+
+* The pads' ESD on LA and LB.
+XEA la vbat vss esd
+XEB lb vbat vss esd
 
 * The blocks. Vsr measures the current of S_R.
 Vsr la la_sr 0
-XSW la_sr lb g m 0 sr_switch
-XDRV in g m pga pgb goff vctl 0 sr_driver
-XGP la lb 0 ground_pair
-XCL la lb g 0 cm_clamp
-XDA la vbat arm_a zc_a goff cut pga vctl 0 active_diode
-XDB lb vbat arm_b zc_b goff cut pgb vctl 0 active_diode
+XSW la_sr lb g m vss sr_switch
+XDRV in g m pga pgb goff vctl vss sr_driver
+XGP la lb vss ground_pair
+XCL la lb g vss cm_clamp
+XDA la vbat arm_a zc_a goff cut pga vctl vss active_diode
+XDB lb vbat arm_b zc_b goff cut pgb vctl vss active_diode
 
 * Control: pulse sources (1 ns edges) through 1 kohm into small inverters.
 * OPEN (50 % to 50 %: tau); IN = CUT = not OPEN.
 Vopen sop 0 pulse(0 {vdd} {tc0-tau/2-0.5n} 1n 1n {tau-1n} 1.5u)
 Ropen sop sop_r 1k
-Xin sop_r in vctl 0 bc_inv
-Xcut sop_r cut vctl 0 bc_inv wn=0.84 wp=1.68
+Xin sop_r in vctl vss bc_inv
+Xcut sop_r cut vctl vss bc_inv wn=0.84 wp=1.68
 * ARM of the rising side from 200 ns before the window centre to 100 ns after; ZC = ARM.
 Varma sarma 0 pulse({vdd} 0 {tc0-200n} 1n 1n 300n {tpat})
 Rarma sarma sarma_r 1k
-Xarma sarma_r arm_a vctl 0 bc_inv
-Xzca sarma_r zc_a vctl 0 bc_inv
+Xarma sarma_r arm_a vctl vss bc_inv
+Xzca sarma_r zc_a vctl vss bc_inv
 Varmb sarmb 0 pulse({vdd} 0 {tc0+tpat/2-200n} 1n 1n 300n {tpat})
 Rarmb sarmb sarmb_r 1k
-Xarmb sarmb_r arm_b vctl 0 bc_inv
-Xzcb sarmb_r zc_b vctl 0 bc_inv
+Xarmb sarmb_r arm_b vctl vss bc_inv
+Xzcb sarmb_r zc_b vctl vss bc_inv
 
 * Junction current of each main pfet's drain into its nwell (R6: in silicon, a forward
-* drain junction injects into the substrate), as the device model reports it.
-.save v(la) v(lb) v(g) v(m) v(vbat) v(vctl) v(xda.pg) v(xdb.pg) v(goff) v(pga) v(pgb)
+* drain junction injects into the substrate), as the device model reports it; the ESD diodes'
+* currents.
+.save v(vb0) v(la) v(lb) v(g) v(m) v(vbat) v(vctl) v(vss) v(xda.pg) v(xdb.pg) v(goff) v(pga) v(pgb)
 .save i(vbat) i(vctl) i(vil) i(vsr)
 .save @m.xda.xmp.msky130_fd_pr__pfet_01v8[ibd] @m.xdb.xmp.msky130_fd_pr__pfet_01v8[ibd]
-* Gear integration: the trapezoidal rule rings from step to step after each pin edge (about
-* 4 ns period, +-0.2 mA in VBAT, +-6 mA in S_R, while the coil current is smooth), and the
-* rectified charge of that ringing read as 10 % reverse charge at ff_hot.
+.save @d.xea.xdn.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xea.xdp.xd1.dsky130_fd_pr__diode_pd2nw_05v5[id]
+.save @d.xeb.xdn.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xeb.xdp.xd1.dsky130_fd_pr__diode_pd2nw_05v5[id]
 .options method=gear
 * Run length: 36 us; figures over the last four whole 3 us patterns (24 us to 36 us).
 .tran 20p 36u 0 2n
@@ -77,7 +106,17 @@ Xzcb sarmb_r zc_b vctl 0 bc_inv
 .control
 set num_threads=1
 run
-let vdd = v(vctl)[0]
+let vdd = v(vb0)[0]
+* Every voltage below is taken at the chip, against its own VSS pin.
+let vsc = v(vss)
+let la_c = v(la) - vsc
+let lb_c = v(lb) - vsc
+let g_c = v(g) - vsc
+let m_c = v(m) - vsc
+let vb_c = v(vbat) - vsc
+let vc_c = v(vctl) - vsc
+let pga_c = v(xda.pg) - vsc
+let pgb_c = v(xdb.pg) - vsc
 let t1 = 24u
 let t2 = 36u
 * Net power: into the vBAT source, less all that the VCTL source gives, over P_O (896 uW).
@@ -94,10 +133,10 @@ meas tran ilmax max i(vil) from=$&t1 to=$&t2
 meas tran ilmin min i(vil) from=$&t1 to=$&t2
 let ipk = 0.5*(ilmax - ilmin)*1e3
 echo i_pk_ma = $&ipk
-meas tran la_min min v(la) from=$&t1 to=$&t2
-meas tran la_max max v(la) from=$&t1 to=$&t2
-meas tran lb_min min v(lb) from=$&t1 to=$&t2
-meas tran lb_max max v(lb) from=$&t1 to=$&t2
+meas tran la_min min la_c from=$&t1 to=$&t2
+meas tran la_max max la_c from=$&t1 to=$&t2
+meas tran lb_min min lb_c from=$&t1 to=$&t2
+meas tran lb_max max lb_c from=$&t1 to=$&t2
 let pmin = la_min
 if lb_min < la_min
   let pmin = lb_min
@@ -110,9 +149,9 @@ echo pin_min_v = $&pmin
 echo pin_max_v = $&pmax
 * Time per window that a pin spends above vBAT + 0.3 V (allowed: 1 ns at a window start)
 * and below -0.2 V.
-let vhi = v(vbat) + 0.3
-let pinhi = (v(la) gt vhi) + (v(lb) gt vhi)
-let pinlo = (v(la) lt -0.2) + (v(lb) lt -0.2)
+let vhi = vb_c + 0.3
+let pinhi = (la_c gt vhi) + (lb_c gt vhi)
+let pinlo = (la_c lt -0.2) + (lb_c lt -0.2)
 meas tran t_pinhi integ pinhi from=$&t1 to=$&t2
 meas tran t_pinlo integ pinlo from=$&t1 to=$&t2
 let nwin = (t2 - t1)/1.5u
@@ -128,49 +167,242 @@ meas tran isr_pk find i(vsr) at=$&tpk
 let ron = (vab - vba)/isr_pk
 echo ron_sr_ohm = $&ron
 * Conduction states: S_R while G > 0.35 V; a pfet while its source-gate voltage > 0.45 V.
-let vsga = v(vbat) - v(xda.pg)
-let vsgb = v(vbat) - v(xdb.pg)
-let both = (v(g) gt 0.35)*((vsga gt 0.45) + (vsgb gt 0.45))
+let vsga = vb_c - pga_c
+let vsgb = vb_c - pgb_c
+let both = (g_c gt 0.35)*((vsga gt 0.45) + (vsgb gt 0.45))
 meas tran t_both integ both from=$&t1 to=$&t2
 let tboth_ps = t_both/nwin*1e12
 echo t_both_ps_per_window = $&tboth_ps
-* Largest terminal voltages of the main devices over the same patterns:
-* S_R halves (drains LA, LB; gate G; source M), pfets (drain pin, gate PG, source VBAT),
-* ground nfets (drain one pin, gate the other, source VSS; so their largest V_GS is their largest V_DS).
-let sr_vds = abs(v(la) - v(m)) * (abs(v(la) - v(m)) gt abs(v(lb) - v(m))) + abs(v(lb) - v(m)) * (abs(v(la) - v(m)) le abs(v(lb) - v(m)))
-let sr_vgs = abs(v(g) - v(m))
-let sr_vgd = abs(v(g) - v(la)) * (abs(v(g) - v(la)) gt abs(v(g) - v(lb))) + abs(v(g) - v(lb)) * (abs(v(g) - v(la)) le abs(v(g) - v(lb)))
-let pa_vds = abs(v(la) - v(vbat))
-let pb_vds = abs(v(lb) - v(vbat))
-let pf_vds = pa_vds * (pa_vds gt pb_vds) + pb_vds * (pa_vds le pb_vds)
-let pa_vgs = abs(v(xda.pg) - v(vbat))
-let pb_vgs = abs(v(xdb.pg) - v(vbat))
-let pf_vgs = pa_vgs * (pa_vgs gt pb_vgs) + pb_vgs * (pa_vgs le pb_vgs)
-let pa_vgd = abs(v(xda.pg) - v(la))
-let pb_vgd = abs(v(xdb.pg) - v(lb))
-let pf_vgd = pa_vgd * (pa_vgd gt pb_vgd) + pb_vgd * (pa_vgd le pb_vgd)
-let gp_vds = abs(v(la)) * (abs(v(la)) gt abs(v(lb))) + abs(v(lb)) * (abs(v(la)) le abs(v(lb)))
-let gp_vgd = abs(v(la) - v(lb))
-meas tran sr_vds_max max sr_vds from=$&t1 to=$&t2
-meas tran sr_vgs_max max sr_vgs from=$&t1 to=$&t2
-meas tran sr_vgd_max max sr_vgd from=$&t1 to=$&t2
-meas tran pf_vds_max max pf_vds from=$&t1 to=$&t2
-meas tran pf_vgs_max max pf_vgs from=$&t1 to=$&t2
-meas tran pf_vgd_max max pf_vgd from=$&t1 to=$&t2
-meas tran gp_vds_max max gp_vds from=$&t1 to=$&t2
-meas tran gp_vgd_max max gp_vgd from=$&t1 to=$&t2
-echo sr_vds_max_v = $&sr_vds_max
-echo sr_vgs_max_v = $&sr_vgs_max
-echo sr_vgd_max_v = $&sr_vgd_max
-echo pfet_vds_max_v = $&pf_vds_max
-echo pfet_vgs_max_v = $&pf_vgs_max
-echo pfet_vgd_max_v = $&pf_vgd_max
-echo gpair_vds_max_v = $&gp_vds_max
-echo gpair_vgs_max_v = $&gp_vds_max
-echo gpair_vgd_max_v = $&gp_vgd_max
+* Stress table: for each device on a pin, its largest |VDS|, |VGS| and |VGD| over the four
+* patterns, and the time per window (1.5 us) that the largest of the three spends above
+* 1.95 V (the 1.8 V devices' modelled range) and above 2.2 V. A device across the supply sees
+* vBAT itself: at ff_hot (1.98 V) that is above 1.95 V all the time.
+* S_R half on LA (D LA, G G, S M)
+let sr_a_ds = abs(la_c - m_c)
+let sr_a_gs = abs(g_c - m_c)
+let sr_a_gd = abs(g_c - la_c)
+let sr_a_mx = sr_a_ds*(sr_a_ds ge sr_a_gs) + sr_a_gs*(sr_a_ds lt sr_a_gs)
+let sr_a_mx = sr_a_mx*(sr_a_mx ge sr_a_gd) + sr_a_gd*(sr_a_mx lt sr_a_gd)
+let sr_a_o1 = sr_a_mx gt 1.95
+let sr_a_o2 = sr_a_mx gt 2.2
+meas tran sr_a_vds max sr_a_ds from=$&t1 to=$&t2
+meas tran sr_a_vgs max sr_a_gs from=$&t1 to=$&t2
+meas tran sr_a_vgd max sr_a_gd from=$&t1 to=$&t2
+meas tran sr_a_t1 integ sr_a_o1 from=$&t1 to=$&t2
+meas tran sr_a_t2 integ sr_a_o2 from=$&t1 to=$&t2
+let sr_a_n1 = sr_a_t1/nwin*1e9
+let sr_a_n2 = sr_a_t2/nwin*1e9
+echo stress_sr_a_vds_max_v = $&sr_a_vds
+echo stress_sr_a_vgs_max_v = $&sr_a_vgs
+echo stress_sr_a_vgd_max_v = $&sr_a_vgd
+echo stress_sr_a_ns_above_1v95_per_window = $&sr_a_n1
+echo stress_sr_a_ns_above_2v2_per_window = $&sr_a_n2
+* S_R half on LB
+let sr_b_ds = abs(lb_c - m_c)
+let sr_b_gs = abs(g_c - m_c)
+let sr_b_gd = abs(g_c - lb_c)
+let sr_b_mx = sr_b_ds*(sr_b_ds ge sr_b_gs) + sr_b_gs*(sr_b_ds lt sr_b_gs)
+let sr_b_mx = sr_b_mx*(sr_b_mx ge sr_b_gd) + sr_b_gd*(sr_b_mx lt sr_b_gd)
+let sr_b_o1 = sr_b_mx gt 1.95
+let sr_b_o2 = sr_b_mx gt 2.2
+meas tran sr_b_vds max sr_b_ds from=$&t1 to=$&t2
+meas tran sr_b_vgs max sr_b_gs from=$&t1 to=$&t2
+meas tran sr_b_vgd max sr_b_gd from=$&t1 to=$&t2
+meas tran sr_b_t1 integ sr_b_o1 from=$&t1 to=$&t2
+meas tran sr_b_t2 integ sr_b_o2 from=$&t1 to=$&t2
+let sr_b_n1 = sr_b_t1/nwin*1e9
+let sr_b_n2 = sr_b_t2/nwin*1e9
+echo stress_sr_b_vds_max_v = $&sr_b_vds
+echo stress_sr_b_vgs_max_v = $&sr_b_vgs
+echo stress_sr_b_vgd_max_v = $&sr_b_vgd
+echo stress_sr_b_ns_above_1v95_per_window = $&sr_b_n1
+echo stress_sr_b_ns_above_2v2_per_window = $&sr_b_n2
+* ground nfet MGA (D LA, G LB, S VSS)
+let gp_a_ds = abs(la_c)
+let gp_a_gs = abs(lb_c)
+let gp_a_gd = abs(lb_c - la_c)
+let gp_a_mx = gp_a_ds*(gp_a_ds ge gp_a_gs) + gp_a_gs*(gp_a_ds lt gp_a_gs)
+let gp_a_mx = gp_a_mx*(gp_a_mx ge gp_a_gd) + gp_a_gd*(gp_a_mx lt gp_a_gd)
+let gp_a_o1 = gp_a_mx gt 1.95
+let gp_a_o2 = gp_a_mx gt 2.2
+meas tran gp_a_vds max gp_a_ds from=$&t1 to=$&t2
+meas tran gp_a_vgs max gp_a_gs from=$&t1 to=$&t2
+meas tran gp_a_vgd max gp_a_gd from=$&t1 to=$&t2
+meas tran gp_a_t1 integ gp_a_o1 from=$&t1 to=$&t2
+meas tran gp_a_t2 integ gp_a_o2 from=$&t1 to=$&t2
+let gp_a_n1 = gp_a_t1/nwin*1e9
+let gp_a_n2 = gp_a_t2/nwin*1e9
+echo stress_gp_a_vds_max_v = $&gp_a_vds
+echo stress_gp_a_vgs_max_v = $&gp_a_vgs
+echo stress_gp_a_vgd_max_v = $&gp_a_vgd
+echo stress_gp_a_ns_above_1v95_per_window = $&gp_a_n1
+echo stress_gp_a_ns_above_2v2_per_window = $&gp_a_n2
+* ground nfet MGB (D LB, G LA, S VSS)
+let gp_b_ds = abs(lb_c)
+let gp_b_gs = abs(la_c)
+let gp_b_gd = abs(la_c - lb_c)
+let gp_b_mx = gp_b_ds*(gp_b_ds ge gp_b_gs) + gp_b_gs*(gp_b_ds lt gp_b_gs)
+let gp_b_mx = gp_b_mx*(gp_b_mx ge gp_b_gd) + gp_b_gd*(gp_b_mx lt gp_b_gd)
+let gp_b_o1 = gp_b_mx gt 1.95
+let gp_b_o2 = gp_b_mx gt 2.2
+meas tran gp_b_vds max gp_b_ds from=$&t1 to=$&t2
+meas tran gp_b_vgs max gp_b_gs from=$&t1 to=$&t2
+meas tran gp_b_vgd max gp_b_gd from=$&t1 to=$&t2
+meas tran gp_b_t1 integ gp_b_o1 from=$&t1 to=$&t2
+meas tran gp_b_t2 integ gp_b_o2 from=$&t1 to=$&t2
+let gp_b_n1 = gp_b_t1/nwin*1e9
+let gp_b_n2 = gp_b_t2/nwin*1e9
+echo stress_gp_b_vds_max_v = $&gp_b_vds
+echo stress_gp_b_vgs_max_v = $&gp_b_vgs
+echo stress_gp_b_vgd_max_v = $&gp_b_vgd
+echo stress_gp_b_ns_above_1v95_per_window = $&gp_b_n1
+echo stress_gp_b_ns_above_2v2_per_window = $&gp_b_n2
+* main pfet A (D LA, G PG, S VBAT)
+let pf_a_ds = abs(la_c - vb_c)
+let pf_a_gs = abs(pga_c - vb_c)
+let pf_a_gd = abs(pga_c - la_c)
+let pf_a_mx = pf_a_ds*(pf_a_ds ge pf_a_gs) + pf_a_gs*(pf_a_ds lt pf_a_gs)
+let pf_a_mx = pf_a_mx*(pf_a_mx ge pf_a_gd) + pf_a_gd*(pf_a_mx lt pf_a_gd)
+let pf_a_o1 = pf_a_mx gt 1.95
+let pf_a_o2 = pf_a_mx gt 2.2
+meas tran pf_a_vds max pf_a_ds from=$&t1 to=$&t2
+meas tran pf_a_vgs max pf_a_gs from=$&t1 to=$&t2
+meas tran pf_a_vgd max pf_a_gd from=$&t1 to=$&t2
+meas tran pf_a_t1 integ pf_a_o1 from=$&t1 to=$&t2
+meas tran pf_a_t2 integ pf_a_o2 from=$&t1 to=$&t2
+let pf_a_n1 = pf_a_t1/nwin*1e9
+let pf_a_n2 = pf_a_t2/nwin*1e9
+echo stress_pf_a_vds_max_v = $&pf_a_vds
+echo stress_pf_a_vgs_max_v = $&pf_a_vgs
+echo stress_pf_a_vgd_max_v = $&pf_a_vgd
+echo stress_pf_a_ns_above_1v95_per_window = $&pf_a_n1
+echo stress_pf_a_ns_above_2v2_per_window = $&pf_a_n2
+* main pfet B
+let pf_b_ds = abs(lb_c - vb_c)
+let pf_b_gs = abs(pgb_c - vb_c)
+let pf_b_gd = abs(pgb_c - lb_c)
+let pf_b_mx = pf_b_ds*(pf_b_ds ge pf_b_gs) + pf_b_gs*(pf_b_ds lt pf_b_gs)
+let pf_b_mx = pf_b_mx*(pf_b_mx ge pf_b_gd) + pf_b_gd*(pf_b_mx lt pf_b_gd)
+let pf_b_o1 = pf_b_mx gt 1.95
+let pf_b_o2 = pf_b_mx gt 2.2
+meas tran pf_b_vds max pf_b_ds from=$&t1 to=$&t2
+meas tran pf_b_vgs max pf_b_gs from=$&t1 to=$&t2
+meas tran pf_b_vgd max pf_b_gd from=$&t1 to=$&t2
+meas tran pf_b_t1 integ pf_b_o1 from=$&t1 to=$&t2
+meas tran pf_b_t2 integ pf_b_o2 from=$&t1 to=$&t2
+let pf_b_n1 = pf_b_t1/nwin*1e9
+let pf_b_n2 = pf_b_t2/nwin*1e9
+echo stress_pf_b_vds_max_v = $&pf_b_vds
+echo stress_pf_b_vgs_max_v = $&pf_b_vgs
+echo stress_pf_b_vgd_max_v = $&pf_b_vgd
+echo stress_pf_b_ns_above_1v95_per_window = $&pf_b_n1
+echo stress_pf_b_ns_above_2v2_per_window = $&pf_b_n2
+* clamp nfet on LA (D LA, G G, S VSS)
+let cl_a_ds = abs(la_c)
+let cl_a_gs = abs(g_c)
+let cl_a_gd = abs(g_c - la_c)
+let cl_a_mx = cl_a_ds*(cl_a_ds ge cl_a_gs) + cl_a_gs*(cl_a_ds lt cl_a_gs)
+let cl_a_mx = cl_a_mx*(cl_a_mx ge cl_a_gd) + cl_a_gd*(cl_a_mx lt cl_a_gd)
+let cl_a_o1 = cl_a_mx gt 1.95
+let cl_a_o2 = cl_a_mx gt 2.2
+meas tran cl_a_vds max cl_a_ds from=$&t1 to=$&t2
+meas tran cl_a_vgs max cl_a_gs from=$&t1 to=$&t2
+meas tran cl_a_vgd max cl_a_gd from=$&t1 to=$&t2
+meas tran cl_a_t1 integ cl_a_o1 from=$&t1 to=$&t2
+meas tran cl_a_t2 integ cl_a_o2 from=$&t1 to=$&t2
+let cl_a_n1 = cl_a_t1/nwin*1e9
+let cl_a_n2 = cl_a_t2/nwin*1e9
+echo stress_cl_a_vds_max_v = $&cl_a_vds
+echo stress_cl_a_vgs_max_v = $&cl_a_vgs
+echo stress_cl_a_vgd_max_v = $&cl_a_vgd
+echo stress_cl_a_ns_above_1v95_per_window = $&cl_a_n1
+echo stress_cl_a_ns_above_2v2_per_window = $&cl_a_n2
+* clamp nfet on LB
+let cl_b_ds = abs(lb_c)
+let cl_b_gs = abs(g_c)
+let cl_b_gd = abs(g_c - lb_c)
+let cl_b_mx = cl_b_ds*(cl_b_ds ge cl_b_gs) + cl_b_gs*(cl_b_ds lt cl_b_gs)
+let cl_b_mx = cl_b_mx*(cl_b_mx ge cl_b_gd) + cl_b_gd*(cl_b_mx lt cl_b_gd)
+let cl_b_o1 = cl_b_mx gt 1.95
+let cl_b_o2 = cl_b_mx gt 2.2
+meas tran cl_b_vds max cl_b_ds from=$&t1 to=$&t2
+meas tran cl_b_vgs max cl_b_gs from=$&t1 to=$&t2
+meas tran cl_b_vgd max cl_b_gd from=$&t1 to=$&t2
+meas tran cl_b_t1 integ cl_b_o1 from=$&t1 to=$&t2
+meas tran cl_b_t2 integ cl_b_o2 from=$&t1 to=$&t2
+let cl_b_n1 = cl_b_t1/nwin*1e9
+let cl_b_n2 = cl_b_t2/nwin*1e9
+echo stress_cl_b_vds_max_v = $&cl_b_vds
+echo stress_cl_b_vgs_max_v = $&cl_b_vgs
+echo stress_cl_b_vgd_max_v = $&cl_b_vgd
+echo stress_cl_b_ns_above_1v95_per_window = $&cl_b_n1
+echo stress_cl_b_ns_above_2v2_per_window = $&cl_b_n2
+* ESD diodes: the largest reverse voltage (pin to VSS diode: the pin; pin to VBAT diode:
+* VBAT - pin), their mean current over the patterns (leakage, positive = forward), and the
+* forward charge per window of the VBAT diode (pin above VBAT) and of the VSS diode (pin below VSS).
+let esn_a_r = la_c
+let esp_a_r = vb_c - la_c
+meas tran esn_a_vr max esn_a_r from=$&t1 to=$&t2
+meas tran esp_a_vr max esp_a_r from=$&t1 to=$&t2
+let esn_a_i = @d.xea.xdn.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id]
+let esp_a_i = @d.xea.xdp.xd1.dsky130_fd_pr__diode_pd2nw_05v5[id]
+meas tran esn_a_iav avg esn_a_i from=$&t1 to=$&t2
+meas tran esp_a_iav avg esp_a_i from=$&t1 to=$&t2
+let esn_a_f = esn_a_i*(esn_a_i gt 0)
+let esp_a_f = esp_a_i*(esp_a_i gt 0)
+meas tran esn_a_qf integ esn_a_f from=$&t1 to=$&t2
+meas tran esp_a_qf integ esp_a_f from=$&t1 to=$&t2
+let esn_a_ina = esn_a_iav*1e9
+let esp_a_ina = esp_a_iav*1e9
+let esn_a_qpc = esn_a_qf/nwin*1e12
+let esp_a_qpc = esp_a_qf/nwin*1e12
+echo stress_esd_a_vss_diode_vr_max_v = $&esn_a_vr
+echo stress_esd_a_vbat_diode_vr_max_v = $&esp_a_vr
+echo esd_a_vss_diode_i_mean_na = $&esn_a_ina
+echo esd_a_vbat_diode_i_mean_na = $&esp_a_ina
+echo esd_a_vss_diode_q_fwd_pc_per_window = $&esn_a_qpc
+echo esd_a_vbat_diode_q_fwd_pc_per_window = $&esp_a_qpc
+let esn_b_r = lb_c
+let esp_b_r = vb_c - lb_c
+meas tran esn_b_vr max esn_b_r from=$&t1 to=$&t2
+meas tran esp_b_vr max esp_b_r from=$&t1 to=$&t2
+let esn_b_i = @d.xeb.xdn.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id]
+let esp_b_i = @d.xeb.xdp.xd1.dsky130_fd_pr__diode_pd2nw_05v5[id]
+meas tran esn_b_iav avg esn_b_i from=$&t1 to=$&t2
+meas tran esp_b_iav avg esp_b_i from=$&t1 to=$&t2
+let esn_b_f = esn_b_i*(esn_b_i gt 0)
+let esp_b_f = esp_b_i*(esp_b_i gt 0)
+meas tran esn_b_qf integ esn_b_f from=$&t1 to=$&t2
+meas tran esp_b_qf integ esp_b_f from=$&t1 to=$&t2
+let esn_b_ina = esn_b_iav*1e9
+let esp_b_ina = esp_b_iav*1e9
+let esn_b_qpc = esn_b_qf/nwin*1e12
+let esp_b_qpc = esp_b_qf/nwin*1e12
+echo stress_esd_b_vss_diode_vr_max_v = $&esn_b_vr
+echo stress_esd_b_vbat_diode_vr_max_v = $&esp_b_vr
+echo esd_b_vss_diode_i_mean_na = $&esn_b_ina
+echo esd_b_vbat_diode_i_mean_na = $&esp_b_ina
+echo esd_b_vss_diode_q_fwd_pc_per_window = $&esn_b_qpc
+echo esd_b_vbat_diode_q_fwd_pc_per_window = $&esp_b_qpc
+* Supplies at the chip: VCTL droop (lowest VCTL against VSS at the chip), VBAT at the chip,
+* and the VSS pin against the board.
+meas tran vctl_min min vc_c from=$&t1 to=$&t2
+meas tran vctl_max max vc_c from=$&t1 to=$&t2
+meas tran vbc_min min vb_c from=$&t1 to=$&t2
+meas tran vbc_max max vb_c from=$&t1 to=$&t2
+meas tran vss_min min vsc from=$&t1 to=$&t2
+meas tran vss_max max vsc from=$&t1 to=$&t2
+let droop = (vdd - vctl_min)*1e3
+echo vctl_chip_min_v = $&vctl_min
+echo vctl_chip_max_v = $&vctl_max
+echo vctl_droop_mv = $&droop
+echo vbat_chip_min_v = $&vbc_min
+echo vbat_chip_max_v = $&vbc_max
+echo vss_pin_min_v = $&vss_min
+echo vss_pin_max_v = $&vss_max
 * Common mode of the pins while S_R is closed: from 200 ns after the centre of a window to 200 ns before
 * the next (the vC peaks at +250, +750 and +1250 ns lie inside).
-let vcm = 0.5*(v(la) + v(lb))
+let vcm = 0.5*(la_c + lb_c)
 * Forward drain-to-nwell junction current of both main pfets.
 let ijf = @m.xda.xmp.msky130_fd_pr__pfet_01v8[ibd]*(@m.xda.xmp.msky130_fd_pr__pfet_01v8[ibd] gt 0) + @m.xdb.xmp.msky130_fd_pr__pfet_01v8[ibd]*(@m.xdb.xmp.msky130_fd_pr__pfet_01v8[ibd] gt 0)
 * Reverse charge: out of the vBAT source over into it, per 1.5 us switching cycle.
@@ -234,8 +466,8 @@ while k < nwin
   let tp_on = 0
   let tp_off = 0
   let tw = tc - 40n
-  meas tran tg_off when v(g)=0.35 fall=1 td=$&tw
-  meas tran tg_on when v(g)=0.35 rise=1 td=$&tc
+  meas tran tg_off when g_c=0.35 fall=1 td=$&tw
+  meas tran tg_on when g_c=0.35 rise=1 td=$&tc
   let tsr2 = tg_off + 2n
   meas tran isr2 find i(vsr) at=$&tsr2
   if k % 2 eq 0

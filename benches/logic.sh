@@ -1,12 +1,25 @@
 #!/usr/bin/env bash
-# The logic bench: cal_sar's self-checking bench and reset test in Icarus Verilog.
-# Prints failures and unknown_outputs; exits non-zero when it cannot build or run.
+# The logic bench: the self-checking benches and reset tests of the logic in Icarus Verilog:
+# cal_sar (benches/logic/cal_sar_tb.sv) and the window's state logic with the reset test of
+# the logic top (benches/logic/window_ctl_tb.sv). Prints failures and unknown_outputs, summed
+# over both; exits non-zero when a bench cannot build or run or prints no result.
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
 out="${SIGNOFF_DIR:-$root/build/logic}"
 mkdir -p "$out"
-iverilog -g2012 -o "$out/cal_sar_tb.vvp" "$root/rtl/cal_sar.sv" "$root/benches/logic/cal_sar_tb.sv"
-vvp -n "$out/cal_sar_tb.vvp" > "$out/logic.log"
-grep -q '^failures = ' "$out/logic.log" || { echo "error: the bench printed no result"; exit 1; }
-grep -E '^(FAIL|unknown output)' "$out/logic.log" | head -20 || true
-grep -E '^(failures|unknown_outputs) = ' "$out/logic.log"
+rtl=("$root/rtl/cal_sar.sv" "$root/rtl/window_ctl.sv" "$root/rtl/broadcoil_logic.sv")
+fails=0
+unknowns=0
+for tb in cal_sar_tb window_ctl_tb; do
+    iverilog -g2012 -s "$tb" -o "$out/$tb.vvp" "${rtl[@]}" "$root/benches/logic/$tb.sv"
+    timeout 300 vvp -n "$out/$tb.vvp" > "$out/$tb.log"
+    f=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$out/$tb.log")
+    u=$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$/\1/p' "$out/$tb.log")
+    [ -n "$f" ] && [ -n "$u" ] || { echo "error: $tb printed no result"; exit 1; }
+    grep -E '^(FAIL|unknown output)' "$out/$tb.log" | head -20 || true
+    echo "${tb}_failures = $f"
+    fails=$((fails + f))
+    unknowns=$((unknowns + u))
+done
+echo "failures = $fails"
+echo "unknown_outputs = $unknowns"

@@ -329,3 +329,76 @@ def peak_offset(t, i, t_open, t_close, half_period=500e-9):
     b = (t2 * t2 * (y0 - y1) + t1 * t1 * (y2 - y0) + t0 * t0 * (y1 - y2)) / denom
     peak = -b / (2 * a) if a < 0 else t1
     return float(centre - peak)
+
+
+# ---------------------------------------------------------------------------------------------
+# Pacing of the windows (design review of the first cut, F2)
+
+def missed_windows(edges, opens, n, t_end, lead=0.4e-6):
+    """Windows that did not open, counted from the first window on.
+
+    edges: times of the edges of zcd_s that the window logic saw (its clock pulses); opens:
+    times at which a window opened; n: a window is due every n-th edge (3, or 1 with the
+    strap). Each window belongs to the last edge before it. Between two windows whose edges
+    lie k edges apart, ceil(k / n) - 1 windows are missing; after the last window, those due
+    up to the last edge that lies at least `lead` (T_q and tau with margin) before t_end.
+    Returns the count.
+    """
+    edges = np.sort(np.asarray(edges, dtype=float))
+    opens = np.sort(np.asarray(opens, dtype=float))
+    if n < 1:
+        raise MeasureError("a window is due every n-th edge, n >= 1")
+    if opens.size == 0:
+        raise MeasureError("no window opened")
+    idx = np.searchsorted(edges, opens, side="right") - 1
+    if np.any(idx < 0):
+        raise MeasureError("a window opened before any edge")
+    idx = np.unique(idx)
+    last_due = np.searchsorted(edges, t_end - lead, side="right") - 1
+    # the tail: a virtual window one edge after the last edge that is due, so that the gap
+    # counts the due edges a_last + n, a_last + 2n, ... up to last_due
+    marks = list(idx) + ([last_due + 1] if last_due > idx[-1] else [])
+    missed = 0
+    for a, b in zip(marks[:-1], marks[1:]):
+        missed += int(np.ceil((b - a) / n)) - 1
+    return missed
+
+
+def falls_after(t, y, level, t0, t1=None):
+    """Number of falling crossings of y through level in t0 < t < t1 (t1: the record's end)."""
+    falls = crossings(t, y, level, "fall")
+    t1 = t[-1] if t1 is None else t1
+    return int(np.count_nonzero((falls > t0) & (falls < t1)))
+
+
+# ---------------------------------------------------------------------------------------------
+# Device ratings (design review of the first cut, F3)
+
+def terminal_stress(t, vd, vg, vs, windows, cycle=1.5e-6, levels=(1.95, 2.2)):
+    """Voltage stress of one MOS device from its drain, gate and source waveforms.
+
+    Returns (vds_max, vgs_max, vgd_max, [ns above each level]): the largest |VDS|, |VGS| and
+    |VGD| over the record, and for each level the most time, over the whole switching cycles
+    around the windows (as in reverse_share), in which any of the three exceeds it, in ns.
+    """
+    t, vd = _check(t, vd)
+    _, vg = _check(t, vg)
+    _, vs = _check(t, vs)
+    vds, vgs, vgd = np.abs(vd - vs), np.abs(vg - vs), np.abs(vg - vd)
+    worst = np.maximum(np.maximum(vds, vgs), vgd)
+    above = []
+    for level in levels:
+        flag = (worst > level).astype(float)
+        per_cycle = []
+        for tw in np.asarray(windows, dtype=float):
+            t0, t1 = tw - cycle / 2, tw + cycle / 2
+            if t0 < t[0] or t1 > t[-1]:
+                continue
+            sel = (t >= t0) & (t <= t1)
+            if np.count_nonzero(sel) < 2:
+                raise MeasureError("a switching cycle holds too few samples")
+            per_cycle.append(float(np.sum(flag[sel][:-1] * np.diff(t[sel]))))
+        if not per_cycle:
+            raise MeasureError("no whole switching cycle in the record")
+        above.append(1e9 * max(per_cycle))
+    return float(vds.max()), float(vgs.max()), float(vgd.max()), above

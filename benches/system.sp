@@ -8,8 +8,9 @@ Broadcoil system bench: the whole receiver from a dead tank, 50 us
 
 .include $ROOT/ip/broadcoil.spice
 
-* Calibration logic through d_cosim (Icarus), built by `make rtl`.
-.model cal_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar.vvp"]
+* The logic top (cal_sar and the window's state logic) through d_cosim (Icarus), built by
+* `make rtl`; outputs 0.1 ns after the input event that causes them.
+.model logic_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/broadcoil_logic.vvp"] delay=0.1n
 * Analog to digital at vBAT/2 with in_low = in_high: a comparator output is never 'unknown'.
 .model bc_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 .model bc_dac dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
@@ -72,17 +73,16 @@ xdut la lb vbat_chip vctl_chip 0 ibias clk en n1s cal_done
 
 .save i(vil) v(en) v(cal_done) i(vbat) i(vibat) i(victl) v(vrail)
 + v(xdut.la_p) v(xdut.lb_p) v(xdut.g) v(xdut.m) v(xdut.zs) v(xdut.open) v(xdut.cut)
-+ v(xdut.xda.pg) v(xdut.xdb.pg) v(ts4) v(ts0) v(ta4) v(tb4)
++ v(xdut.xda.pg) v(xdut.xdb.pg) v(ts4) v(ts0) v(ta4) v(tb4) v(xdut.hd) v(xdut.epg)
 + @m.xdut.xda.xmp.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xdb.xmp.msky130_fd_pr__pfet_01v8[ibd]
 
 * Gear integration: trapezoidal steps rang after each pin edge and the ringing read as reverse
-* charge. reltol 1e-4: at 1e-3 and at 3e-4 the window's flip-flops changed state with no
-* clock edge within a single large step, and no window ever opened (see the failure log).
-* itl4 50 (10 by default): at reltol 1e-4 a 5 ns step onto a timer's threshold crossing still
-* failed to converge twice, and in the cut step several window flip-flops took the other state
-* with no clock edge. More iterations are allowed so that such a step can converge rather than
-* be cut; the sign-off run of 6102817 still showed such a flip at ss_cold (failure log, 38).
-.options method=gear reltol=1e-4 itl4=50
+* charge. reltol 1e-4: at reltol 1e-3 with a 20 ns step cap (the window's state logic already in
+* d_cosim) a diode's gate driver settled at a wrong level after the first window and held S_R
+* open for 200 ns, and the run depended on its step path (failure log). bypass: devices whose
+* terminal voltages did not move are not evaluated again; at tt to 21 us it gave the same
+* windows, dead times within 6 ps and reverse charge within 0.03 points, 17 % faster.
+.options method=gear reltol=1e-4 bypass=1
 .control
 set num_threads=1
 tran 1n 50u 0 5n

@@ -142,6 +142,54 @@ def review(run):
     return out
 
 
+def pacing(run):
+    """Windows missed after the first one, and hold-off restarts after the first window
+    (design review of the first cut, F2), while EN stays high. The edges are the window
+    logic's clock pulses (edges of zcd_s outside the blanking); a window is due every third
+    edge, or every edge with the strap (bench parameter nstrap, SIGNOFF_NSTRAP)."""
+    t, vdd = run.t, run.vdd
+    opens, _ = run.windows()
+    epg, hd, en = run.v("v(xdut.epg)", "v(xdut.hd)", "v(en)")
+    n = 1 if float(os.environ.get("SIGNOFF_NSTRAP", "0")) > 0.5 else 3
+    off = m.crossings(t, en, vdd / 2, "fall")
+    off = off[off > run.t_en]
+    t_stop = off[0] if off.size else t[-1]
+    edges = m.crossings(t, epg, vdd / 2, "rise")
+    edges = edges[edges < t_stop]
+    opens = opens[opens < t_stop]
+    if opens.size == 0:
+        raise m.MeasureError("no window while enabled")
+    return [("missed_windows", float(m.missed_windows(edges, opens, n, t_stop))),
+            ("holdoff_restarts", float(m.falls_after(t, hd, vdd / 2, opens[0], t_stop)))]
+
+
+def ratings(run):
+    """Each pin device's largest |VDS|, |VGS|, |VGD| and its worst switching cycle's time
+    above 1.95 V (the kit's model range for 1.8 V devices) and above 2.2 V (design review of the
+    first cut, F3). S_R halves: drain the pin, gate G, source M; ground nfets: drain one pin,
+    gate the other, source VSS; main pfets: drain the pin, gate PG, source VBAT; clamp nfets:
+    drain the pin, gate G, source VSS; ESD diodes: reverse voltage from the pin to VSS and
+    from VBAT to the pin (their rating is 5.5 V)."""
+    t = run.t
+    opens, _ = run.windows()
+    la, lb, g, src = run.v("v(xdut.la_p)", "v(xdut.lb_p)", "v(xdut.g)", "v(xdut.m)")
+    gpa, gpb, rail = run.v("v(xdut.xda.pg)", "v(xdut.xdb.pg)", "v(vrail)")
+    zero = np.zeros_like(t)
+    devices = {"sr_a": (la, g, src), "sr_b": (lb, g, src),
+               "gnd_a": (la, lb, zero), "gnd_b": (lb, la, zero),
+               "pfet_a": (la, gpa, rail), "pfet_b": (lb, gpb, rail),
+               "clamp_a": (la, g, zero), "clamp_b": (lb, g, zero)}
+    out = []
+    for name, (vd, vg, vs) in devices.items():
+        vds, vgs, vgd, (ns195, ns22) = m.terminal_stress(t, vd, vg, vs, opens, CYCLE)
+        out += [(f"{name}_vds_max_v", vds), (f"{name}_vgs_max_v", vgs),
+                (f"{name}_vgd_max_v", vgd), (f"{name}_ns_above_1v95", ns195),
+                (f"{name}_ns_above_2v2", ns22)]
+    out.append(("esd_reverse_max_v", float(max(la.max(), lb.max(), (rail - la).max(),
+                                                 (rail - lb).max()))))
+    return out
+
+
 def common_mode(run):
     """Pin common mode at the vC peaks (zcd_s edges) after calibration (design review R7)."""
     t, vdd = run.t, run.vdd
@@ -223,7 +271,7 @@ def idle(run):
 # Groups whose figures are rows of the specification: one that cannot be measured makes the
 # run fail. The others are review figures: their errors are printed, and the rows stand.
 ROW_GROUPS = [calibration, power, control_current, reverse]
-GROUPS = ROW_GROUPS + [review, common_mode, junction, enable, idle]
+GROUPS = ROW_GROUPS + [pacing, review, ratings, common_mode, junction, enable, idle]
 
 
 def main(argv):

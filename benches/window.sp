@@ -3,7 +3,8 @@ Broadcoil window timer with its bias block: hold-off, divide by 3, T_q, tau, arm
 * 8.3 us (inside the window) and 250 ns after the edge at 9.8 us (after the window, inside
 * the 50 ns blanking) test the blanking; the period that starts at 12.3 us
 * lasts 700 ns (high for 200 ns), later edges come 300 ns early. RUN rises at 1 us and
-* falls at 20.216 us, inside a window. Second run: N1=1 (a window on every edge).
+* falls at 20.216 us, inside a window. N1 = 1 is not run here: the logic in d_cosim
+* cannot be taken back for a second tran in one deck; the logic bench runs it (window_ctl_tb).
 .param vdd=1.8
 .temp 27
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -55,33 +56,44 @@ XZ zs_in zs vdrv 0 bc_inv
 * RUN rises at 1 us, falls at 20.216 us
 VR run_in 0 PWL(0 {vdd} 1000n {vdd} 1002n 0 20216n 0 20218n {vdd})
 XRUN run_in run vdrv 0 bc_inv
-* CAL low; N1 low (N = 3) in the first run
-VC cal_in 0 {vdd}
-XCAL cal_in cal vdrv 0 bc_inv
+* N1 low (N = 3) in the first run
 VN1 n1_in 0 {vdd}
 XN1 n1_in n1 vdrv 0 bc_inv
 
-XW zs run cal n1 open cut arm_a arm_b zen ib_wx vctlw 0 window
+XW zs run open cut arml_a arml_b arm_a arm_b epg zs0 p8b tmo tend ib_wx vctlw 0 window
+
+* The window's state logic, rtl/window_ctl.sv, through d_cosim (Icarus; `make rtl` builds it),
+* with the receiver's bridges: inputs read at VCTL/2, outputs 0 / VCTL with 200 ps edges.
+.model win_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/window_ctl.vvp"] delay=0.1n
+.model bc_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
+.model bc_dac dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
+awin_in [epg zs0 p8b tmo tend run n1] [d_epg d_zs0 d_p8b d_tmo d_tend d_run d_n1] bc_adc
+awin [d_epg d_zs0 d_p8b d_tmo d_tend d_run d_n1] [d_arma d_armb d_hd] win_cosim
+awin_out [d_arma d_armb d_hd] [arml_a arml_b hd] bc_dac
+* the logic's inputs: a standard cell's input and a short wire each
+CLepg epg 0 5f
+CLzs0 zs0 0 5f
+CLp8b p8b 0 5f
+CLtmo tmo 0 5f
+CLtend tend 0 5f
 
 * loads as the next stages have: latch RST on OPEN; latch SET and two diode drivers on
-* CUT; one diode driver on each ARM; two zcd enables on ZEN
+* CUT; one diode driver on each ARM
 XLO open lo1 vdrv 0 bc_inv
 XLC1 cut lc1 vdrv 0 bc_inv
 XLC2 cut lc2 vdrv 0 bc_inv
 XLC3 cut lc3 vdrv 0 bc_inv
 XLAA arm_a la1 vdrv 0 bc_inv
 XLAB arm_b lb1 vdrv 0 bc_inv
-XLZ1 zen lz1 vdrv 0 bc_inv
-XLZ2 zen lz2 vdrv 0 bc_inv
 
 * gear integration and reltol=1e-4: with the trapezoidal rule, and with gear at the default
-* reltol, flip-flop storage nodes were seen to flip on large steps; trtol=1 keeps the step
-* short at every logic edge
+* reltol, the flip-flops of the first cut (transistors then) were seen to flip on large steps;
+* trtol=1 keeps the step short at every logic edge
 .option method=gear trtol=1 reltol=1e-4
 
 .control
 set num_threads=1
-save v(zs) v(run) v(open) v(cut) v(arm_a) v(arm_b) v(zen) v(vdrv) i(VW) i(VB) i(VAS) i(VAA) i(VAB) i(VAW)
+save v(zs) v(run) v(open) v(cut) v(arm_a) v(arm_b) v(hd) v(vdrv) i(VW) i(VB) i(VAS) i(VAA) i(VAB) i(VAW)
 tran 1n 20.6u 0 5n
 meas tran vsup avg v(vdrv) from=0.5u to=0.9u
 let vh = 0.5*vsup
@@ -212,12 +224,12 @@ let arm_unsteady_in_open = steady_err
 print tq_ns tau_ns tq_ns_min tq_ns_max tau_ns_min tau_ns_max
 print n_windows_1_to_12p3us arm_alternation_errors arm_unsteady_in_open
 
-* ---- edges before the first window, and after the 700 ns period ----
+* ---- edges before the first window (hold-off), and from the short period to the next window ----
 meas tran trun when v(run)=$&vh rise=1
 meas tran tbad when v(zs)=$&vh rise=1 from=12.8u
 let j = 1
 let holdoff_edges = 0
-let holdoff_restart_edges = 0
+let edges_to_window_after_bad = 0
 while j <= 60
   let tz = -1
   meas tran tz when v(zs)=$&vh cross=$&j
@@ -231,14 +243,14 @@ while j <= 60
   end
   if tz > (tbad + 1n)
     if tz < (tnext - 1n)
-      let holdoff_restart_edges = holdoff_restart_edges + 1
+      let edges_to_window_after_bad = edges_to_window_after_bad + 1
     end
   end
   let j = j + 1
 end
 let t_bad_period_end_us = tbad*1e6
 let t_first_window_after_bad_us = tnext*1e6
-print holdoff_edges t_bad_period_end_us t_first_window_after_bad_us holdoff_restart_edges
+print holdoff_edges t_bad_period_end_us t_first_window_after_bad_us edges_to_window_after_bad
 
 * ---- supply current over two whole 3-edge patterns from the first window ----
 let tfrom = tze1
@@ -257,51 +269,8 @@ let run_fall_to_open_low_ns = (tofr - trf)*1e9
 meas tran cut_after_run_fall find v(cut) at=20.5u
 meas tran arm_a_after_run_fall find v(arm_a) at=20.5u
 meas tran arm_b_after_run_fall find v(arm_b) at=20.5u
-meas tran zen_after_run_fall find v(zen) at=20.5u
-print open_at_run_fall run_fall_to_open_low_ns cut_after_run_fall arm_a_after_run_fall arm_b_after_run_fall zen_after_run_fall
+meas tran hd_after_run_fall find v(hd) at=20.5u
+print open_at_run_fall run_fall_to_open_low_ns cut_after_run_fall arm_a_after_run_fall arm_b_after_run_fall hd_after_run_fall
 
-* ---- N1=1: a window on every edge ----
-alter VN1 dc=0
-tran 1n 7.6u 0 5n
-meas tran vsup2 avg v(vdrv) from=0.5u to=0.9u
-let vh = 0.5*vsup2
-let k = 1
-let n1_windows = 0
-let n1_alt_err = 0
-let prevside = 0
-while k <= 12
-  let tor = -1
-  meas tran tor when v(open)=$&vh rise=$&k
-  if tor < 0
-    break
-  end
-  let tof = -1
-  meas tran tof when v(open)=$&vh fall=$&k
-  let tmid = 0.5*(tor+tof)
-  meas tran aa find v(arm_a) at=$&tmid
-  meas tran ab find v(arm_b) at=$&tmid
-  let side = 0
-  if aa > vh
-    let side = 1
-  end
-  if ab > vh
-    let side = side + 2
-  end
-  if side = prevside
-    let n1_alt_err = n1_alt_err + 1
-  end
-  if side = 3
-    let n1_alt_err = n1_alt_err + 1
-  end
-  if side = 0
-    let n1_alt_err = n1_alt_err + 1
-  end
-  let prevside = side
-  let t_us = tor*1e6
-  echo n1 window $&k: t_open_us = $&t_us arm = $&side
-  let n1_windows = n1_windows + 1
-  let k = k + 1
-end
-print n1_windows n1_alt_err
 .endc
 .end

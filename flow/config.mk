@@ -1,15 +1,18 @@
-# cal_sar through the stock OpenROAD flow on sky130hd (see flow/run.sh).
-export DESIGN_NAME     = cal_sar
-export DESIGN_NICKNAME = cal_sar
+# The logic top broadcoil_logic (cal_sar and the window's state logic) through the stock
+# OpenROAD flow on sky130hd (see flow/run.sh).
+export DESIGN_NAME     = broadcoil_logic
+export DESIGN_NICKNAME = broadcoil_logic
 export PLATFORM        = sky130hd
 
-export VERILOG_FILES = $(BROADCOIL_ROOT)/rtl/cal_sar.sv
+export VERILOG_FILES = $(BROADCOIL_ROOT)/rtl/cal_sar.sv $(BROADCOIL_ROOT)/rtl/window_ctl.sv \
+                      $(BROADCOIL_ROOT)/rtl/broadcoil_logic.sv
 export SDC_FILE      = $(BROADCOIL_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# About 60 cells: a small die that still holds the power grid.
-export DIE_AREA  = 0 0 80 80
-export CORE_AREA = 10 10 70 70
+# About 250 cells with the window's logic and the recalibration counter (80 x 80 um failed
+# detailed placement after clock-tree synthesis).
+export DIE_AREA  = 0 0 130 130
+export CORE_AREA = 10 10 120 120
 export PLACE_DENSITY = 0.5
 
 # Repair at both corners the sign-off times.

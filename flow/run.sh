@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# The flow bench: cal_sar through the stock OpenROAD flow (sky130hd), then OpenSTA at the slow
+# The flow bench: the logic top broadcoil_logic through the stock OpenROAD flow (sky130hd), then OpenSTA at the slow
 # and the fast corner, one at a time, with a 5 % derate, on the routed netlist and its
 # parasitics. Prints violations, slack_slow_ns and slack_fast_ns; exits non-zero when a step
 # fails or a report lacks its line.
@@ -14,9 +14,9 @@ cd "$work"
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
     > flow.log 2>&1 || { tail -30 flow.log; echo "error: the flow failed"; exit 1; }
 
-res="$work/results/sky130hd/cal_sar/base"
-rep="$work/reports/sky130hd/cal_sar/base"
-logs="$work/logs/sky130hd/cal_sar/base"
+res="$work/results/sky130hd/broadcoil_logic/base"
+rep="$work/reports/sky130hd/broadcoil_logic/base"
+logs="$work/logs/sky130hd/broadcoil_logic/base"
 for f in "$res/6_final.v" "$res/6_final.spef" "$res/6_final.odb"; do
     [ -f "$f" ] || { echo "error: $f is missing"; exit 1; }
 done
@@ -29,7 +29,7 @@ lib="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib"
 cat > sta_corner.tcl <<TCL
 read_liberty \$::env(CORNER_LIB)
 read_verilog $res/6_final.v
-link_design cal_sar
+link_design broadcoil_logic
 read_sdc $root/flow/constraint.sdc
 read_spef $res/6_final.spef
 set_propagated_clock [all_clocks]

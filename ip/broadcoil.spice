@@ -9,10 +9,11 @@
 *       N1        strap: 0 = a window every third vC peak (the design), 1 = every peak
 *       CAL_DONE  calibration finished; TRIM_S/A/B[4:0] the three comparators' trim codes
 *
-* The calibration logic cal_sar (SystemVerilog) runs in ngspice through d_cosim; the bench
-* supplies the model line `.model cal_sar_cosim d_cosim simulation="ivlng" sim_args=[...]` and
-* the bridge models bc_adc (threshold vBAT/2, in_low = in_high) and bc_dac (0 / vBAT).
-* Everything else is transistors, in the leaf blocks named below.
+* The logic (cal_sar and the window's state logic, SystemVerilog under rtl/broadcoil_logic.sv)
+* runs in ngspice through one d_cosim instance; the bench supplies the model line
+* `.model logic_cosim d_cosim simulation="ivlng" sim_args=[...]` and the bridge models bc_adc
+* (threshold vBAT/2, in_low = in_high) and bc_dac (0 / vBAT). Everything else is transistors,
+* in the leaf blocks named below.
 *
 * Wire loads are estimates until the top is drawn (Rw*, Cw*): the pin straps are wide top
 * metal (20 mohm, 0.5 pF a pin), the S_R gate net is 1 ohm and 0.2 pF, logic nets 5 fF.
@@ -21,15 +22,19 @@
 + TRIM_A4 TRIM_A3 TRIM_A2 TRIM_A1 TRIM_A0
 + TRIM_B4 TRIM_B3 TRIM_B2 TRIM_B1 TRIM_B0
 
-* ---- calibration logic (d_cosim) --------------------------------------------------------
-* CMP[2:0] = {zcd_b, zcd_a, zcd_s}; vectors are listed MSB first.
-acal_in [CLK EN zb za zs] [d_clk d_en d_zb d_za d_zs] bc_adc
-acal [d_clk d_en d_zb d_za d_zs]
-+ [d_s4 d_s3 d_s2 d_s1 d_s0 d_a4 d_a3 d_a2 d_a1 d_a0 d_b4 d_b3 d_b2 d_b1 d_b0 d_cal d_done]
-+ cal_sar_cosim
-acal_out [d_s4 d_s3 d_s2 d_s1 d_s0 d_a4 d_a3 d_a2 d_a1 d_a0 d_b4 d_b3 d_b2 d_b1 d_b0 d_cal d_done]
+* ---- logic (d_cosim): cal_sar and the window's state logic under one top ----------------
+* rtl/broadcoil_logic.sv. Inputs CLK, EN, CMP[2:0] = {zcd_b, zcd_a, zcd_s}, then the window's
+* EPG, ZS0, P8B, TMO, TEND and the strap N1; outputs the trim codes, CAL, DONE, the armed side
+* and HD (hold-off done, for the benches). Vectors are listed MSB first.
+alog_in [CLK EN zb za zs epg zs0 p8b tmo tend N1]
++ [d_clk d_en d_zb d_za d_zs d_epg d_zs0 d_p8b d_tmo d_tend d_n1] bc_adc
+alog [d_clk d_en d_zb d_za d_zs d_epg d_zs0 d_p8b d_tmo d_tend d_n1]
++ [d_s4 d_s3 d_s2 d_s1 d_s0 d_a4 d_a3 d_a2 d_a1 d_a0 d_b4 d_b3 d_b2 d_b1 d_b0 d_cal d_done
++  d_arma d_armb d_hd] logic_cosim
+alog_out [d_s4 d_s3 d_s2 d_s1 d_s0 d_a4 d_a3 d_a2 d_a1 d_a0 d_b4 d_b3 d_b2 d_b1 d_b0 d_cal d_done
++  d_arma d_armb d_hd]
 + [TRIM_S4 TRIM_S3 TRIM_S2 TRIM_S1 TRIM_S0 TRIM_A4 TRIM_A3 TRIM_A2 TRIM_A1 TRIM_A0
-+  TRIM_B4 TRIM_B3 TRIM_B2 TRIM_B1 TRIM_B0 cal CAL_DONE] bc_dac
++  TRIM_B4 TRIM_B3 TRIM_B2 TRIM_B1 TRIM_B0 cal CAL_DONE arml_a arml_b hd] bc_dac
 
 * ---- bias ---------------------------------------------------------------------------------
 xbias IBIAS EN ib_s ib_a ib_b ib_w VCTL VSS bias
@@ -38,12 +43,15 @@ xbias IBIAS EN ib_s ib_a ib_b ib_w VCTL VSS bias
 * zcd_s across S_R: high while the current flows LA -> LB; its edges are the vC peaks.
 xzs la_s lb_s zs EN cal TRIM_S4 TRIM_S3 TRIM_S2 TRIM_S1 TRIM_S0 ib_s VCTL VSS zcd
 * zcd_a: high when LB is below VSS (current leaves through the ground nfet of LB): pfet A may conduct.
-xza VSS lb_s za zen cal TRIM_A4 TRIM_A3 TRIM_A2 TRIM_A1 TRIM_A0 ib_a VCTL VSS zcd
+* All three comparators are enabled by EN together, so their trim DACs settle from EN on before
+* the search's first decision (the offset bench enables its comparator the same way).
+xza VSS lb_s za EN cal TRIM_A4 TRIM_A3 TRIM_A2 TRIM_A1 TRIM_A0 ib_a VCTL VSS zcd
 * zcd_b: the mirror, for pfet B.
-xzb VSS la_s zb zen cal TRIM_B4 TRIM_B3 TRIM_B2 TRIM_B1 TRIM_B0 ib_b VCTL VSS zcd
+xzb VSS la_s zb EN cal TRIM_B4 TRIM_B3 TRIM_B2 TRIM_B1 TRIM_B0 ib_b VCTL VSS zcd
 
 * ---- window timer -------------------------------------------------------------------------
-xwin zs CAL_DONE cal N1 open cut arm_a arm_b zen ib_w VCTL VSS window
+* its state logic is in the logic top above (EPG, ZS0, P8B, TMO, TEND in; ARML_A, ARML_B out)
+xwin zs CAL_DONE open cut arml_a arml_b arm_a arm_b epg zs0 p8b tmo tend ib_w VCTL VSS window
 
 * ---- S_R: latch, driver, switch ------------------------------------------------------------
 xlat cut open EN q VCTL VSS sr_latch
@@ -75,6 +83,12 @@ Cwzs zs VSS 5f
 Cwopen open VSS 5f
 Cwcut cut VSS 5f
 Cwq q VSS 5f
+* Window to logic: a standard cell's input and a short wire each.
+Cwepg epg VSS 5f
+Cwzs0 zs0 VSS 5f
+Cwp8b p8b VSS 5f
+Cwtmo tmo VSS 5f
+Cwtend tend VSS 5f
 
 * ---- VCTL decap: >= 100 pF; it supplies the ~30 pC that S_R's gate takes at each closing ----
 * 60 MIM units of 30 um x 30 um, about 1.8 pF each: 108 pF.

@@ -10,6 +10,8 @@
 
 .subckt cm_clamp LA LB ON VSS
 * 4 um: 190 ohm, 0.06 % of the loop current, 0.15 mV of common mode from the comparators.
+* Layout: drains n+ on the pins, which go below VSS at a window start: inside the same guard
+* rings as the ground pair.
 XMCA LA ON VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Mirror on LB.
 XMCB LB ON VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

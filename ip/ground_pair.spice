@@ -13,6 +13,10 @@
 
 .subckt ground_pair LA LB VSS
 * 108 units x 10 um = 1.08 mm: R_on <= 1 ohm at Vgs = vBAT at every corner.
+* Layout: both drains are n+ on a coil pin, and each pin goes below VSS at a window start
+* (-0.30 to -0.37 V for about 0.15 ns in the bridge bench), forward-biasing these drains to
+* the substrate: a p+ guard ring tied to VSS around each device, and an n-well ring around that
+* (collecting the injected electrons) before any other circuit.
 XMGA LA LB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 m=108 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * Mirror of MGA.
 XMGB LB LA VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 m=108 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -13,6 +13,9 @@
 
 .subckt sr_switch LA LB G M VSS
 * 700 units x 10 um = 7 mm: the conduction-plus-drive optimum above.
+* Layout: the drains are n+ on the coil pins, which go below VSS at a window start (-0.30 to
+* -0.37 V for about 0.15 ns, bridge bench): p+ guard ring to VSS and n-well collector ring
+* around the pair, as for the ground pair.
 XMA LA G M VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 m=700 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * The mirror device, same size: R_on of the pair is twice that of one device.
 XMB LB G M VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 m=700 ad=1.45 as=1.45 pd=10.58 ps=10.58

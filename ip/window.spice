@@ -1,13 +1,16 @@
-* Broadcoil window: carrier-locked window timer.
+* Broadcoil window: carrier-locked window timer, analog part.
 *
-* ZS edges (zero crossings of the S_R current, both polarities) are turned into short
-* pulses. After RUN rises the first 8 edges are ignored (hold-off); from the 9th on,
-* every third edge (N1=0) or every edge (N1=1)
-* starts a window: ARM_A (rising ZS edge) or ARM_B (falling) goes high at once, T_q later
-* OPEN=1/CUT=0 for tau, then OPEN=0/CUT=1 and ARM falls. Edges are ignored from OPEN rising
-* until 50 ns after CUT rises. Whole periods (rising edge to rising edge) outside 800 to
-* 1200 ns, or a missing edge, clear the hold-off and the divider; the first rising edge
-* after RUN starts the period timer and is judged from the next one on.
+* ZS edges (zero crossings of the S_R current, both polarities: the vC peaks) are turned into
+* short pulses EPG, masked from OPEN rising until 50 ns after CUT rises (blanking). The state
+* logic that EPG clocks (hold-off of 8 edges, divide by N, side select, whole-period check) is
+* synthesisable SystemVerilog, rtl/window_ctl.sv, under the logic top rtl/broadcoil_logic.sv,
+* run in ngspice through the top's one d_cosim instance. It returns the armed side on ARML_A or
+* ARML_B; this block buffers it to ARM_A / ARM_B, waits T_q, raises OPEN (CUT low) for tau,
+* then raises CUT (OPEN low), and once the 50 ns blanking after CUT has ended reports TEND,
+* which clears the armed side and so resets the timers.
+* What sets the timing stays here, in transistors: the edge pulse, the blanking, the two
+* period ramps (P8B: 800 ns not passed since the last rising edge; TMO: 1200 ns passed) and
+* the T_q and tau timers.
 *
 * Timers: a mirrored copy of the IB current charges a MIM capacitor, reset by a switch, to a
 * long-L inverter's threshold (about VCTL/2, so T_q and tau track VCTL). tq_ns and tau_ns set
@@ -15,35 +18,9 @@
 * node's own capacitance, about 10 fF, is assumed, not fitted); other values need a run.
 * IB: 1 uA sink from the bias block, taken by a diode-connected pfet to VCTL.
 *
-* Ports: ZS RUN CAL N1 inputs (0/VCTL); OPEN CUT ARM_A ARM_B ZEN outputs (0/VCTL);
-* IB bias input (sinks about 1 uA from this block); VCTL supply; VSS ground.
-
-* Transmission gate: conducts when GN=1 (and GP=0).
-.subckt window_tg A B GN GP VDD VSS
-XMN A GN B VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP A GP B VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends window_tg
-
-* Rising-edge D flip-flop, asynchronous reset (RB=0 gives Q=0), transmission-gate
-* master-slave with clocked feedback; minimum devices, loads are a few gates.
-.subckt window_dffr D CK RB Q QB VDD VSS
-XICK1 CK ckb VDD VSS bc_inv
-XICK2 ckb cki VDD VSS bc_inv
-XIR RB r VDD VSS bc_inv
-* master: transparent while CK is low; NAND forces mb=1 on reset
-XTM1 D ma ckb cki VDD VSS window_tg
-XNM ma RB mb VDD VSS bc_nand2
-XIM mb mc VDD VSS bc_inv
-XTM2 mc ma cki ckb VDD VSS window_tg
-* slave: transparent while CK is high; NOR forces qi=0 on reset
-XTS1 mb sa cki ckb VDD VSS window_tg
-XNS sa r qi VDD VSS bc_nor2
-XIS qi sc VDD VSS bc_inv
-XTS2 sc sa ckb cki VDD VSS window_tg
-* output buffers keep the outside load off the storage nodes
-XIQB qi QB VDD VSS bc_inv
-XIQ QB Q VDD VSS bc_inv
-.ends window_dffr
+* Ports: ZS, RUN inputs (0/VCTL); ARML_A, ARML_B from the logic (0/VCTL); OPEN, CUT, ARM_A,
+* ARM_B outputs (0/VCTL); EPG, ZS0, P8B, TMO, TEND to the logic (0/VCTL); IB bias input
+* (sinks about 1 uA from this block); VCTL supply; VSS ground.
 
 * Timer: while ENB=0 the mirror pfet MS (gate PG) charges C, while ENB=1 C is held at VSS.
 * OUT rises when C crosses the first inverter's threshold. cff is C in fF.
@@ -87,7 +64,8 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.
 XMC VSS Y VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends window_dly
 
-.subckt window ZS RUN CAL N1 OPEN CUT ARM_A ARM_B ZEN IB VCTL VSS tq_ns=200 tau_ns=31
+.subckt window ZS RUN OPEN CUT ARML_A ARML_B ARM_A ARM_B EPG ZS0 P8B TMO TEND IB VCTL VSS
++ tq_ns=200 tau_ns=31
 
 * ---- bias: IB sinks about 1 uA through this diode; every timer mirrors it ----
 * W=2 L=4: long L for mirror accuracy and output resistance
@@ -96,13 +74,10 @@ XMD IB IB VCTL VCTL sky130_fd_pr__pfet_01v8 L=4 W=2 ad=0.58 as=0.58 pd=4.58 ps=4
 * ---- inputs ----
 XIR1 RUN runb VCTL VSS bc_inv
 XIR2 runb runi VCTL VSS bc_inv
-XIN1 N1 n1b VCTL VSS bc_inv
-XZE1 CAL RUN zenb VCTL VSS bc_nor2
-XZE2 zenb ZEN VCTL VSS bc_inv wn=0.84 wp=1.68
-* ZS level taps: zs0 leads the pulse by several gates, so the side is set up before the clock
+* ZS level taps: ZS0 leads the pulse by several gates, so the side is set up before the clock
 XIZ1 ZS zsb VCTL VSS bc_inv
-XIZ2 zsb zs0 VCTL VSS bc_inv
-XIZ3 zs0 zs1b VCTL VSS bc_inv
+XIZ2 zsb ZS0 VCTL VSS bc_inv
+XIZ3 ZS0 zs1b VCTL VSS bc_inv
 XIZ4 zs1b zs2 VCTL VSS bc_inv
 XIZ5 zs2 zs3b VCTL VSS bc_inv
 
@@ -115,64 +90,33 @@ XID zsd zsdb VCTL VSS bc_inv
 XX1 zs2 zsdb x1 VCTL VSS bc_nand2
 XX2 zs3b zsd x2 VCTL VSS bc_nand2
 XX3 x1 x2 ep VCTL VSS bc_nand2
-* blanking gate: epg = ep and not blank
+* blanking gate: EPG = ep and not blank; 2x output for the logic's clock input and the ramp gate
 XBG1 ep blb epgb VCTL VSS bc_nand2
-XBG2 epgb epg VCTL VSS bc_inv wn=0.84 wp=1.68
-* rising-edge pulse for the period check
-XRP1 epg zs0 rpb VCTL VSS bc_nand2
+XBG2 epgb EPG VCTL VSS bc_inv wn=0.84 wp=1.68
+* rising-edge pulse for the period ramps
+XRP1 EPG ZS0 rpb VCTL VSS bc_nand2
 XRP2 rpb rp VCTL VSS bc_inv
-* ramp reset rpd = rp or not RUN, four gates after the sampling clock (hold time of the
-* sample flop); held in reset while RUN is low, so the first period after RUN starts clean
+* ramp reset rpd = rp or not RUN, four gates after the pulse, so the logic samples P8B at the
+* edge before the ramp is cleared; held in reset while RUN is low, so the first period after
+* RUN starts clean
 XRD1 rp rd1 VCTL VSS bc_inv
 XRD2 rd1 rd2 VCTL VSS bc_inv
 XRD3 rd2 rd3 VCTL VSS bc_inv
 XRD4 rd3 runi rpd VCTL VSS bc_nand2 wn=1.68 wp=1.68
 
-* ---- whole-period check (rising edge to rising edge) ----
-* 800 ns ramp: p8b still high at a rising edge = period too short
-XP8 rpd runb IB p8b VCTL VSS window_ramp cff=225
-* the first rising edge after RUN only starts the ramps: pv (clocked at the end of that
-* edge pulse) enables the check from the next one
-XFV VCTL rpb runi pv pvb VCTL VSS window_dffr
-XFS p8b rp pv sbad sbadb VCTL VSS window_dffr
-* 1200 ns ramp: tmo high = no rising edge for 1200 ns (period too long, carrier lost)
+* ---- whole-period ramps (rising edge to rising edge) ----
+* 800 ns ramp: P8B still high at a rising edge = period too short
+XP8 rpd runb IB P8B VCTL VSS window_ramp cff=225
+* 1200 ns ramp: TMO high = no rising edge for 1200 ns (period too long, carrier lost)
 XP12 rpd runb IB tmob VCTL VSS window_ramp cff=345
-XIT tmob tmo VCTL VSS bc_inv
-* hold-off and divider cleared by RUN low, a short period, or a timeout
-XHR runb tmo sbad hrb VCTL VSS bc_nor3
+XIT tmob TMO VCTL VSS bc_inv
 
-* ---- hold-off: ripple counter of 8 edges; hd (Q3) stops its clock ----
-XHC epgb hd ckh0 VCTL VSS bc_nor2
-XH0 qb0 ckh0 hrb q0 qb0 VCTL VSS window_dffr
-XH1 qb1 qb0 hrb q1 qb1 VCTL VSS window_dffr
-XH2 qb2 qb1 hrb q2 qb2 VCTL VSS window_dffr
-XH3 qb3 qb2 hrb hd qb3 VCTL VSS window_dffr
-
-* ---- divide by 3: states 00 -> 10 -> 01 -> 00; sel3 is high in state 00 ----
-XM0 sel3 epg hd m0 m0b VCTL VSS window_dffr
-XM1 m0 epg hd m1 m1b VCTL VSS window_dffr
-XSN m0 m1 sel3 VCTL VSS bc_nor2
-XSI sel3 sel3b VCTL VSS bc_inv
-* sel = sel3 or N1
-XSO sel3b n1b sel VCTL VSS bc_nand2
-
-* ---- window start: one flop a side, cleared at the end of the window ----
-XDA1 sel zs0 dab VCTL VSS bc_nand2
-XDA2 dab da VCTL VSS bc_inv
-XDB1 sel zsb dbb VCTL VSS bc_nand2
-XDB2 dbb db VCTL VSS bc_inv
-XHI hd hdb VCTL VSS bc_inv
-* the end of the window is taken from tdb (the node that raises CUT), one gate later, so
-* ARM falls after CUT rises; td itself rises slowly and tripped the NOR first
-XTE tdb tend VCTL VSS bc_inv
-XSR hdb tend srb VCTL VSS bc_nor2
-XSA da epg srb sa sab VCTL VSS window_dffr
-XSB db epg srb sb sbb VCTL VSS window_dffr
-* ARM outputs: 2x inverters for a few fF of next-stage gates
-XOA sab ARM_A VCTL VSS bc_inv wn=0.84 wp=1.68
-XOB sbb ARM_B VCTL VSS bc_inv wn=0.84 wp=1.68
-* go high while a window is under way
-XGO sab sbb go VCTL VSS bc_nand2
+* ---- armed side from the logic: buffered to the diodes, and go = ARM_A or ARM_B ----
+XOA1 ARML_A arma_b VCTL VSS bc_inv
+XOA2 arma_b ARM_A VCTL VSS bc_inv wn=0.84 wp=1.68
+XOB1 ARML_B armb_b VCTL VSS bc_inv
+XOB2 armb_b ARM_B VCTL VSS bc_inv wn=0.84 wp=1.68
+XGO arma_b armb_b go VCTL VSS bc_nand2
 XGI go gob VCTL VSS bc_inv
 
 * ---- T_q: the IB copy (1:1) into cq = 1.35 fF/ns x tq_ns - 10 fF ----
@@ -181,6 +125,12 @@ XTQI tq tqb VCTL VSS bc_inv
 * ---- tau: twice the IB copy into ct = 2.74 fF/ns x tau_ns - 10 fF ----
 XTT tqb IB td VCTL VSS window_timer cff={2.74*tau_ns-10} k=2
 XTDI td tdb VCTL VSS bc_inv
+* TEND = td and blk: tau has run out and the 50 ns blanking after CUT has ended. The logic
+* clears the armed side on it, so the logic and the ARM buffers switch 50 ns after the bridge
+* has commutated, never during it (when the armed side fell one gate after CUT, the system
+* run twice left a diode's gate stuck half on at the first window's end: failure log).
+* While a side stays armed CUT stays high (td holds the NAND3 below), so the diode stays off.
+XTE tdb blkb TEND VCTL VSS bc_nor2
 
 * ---- outputs: CUT straight from the NAND3, so CUT rises before OPEN falls ----
 * NAND3 at 2x: drives CUT (latch SET, two diode drivers) and the OPEN inverter

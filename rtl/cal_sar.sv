@@ -15,9 +15,17 @@
 // VSS, 5 decisions: DONE on the 12th rising edge of CLK after EN (12 us at 1 MHz). The
 // comparators' trim DAC takes about 5 us from EN to settle within 1 %; the first decision
 // comes 7 us after EN.
+//
+// Recalibration in service: RECAL clocks after DONE the search runs again (DONE falls, which
+// stops the windows and closes S_R; CAL rises), so that the codes follow the offsets' drift
+// with temperature. A search kept from -20 C left one mismatch sample in 20 with 2.03 mV at
+// 85 C (offset range runs); every 8.192 ms at 1 MHz the receiver gives up about 16 us of power
+// (the search and the window's hold-off), 0.2 %.
 `timescale 1ns / 1ps
 
-module cal_sar (
+module cal_sar #(
+    parameter int RECAL = 8192              // clocks from DONE to the next search
+) (
     input  logic       CLK,
     input  logic       EN,
     input  logic [2:0] CMP,   // comparator outputs: [0] zcd_s, [1] zcd_a, [2] zcd_b
@@ -38,9 +46,12 @@ module cal_sar (
     end
     wire rst_n = sync[1];
 
-    // One-hot pointer to the bit under trial; settle counts the clocks before the first decision.
+    // One-hot pointer to the bit under trial; settle counts the clocks before the first decision;
+    // held counts the clocks since DONE.
     logic [4:0] bit_ptr;
     logic [2:0] settle;
+    logic [$clog2(RECAL)-1:0] held;
+    wire recal = DONE && (held == RECAL - 1);
 
     // One decision of one search: keep the trial bit if the comparator still reads 1, then set
     // the next bit as the new trial.
@@ -58,15 +69,20 @@ module cal_sar (
             T_B     <= MID;
             bit_ptr <= MID;
             settle  <= 3'd0;
+            held    <= '0;
             CAL     <= 1'b0;
             DONE    <= 1'b0;
-        end else if (!CAL && !DONE) begin
+        end else if ((!CAL && !DONE) || recal) begin
             CAL     <= 1'b1;          // start: inputs to VSS, MSB on trial
+            DONE    <= 1'b0;
+            held    <= '0;
             T_S     <= MID;
             T_A     <= MID;
             T_B     <= MID;
             bit_ptr <= MID;
             settle  <= 3'd0;
+        end else if (DONE) begin
+            held    <= held + 1'b1;   // codes held; count towards the next search
         end else if (CAL && settle != SETTLE[2:0]) begin
             settle  <= settle + 3'd1; // comparators settle on the first trial code
         end else if (CAL) begin

@@ -203,3 +203,66 @@ def test_charge_per_cycle_counts_forward_part_per_window():
         m.charge_per_cycle(t, i, [5.9e-6], 1.5e-6)
     with pytest.raises(m.MeasureError):
         m.charge_per_cycle(t, i, [], 1.5e-6)
+
+
+def test_missed_windows_counts_gaps_and_the_tail():
+    edges = np.arange(40) * 0.5e-6
+    # a window 0.2 us after edges 9, 12, 15, then 21 (18 missing), then 24
+    opens = edges[[9, 12, 15, 21, 24]] + 0.2e-6
+    # record ends after edge 27's window could have opened: 27 is due and missing too
+    t_end = edges[27] + 0.5e-6
+    assert m.missed_windows(edges, opens, 3, t_end) == 2
+    # every window there, in either order of the opens
+    full = edges[[9, 12, 15, 18, 21, 24, 27]] + 0.2e-6
+    assert m.missed_windows(edges, full, 3, t_end) == 0
+    assert m.missed_windows(edges, full[::-1], 3, t_end) == 0
+    # the same opens judged at N = 1: two edges of every three missing
+    assert m.missed_windows(edges, full, 1, t_end) == 12
+    # a window one edge late (after a short period) still leaves one missing
+    late = edges[[9, 12, 16, 19]] + 0.2e-6
+    assert m.missed_windows(edges, late, 3, edges[19] + 0.5e-6) == 1
+    # the record ends two edges after the last window: nothing is due yet
+    assert m.missed_windows(edges, full[:2], 3, edges[14] + 0.5e-6) == 0
+    # ... three edges after it: one is due and missing
+    assert m.missed_windows(edges, full[:2], 3, edges[15] + 0.5e-6) == 1
+
+
+def test_missed_windows_refuses_what_it_cannot_judge():
+    edges = np.arange(10) * 0.5e-6
+    with pytest.raises(m.MeasureError):
+        m.missed_windows(edges, [], 3, 5e-6)
+    with pytest.raises(m.MeasureError):
+        m.missed_windows(edges, [edges[0] - 1e-7], 3, 5e-6)
+    with pytest.raises(m.MeasureError):
+        m.missed_windows(edges, [edges[3]], 0, 5e-6)
+
+
+def test_falls_after_counts_only_inside():
+    t = np.linspace(0, 10e-6, 10001)
+    y = (np.sin(2 * np.pi * 0.5e6 * t) > 0).astype(float)  # falls at 1, 3, 5, 7, 9 us
+    assert m.falls_after(t, y, 0.5, 2e-6) == 4
+    assert m.falls_after(t, y, 0.5, 2e-6, 6e-6) == 2
+    assert m.falls_after(t, y, 0.5, 9.5e-6) == 0
+
+
+def test_terminal_stress_values_and_time_above():
+    t = np.linspace(0, 6e-6, 60001)   # 0.1 ns steps
+    vs = np.zeros_like(t)
+    vg = np.full_like(t, 1.8)
+    vd = np.zeros_like(t)
+    # drain pulses to 2.5 V for 2 ns in the first cycle and 1 ns in the second
+    vd[(t >= 1.0e-6) & (t < 1.002e-6)] = 2.5
+    vd[(t >= 2.5e-6) & (t < 2.501e-6)] = 2.5
+    vds, vgs, vgd, above = m.terminal_stress(t, vd, vg, vs, [1.0e-6, 2.5e-6])
+    assert vds == pytest.approx(2.5)
+    assert vgs == pytest.approx(1.8)
+    assert vgd == pytest.approx(1.8)      # |1.8 - 0| exceeds |1.8 - 2.5|
+    assert above[0] == pytest.approx(2.0, abs=0.15)   # the worst cycle, not the sum
+    assert above[1] == pytest.approx(2.0, abs=0.15)
+    # swapped terminals give the same magnitudes
+    vds2, vgs2, vgd2, _ = m.terminal_stress(t, vs, vg, vd, [1.0e-6, 2.5e-6])
+    assert (vds2, vgd2) == pytest.approx((2.5, 1.8))
+    with pytest.raises(m.MeasureError):
+        m.terminal_stress(t, vd, vg, vs, [])
+    with pytest.raises(m.MeasureError):
+        m.terminal_stress(t, vd[:-1], vg, vs, [1.0e-6])

@@ -6,7 +6,7 @@
 //
 // Cases: 60 random offset triples (fixed seed) from EN low; an EN low pulse shorter than one
 // clock during the search, with the comparators giving false readings while they restart;
-// EN low after DONE; and a reset test: every output known (no x or z) after EN low at
+// the recalibration 8192 clocks after DONE, with the offsets moved; EN low after DONE; and a reset test: every output known (no x or z) after EN low at
 // power-up and at every clock edge after it.
 // Prints `failures = N` and `unknown_outputs = N`.
 `timescale 1ns / 1ps
@@ -121,6 +121,26 @@ module cal_sar_tb;
         en = 1'b1; t_en = $time;
         #1200 garble = 1'b0;
         check_search("short EN low pulse during the search", t_en);
+
+        // Recalibration in service: 8192 clocks after DONE the search runs again (DONE falls,
+        // CAL rises) and finds the codes of the offsets as they have drifted since.
+        begin
+            time t_done_rose, t_recal;
+            t_done_rose = $time;
+            vos[0] = -4.2; vos[1] = 9.7; vos[2] = 0.6;
+            fork
+                begin wait (done === 1'b0); end
+                begin #8300000; end
+            join_any
+            disable fork;
+            t_recal = $time;
+            if (done !== 1'b0) fail("recalibration: DONE never fell");
+            else if (t_recal - t_done_rose < 8191000 || t_recal - t_done_rose > 8193500)
+                fail($sformatf("recalibration %0d ns after DONE, expected 8192 clocks",
+                               t_recal - t_done_rose));
+            if (cal !== 1'b1) fail("recalibration: CAL not raised with DONE low");
+            check_search("recalibration", t_recal);
+        end
 
         // EN low after DONE clears DONE and the codes at once.
         en = 1'b0;

@@ -22,19 +22,26 @@ own supply current.
                            source M)                    active_diode B     while S_R
     +----||--------------o LB --+------------+-------------+----------------+ is closed)
        2.53 nF                  | G                         | ARM ZC GOFF CUT
-                           sr_driver <--- sr_latch <------ window (hold-off, whole-period
-                            | PGA PGB      SET=CUT          check, divide by 3, T_q, tau,
-                            | GOFF         RST=OPEN         blanking)  ^ ZS
-              zcd_s (LA vs LB) ----------------------------------------+
-              zcd_a (VSS vs LB), zcd_b (VSS vs LA) ---> ZC of the diodes
-              TRIM_S/A/B[4:0], CAL, CAL_DONE <--- cal_sar (rtl/cal_sar.sv, d_cosim) <--- CLK, EN
+                           sr_driver <--- sr_latch <------ window (edge pulse, blanking,
+                            | PGA PGB      SET=CUT          period ramps, T_q, tau)  ^ ZS
+                            | GOFF         RST=OPEN           | EPG ZS0 P8B TMO TEND ^ ARM
+              zcd_s (LA vs LB) -----------------------------------+---------+
+              zcd_a (VSS vs LB), zcd_b (VSS vs LA) ---> ZC of the diodes   |
+                                                                   v         |
+              logic top (rtl/broadcoil_logic.sv, one d_cosim instance):      |
+                cal_sar: TRIM_S/A/B[4:0], CAL, CAL_DONE  <--- CLK, EN        |
+                window_ctl: hold-off, whole-period check, divide by 3 -------+
               bias (1 uA in) ---> comparators, window          VCTL decap 108 pF
+              esd (x2) on the pads LA and LB
 ```
 
 One block a file in `ip/` (hand-written SPICE, sizes with their reasons beside the devices):
 `sr_switch`, `sr_driver`, `sr_latch`, `ground_pair`, `cm_clamp`, `active_diode`, `zcd`,
-`window`, `bias`, the shared gates `gates.spice`, and the top `broadcoil.spice` with its
-estimated wire loads. The calibration logic is `rtl/cal_sar.sv`.
+`window` (its analog part), `bias`, `esd`, the shared gates `gates.spice`, and the top
+`broadcoil.spice` with its estimated wire loads. The logic is synthesisable SystemVerilog
+under one top, `rtl/broadcoil_logic.sv`: the start-up search `rtl/cal_sar.sv` and the window's
+state logic `rtl/window_ctl.sv` (hold-off, divide by N, side select, whole-period check), run
+in ngspice through a single d_cosim instance and through the stock OpenROAD flow as one block.
 
 ## Results
 
@@ -126,9 +133,15 @@ On a fresh machine, from the project's root:
   core); prints every figure of the run.
 - `make test`: what CI runs: the measurement code's unit tests, then `signoff run` on the
   configuration `signoff/broadcoil.toml` (every row at every corner, mismatch samples, the
-  logic bench, the flow and the planted faults).
+  logic bench, the flow and the planted faults) and, side by side, on the drawn comparator's
+  `signoff/zcd.toml` (DRC, LVS, extraction and the offset row on the extracted comparator,
+  with its planted layout fault); it builds the logic for d_cosim and the GDS first.
 
-Other targets: `make offset CORNER=ss_hot` (20 mismatch samples of the offset bench),
+Other targets: `make layout` (the zcd core's GDS from `layout/zcd.py` into `build/gds/`),
+`make layout-png` (its picture, `docs/plots/zcd_layout.png`), `make zcd-range`,
+`zcd-range-ss`, `zcd-range-ff` (the trim held over temperature and supply), `make zcd-edges`
+(output edges per slow crossing at every corner), `make zcd-noise` (the comparator's noise
+estimate), `make offset CORNER=ss_hot` (20 mismatch samples of the offset bench),
 `make bench B=sr_switch CORNER=ff_hot` (a block bench at a corner; benches `sr_switch`,
 `bridge`, `diode_leak`, `ground_pair`, `zcd_delay`, `zcd_trim`, `zcd_mismatch`, `window`,
 `sr_latch`), and the review runs `make review-n1`, `review-en-vcpeak`, `review-en-ipeak`,

@@ -170,3 +170,103 @@ Each failure met while designing Broadcoil: what failed, its cause, the fix. New
     others an absolute path, and the runner copies a deck to `build/blocks/`. Fix: every block
     deck includes `../ip/` (runnable from `benches/`), and the runner rewrites that to the
     project's `ip/`.
+
+## Window logic through d_cosim, the run's speed (design review of the first cut, F1, F2)
+
+43. **The whole-receiver run cost 84 to 91 CPU-minutes a corner** (sign-off run of 6102817):
+    the window's 485 transistors of flip-flop logic were in the matrix and needed reltol 1e-4.
+    Fix, first step: the window's state logic (hold-off, divider, side flops, period flags)
+    moved into SystemVerilog (`rtl/window_ctl.sv`) under one logic top with cal_sar, in one
+    d_cosim instance; the edge pulse, blanking, ramps and timers stay transistors. The receiver
+    went from about 1,020 to about 770 devices. The first 14 us at tt, same deck settings
+    (gear, reltol 1e-4, itl4 50): 523 s and 8,204 points before, 227 s and 7,311 points after.
+    Not enough: the same settings took 60 CPU-minutes for the whole 50 us at tt (74,550
+    points): the three comparators (408 devices) dominate the matrix, and each vC peak costs
+    about 200 points, each window about 570 (run to 21 us with the window's nodes saved).
+44. **Looser tolerance broke the run.** reltol 1e-3 with a 20 ns step cap (tt, 50 us, 2003 s):
+    from the first window on the diode's gate stayed half on; windows came 1.36 to 2.7 us
+    apart; the hold-off restarted at 31.8 us; power into vBAT went negative. Kept: reltol 1e-4.
+    Tried and measured at tt to 21 us: itl4 10 against 50 gave the same points to the last one
+    (26,186; 88,000 iterations), so the itl4 of entry 38 is dropped; bypass (devices whose
+    terminal voltages did not move are not evaluated again) gave the same windows, dead times
+    within 6 ps and reverse charge within 0.03 points in 17 % less time: kept.
+45. **A diode's gate stuck half on at the end of the first window** (system bench at tt, reltol
+    1e-4, and at reltol 1e-3): when CUT rose, pfet B's gate rose to 0.66 V and stayed there
+    for 200 ns with no current drawn from VCTL; the pfet kept conducting, S_R stayed open (its
+    gate rises only once both pfet gates are sensed off), the tank lost its phase and the
+    worst cycle returned 47 times its charge. The same decks stopped at 21 us, and the deck
+    with the stop command and more nodes saved, did not show it, so no run shows its cause.
+    What differed from the first cut at that instant: the armed side was cleared one gate after
+    CUT through the logic in d_cosim (an event of the digital side exactly while the bridge
+    commutates). Fix: the logic clears the armed side 50 ns later, once the blanking after CUT
+    has ended (TEND = td and not blanking); CUT stays high meanwhile, so the diode stays off.
+    Whether that removes the fault is shown only by the runs listed in the README.
+46. **The pads' ESD stopped the system run at its first window** (time step too small at LA):
+    with the diodes on the pad side, their junction capacitance and the 20 mohm strap made a
+    10 fs time constant; moved to the strap's inner end, the run stopped again at the ESD
+    diode's internal series node at every corner. Fix for now: the ESD stays out of the
+    system top (the bridge bench has it); open.
+47. **The window bench's N1 = 1 run opened no window** once the logic ran in d_cosim: Icarus
+    cannot go back in time for a second `tran` in one deck. Fix: the logic bench runs N1 = 1
+    (window_ctl_tb, case 5); the window bench runs N = 3.
+48. **Bench: the logic bench's first draft hung** (a wait for a window whose edges came from
+    the same initial block), and its reset test read unknown outputs at the first clock edge
+    (a level low from time 0 gives Icarus no edge for an asynchronous clear). Fix: case 6 runs
+    the edges and the wait in parallel; RUN and EN start unknown and go low at 1 ns; the test
+    reads the outputs 1 ns after each edge.
+
+## Pin devices and the package (design review of the first cut, F3, F4)
+
+49. **Pins flew to 2.86 to 3.05 V at each window edge** (bridge bench): the pin rises at about
+    4 V/ns (24 mA into about 6 pF); from the pin crossing VBAT to the pfet's gate being on took
+    0.4 ns at tt, and until then only the channel, at VBAT + |Vtp|, caught the pin. Tried: a
+    hold level on the armed pfet's gate (entries 50 to 53). Not kept; open.
+50. **A first hold (a pfet follower fed by a replica) acted late and shallow**: 0.2 ns after the
+    pin passed VBAT, its gate node kicked by about 0.2 V; pins 2.27 V (tt) and 2.46 V (ff).
+    Replaced by a transmission gate to a decoupled hold level.
+51. **The replica's current, drawn from VBAT, counted as reverse charge** (6.5 uA, 1.7 to
+    2.8 %). Fed from VCTL with a diode-connected sink instead (0.1 to 1.1 uA).
+52. **S_R never closed with the hold**: the hold switch was still on when the pull-down turned
+    the gate on, which dragged the hold level from 0.97 to 0.73 V; PGOFF read the held gate as
+    on: closing dead time 63 ns, reverse charge 213 %. Enabling the switch from the first
+    driver stage and a 4 um PGOFF nfet mended it.
+53. **Reverse conduction at the hold level after S_R closed**: 6 to 9 pC a window at ff_hot,
+    2.0 to 4.4 % reverse charge; a release pfet driven by GOFF, a wider GOFF chain and 54 pF
+    on the hold level brought it to 1.7 % (9 us probe). With all of it the pins peaked at
+    2.28 V (tt) and 2.37 V (ff_hot), but at ss_cold the pfet did not stay fully on (33 %
+    efficiency in the bridge bench, 11 mA of tank current, a closing dead time near 25 ns;
+    cause not traced) and efficiency at ff_hot fell from 78.7 to 75.4 %. Reverted.
+54. **With the package (1 nH and 0.1 ohm on VBAT, VCTL and VSS) the bridge bench reads 2.6 to
+    4.6 % reverse charge** (0.4 to 0.7 % without it), VBAT at the chip swinging 1.72 to 1.89 V
+    at tt and VCTL dipping 98 to 163 mV; 50 pF of MOS decoupling on VBAT in each diode did
+    not mend it (and was taken out again). Cause not traced; open (F4).
+55. **Bench: the package stopped the bridge bench** (time step too small): without capacitance
+    from the chip and the floating tank to the board, the VSS inductance rang at the time step,
+    and 1 nH against the pins' pF rang at 2 to 5 GHz. Fix: 1 pF from each pin to the board and
+    10 ohm across each inductor (the package's loss at GHz). A variant with 1 fH and 1 uohm in
+    place of the package was too stiff; a run without the package uses 0 V sources instead.
+56. **The kit's plain junction diodes stopped the bridge bench at ss_cold and ss_hot** (almost
+    no series resistance). Fix: the kit's `_esd` forms, with 1.1 ohm.
+
+## Offset bench (design review of the first cut, F5, L2, L7)
+
+57. **The offset bench's PWL times ran backwards at the phase joins** (57.0 us, then 56.8 us):
+    ngspice warned and the CM +15 and +30 mV ramps were not straight. Fix: those trip points
+    are DC sweeps now; a test requires strictly rising times.
+58. **A second analysis after the d_cosim transient hung ngspice** (waiting on a lock, no CPU)
+    in one sample of two. Fix: two ngspice runs a sample; the second has no co-simulation and
+    holds the code through bridges.
+59. **cal_sar stayed unknown when EN rose before the first clock edge**: its clear needs a
+    clock edge with EN low, or EN falling. Fix: the bench enables at 1 us.
+60. **DC sweeps under the sign-off's compatibility mode (hsa) were ten times slower**, with gmin
+    stepping at 106 of 161 points; with any XSPICE element in the circuit they were not. Cause
+    not found. The second run holds its pins through dac bridges. Outside signoff the same
+    seed drew another sample, so runs outside it set the same initialisation.
+61. **The identity check of the two runs' mismatch sample failed in 5 of 8 samples**:
+    trapezoidal ringing of about 0.6 mV on IB at 20 ns steps. Fix: the mean of the last 0.4 us.
+62. **The ramp trip points of the old bench were biased** by the comparator's unequal rise and
+    fall delays: 8 to 35 uV at 1.2 uV/ns, up to 88 uV untrimmed. The figures are DC now.
+63. **The trim found at -20 C left one sample of 20 at 2.03 mV at 85 C and 1.98 V** (process
+    ss; offset range runs, `make zcd-range-ss`): the trim step grows 1.13 to 1.30 times from -20
+    to 85 C, the offset by another share. Fix: cal_sar searches again every 8,192 clocks
+    (8.2 ms) in service.
