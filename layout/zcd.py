@@ -212,6 +212,19 @@ class Pin:
         self.net, self.x, self.y, self.on_met1 = net, x, y, on_met1
 
 
+def riser_pins(art, terminals, dummy, rail, ring_top, y0):
+    """li risers of a device's terminals (net, x, lowest y): a dummy's or a rail net's up into
+    the ring above, any other's up to the pin line, where it becomes a Pin."""
+    pins = []
+    for net, x, y_lo in terminals:
+        if dummy or net == rail:
+            art.box("li", x - CO / 2, y_lo, x + CO / 2, ring_top + 0.1)
+        else:
+            art.box("li", x - CO / 2, y_lo, x + CO / 2, y0 + PIN_DY + CO / 2 + 0.08)
+            pins.append(Pin(net, x, y0 + PIN_DY))
+    return pins
+
+
 def sd_ext(l):
     """Diffusion past the gate on each side: the contact at the outer end, and source, gate
     and drain pins at least PIN_PITCH apart."""
@@ -256,13 +269,8 @@ class Mos:
             for y in contacts_along(y0 - w, y0):
                 art.cbox("licon", x, y, CO, CO)
         ybot = contacts_along(y0 - w, y0)[0] - CO / 2 - 0.08
-        for net, x, y_lo in ((self.s, xs, ybot), (self.g, xg, yc - CO / 2 - 0.08), (self.d, xd, ybot)):
-            if self.dummy or net == rail:
-                art.box("li", x - CO / 2, y_lo, x + CO / 2, ring_top + 0.1)
-            else:
-                art.box("li", x - CO / 2, y_lo, x + CO / 2, y0 + PIN_DY + CO / 2 + 0.08)
-                pins.append(Pin(net, x, y0 + PIN_DY))
-        return pins
+        terminals = ((self.s, xs, ybot), (self.g, xg, yc - CO / 2 - 0.08), (self.d, xd, ybot))
+        return pins + riser_pins(art, terminals, self.dummy, rail, ring_top, y0)
 
     def implant_box(self, x0, y0):
         return (x0, y0 - self.w, x0 + self.width, y0)
@@ -304,14 +312,8 @@ class VMos:
         assert self.dummy or self.s == rail, f"{self.name}: source must be on {rail}"
         art.box("li", x0 + w / 2 - CO / 2, ring_bot - 0.1, x0 + w / 2 + CO / 2, yb + CO_DIFF + CO)
         xd = x0 + w / 2
-        pins = []
-        for net, x, y_lo in ((self.d, xd, y0 - CO_DIFF - CO), (self.g, xg, ygc - CO / 2 - 0.08)):
-            if self.dummy or net == rail:
-                art.box("li", x - CO / 2, y_lo, x + CO / 2, ring_top + 0.1)
-            else:
-                art.box("li", x - CO / 2, y_lo, x + CO / 2, y0 + PIN_DY + CO / 2 + 0.08)
-                pins.append(Pin(net, x, y0 + PIN_DY))
-        return pins
+        terminals = ((self.d, xd, y0 - CO_DIFF - CO), (self.g, xg, ygc - CO / 2 - 0.08))
+        return riser_pins(art, terminals, self.dummy, rail, ring_top, y0)
 
     def implant_box(self, x0, y0):
         return (x0, y0 - self.h, x0 + self.width, y0)

@@ -45,37 +45,58 @@ in ngspice through a single d_cosim instance and through the stock OpenROAD flow
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and names its run.
+Every figure below names its run and comes from the schematic, except the drawn comparator's
+own configuration, which is extracted.
 
-**Specification rows**, from the sign-off run: `signoff run signoff/broadcoil.toml` (what
-`make test` runs) on a clean clone of commit 6102817, 2026-12-21. Its offset bench draws 20
-fixed-seed mismatch samples a corner and runs cal_sar's search through d_cosim; its system
-bench runs the whole receiver for 50 us from a dead tank (EN at 1 us; gear, reltol 1e-4,
-itl4 50) at each corner. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot
-(1.62 V, 85 C), ff_hot (1.98 V, 85 C).
+**Specification rows**, from the clean-clone sign-off run: `.ci/run` (`make test`) on a clean
+clone of commit e79b903, 2026-12-21: `signoff run signoff/broadcoil.toml` and, beside it,
+`signoff run signoff/zcd.toml`. Its offset bench draws 20 fixed-seed mismatch samples a corner
+and runs cal_sar's search through d_cosim, then finds the trip points with the code held; its
+system bench runs the whole receiver for 50 us from a dead tank (EN at 1 us; gear, reltol 1e-4,
+bypass) at each corner, with the logic (cal_sar and the window's state logic) in one d_cosim
+instance. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_hot
+(1.98 V, 85 C). Verdicts: broadcoil SIGNOFF OPEN (every row met but model_agreement, which is
+pending: no model yet); zcd SIGNOFF PASS.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| efficiency_typ, efficiency | >= 50 % at tt; >= 40 % | 76.5 % | not settled (15 windows; simulator artifact, failure log 38) | 74.1 % | 71.2 % |
-| P_BAT into vBAT, net (uW) | | 685 | not settled | 664 | 638 |
-| reverse_charge (worst cycle) | <= 2 % | 0.40 % | 0.33 % (void with the power) | 0.33 % | 0.52 % |
-| startup | <= 30 us | 15.8 us | not measured | 15.8 us | 15.8 us |
-| cal_time | <= 20 us | 11.5 us | 11.5 us (void with the power) | 11.5 us | 11.5 us |
-| control_current | <= 230 uA at tt | 46.3 uA | (28.7 uA) | (43.3 uA) | (65.6 uA) |
-| offset_trimmed (worst of 20) | <= 2 mV | 0.72 mV (0.76 mV at +15 and +30 mV CM) | 0.65 mV | 0.69 mV | 0.57 mV |
-| offset_untrimmed (reported) | | mean 1.6 mV, sigma 2.2 mV over the 80 samples | | |  |
+| efficiency_typ, efficiency | >= 50 % at tt; >= 40 % | 76.5 % | 75.3 % | 74.1 % | 71.8 % |
+| P_BAT into vBAT, net (uW) | | 685 | 675 | 664 | 643 |
+| reverse_charge (worst cycle) | <= 2 % | 0.40 % | 0.37 % | 0.33 % | 0.52 % |
+| startup | <= 30 us | 15.8 us | 15.8 us | 15.8 us | 15.8 us |
+| cal_time | <= 20 us | 11.5 us | 11.5 us | 11.5 us | 11.5 us |
+| control_current | <= 230 uA at tt | 46.0 uA | (40.3 uA) | (43.1 uA) | (62.9 uA) |
+| offset_trimmed (worst of 20 a corner) | <= 2 mV | 0.72 mV worst over the four corners (ss_hot); 0.67 mV on the drawn, extracted comparator at tt (signoff/zcd.toml) | | | |
+| offset_untrimmed (reported) | | 0.003 to 6.2 mV over the 80 samples | | | |
 | model_agreement | <= 10 % | no model yet (pending) | | | |
-| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs (logic bench, 2026-12-20) | | | |
-| flow_violations, slack_slow, slack_fast | 0, >= 0, >= 0 ns | 0; 0.889 ns; 0.146 ns (flow bench, 2026-12-20) | | | |
+| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | | | |
+| flow_violations, slack_slow, slack_fast | 0, >= 0, >= 0 ns | 0; 0.421 ns; 0.135 ns (the logic top) | | | |
 
-Review figures of the same system runs (tt / ss_cold / ss_hot / ff_hot): tank current peak 24.7 / 32.8 / 24.5 / 25.1 mA; windows centred 13.8 / 27.7 / 15.3 / 12.4 ns after the current peak; dead times S_R off to pfet on 0.32-0.59 / 0.27-0.54 / 0.28-0.55 / 0.36-0.63 ns, pfet off to S_R on -0.11 / -0.19 / -0.17 / -0.07 ns (a commutation overlap at closing, counting a pfet that conducts as a channel diode); pins -0.34..3.03 / -0.35..2.92 / -0.29..2.78 / -0.29..3.05 V; pin common mode at the vC peaks 0.32 / 0.34 / 0.46 / 0.34 mV; forward drain-to-nwell charge 3e-8 / 5e-8 / 1.1e-6 / 2e-7 pC a cycle. The CI run of commit 5eaf3e1 (same circuit, reltol 1e-4 without itl4) met efficiency at all four corners, 71.2 to 76.5 %.
+Review figures of the same system runs (tt / ss_cold / ss_hot / ff_hot): 23 windows in each
+run, none missed after the first, no hold-off restart; tank current peak 24.7 / 23.0 / 24.4 /
+25.1 mA; windows centred 13.8 / 28.9 / 15.3 / 12.4 ns after the current peak; dead times S_R
+off to pfet on 0.32-0.59 / 0.28-0.59 / 0.28-0.55 / 0.36-0.63 ns, pfet off to S_R on -0.11 /
+-0.19 / -0.17 / -0.07 ns (a commutation overlap at closing, counting a pfet that conducts as a
+channel diode); pins -0.34..3.03 / -0.36..2.92 / -0.29..2.78 / -0.29..3.05 V; the largest
+voltage across a pin device 3.05 / 2.94 / 2.81 / 3.07 V (a ground-pair nfet), above 2.2 V for
+at most 0.78 / 1.21 / 1.05 / 0.66 ns a window (design review of the first cut, F3: not met);
+pin common mode at the vC peaks 0.32 / 0.34 / 0.46 / 0.34 mV; forward drain-to-nwell charge
+3e-8 / 5e-8 / 1.1e-6 / 2e-7 pC a cycle. Offset bench: one output edge per slow crossing in
+every sample. The drawn comparator: 115.1 um x 141.5 um (16,287 um2) each, DRC and LVS clean,
+its planted layout fault caught by LVS.
 
 ![System bench at ss_hot](docs/plots/system_ss_hot.png)
 
-*The system bench at ss_hot, from the sign-off run above (schematic): tank current from a dead
-tank, power into vBAT (mean over one 3 us pattern) against P_O' and the 50 % row, and the
-last 3 us with both pins and the window. Generated by `benches/plot_system.py` from that run's
-waveforms.*
+*The system bench at ss_hot, from the clean-clone sign-off run of e79b903 (schematic): tank
+current from a dead tank, power into vBAT (mean over one 3 us pattern) against P_O' and the
+50 % row, and the last 3 us with both pins and the window. Generated by
+`benches/plot_system.py` from that run's waveforms.*
+
+![The drawn comparator core](docs/plots/zcd_layout.png)
+
+*The three comparators (zcd_s, zcd_a, zcd_b) as drawn by `layout/zcd.py`, each with its trim
+DAC array, input pair and cascodes with dummies, and guard rings; generated by `make
+layout-png`.*
 
 **Blocks**, from the block benches (`make bench B=NAME CORNER=...`, plain ngspice decks, run
 on 2026-12-20 on the committed blocks; tt / ss_cold / ss_hot / ff_hot):
@@ -97,18 +118,31 @@ on 2026-12-20 on the committed blocks; tt / ss_cold / ss_hot / ff_hot):
 | | delay on a 40 uV/ns ramp, rise / fall (ns) | 29 / 33 | 40 / 37 | 28 / 36 | 22 / 26 | <= 40 |
 | | supply current on (uA) | 5.4 | 5.0 | 5.7 | 5.9 | <= 15 |
 | | LSB (mV); range at code 0 / 31 (mV) | 1.29; -19.4 / 20.6 | 1.15; -17.2 / 18.5 | | 1.47; -22.1 / 23.3 | range >= 4 sigma |
-| window | T_q (ns), tau (ns) at the default settings | 200.8, 30.3 | 195.5, 31.8 | 189.1, 28.3 | 214.5, 31.7 | T_q +-15 %, tau +-20 % |
-| | current from VCTL running (uA) | 2.6 | 2.2 | 2.4 | 7.4 | <= 10 |
+| window | T_q (ns), tau (ns) at the default settings | 200.9, 30.3 | 195.5, 31.8 | 189.1, 28.3 | 214.5, 31.7 | T_q +-15 %, tau +-20 % |
+| | current from VCTL running (uA) | 2.4 | 2.2 | 2.4 | 7.4 | <= 10 |
 | bias | each output (uA) | 0.93 | 0.92 | 0.93 | 0.95 | |
 
-The zcd rows come from the second round of the comparator (its delay and current are
+The window's tt column is from its bench on commit e79b903's analog part with the state logic
+in d_cosim (2026-12-21; hold-off 8 edges, the armed side falling 45 ns after CUT); its other
+corners are from the first cut's block (the timers are unchanged). The ss and ff columns of
+these block benches keep nominal resistors and capacitors, where the sign-off's corners take
+them high (ss) and low (ff) (failure log, 68). At the crossings (review table, X1) the
+window stops at ff, 1.62 V, 85 C with low passives, T_q and tau leave their budgets, and the
+comparator's ramp delay is 47 ns at sf. The zcd rows come from the second round of the comparator (its delay and current are
 unchanged by the third round's half-unit trim cell at tt: 6.5 / 5.9 ns, 5.4 uA; the other
 corners of the third round's delay were not run). Misses against the plan's block budgets:
 the comparator's step delay (5.3 to 8.5 ns against 3 ns), the pins' excursions at the window
 edges, and the window's tau tracking VCTL instead of 1/vBAT (28.3 ns at 1.62 V where the law
 wants 35 ns).
 
-**Bench run times** (one core a run, this machine): system bench 84 to 91 minutes a corner with four corners at once (sign-off run of 6102817; tt the slowest); N = 1 system run 83 minutes for 36 us; offset bench about 12 minutes for its 80 samples on 8 cores; flow bench about 3 minutes; logic bench seconds; bridge bench 45 to 60 s; sr_switch, ground_pair, diode_leak about 10 s; zcd benches about 80 s; window bench about 15 minutes. CI wall time: 100 minutes (sign-off run of 6102817, its spec checks 5932 s); the plan aims at 30.
+**Bench run times** (one core a run, this machine; from the clean-clone sign-off run of
+e79b903 unless named): system bench 37 to 40 CPU-minutes a corner (four corners at once beside
+the offset bench; the design review's aim is 20: not met, failure log 43 to 44); offset bench
+about 0.35 CPU-minutes a sample (36 s of wall time a sample on average on the loaded machine,
+80 samples), the drawn comparator's configuration about 6 minutes with its DRC, LVS and 20
+extracted samples; flow bench about 3 minutes; logic bench seconds; bridge bench 46 to 100 s;
+sr_switch, ground_pair, diode_leak about 10 s; zcd benches 80 to 140 s; window bench about 4
+minutes. CI wall time: 47 minutes (`.ci/run` on a clean clone of e79b903; the plan aims at 30).
 
 ## Pins
 

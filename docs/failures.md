@@ -236,10 +236,14 @@ Each failure met while designing Broadcoil: what failed, its cause, the fix. New
     2.28 V (tt) and 2.37 V (ff_hot), but at ss_cold the pfet did not stay fully on (33 %
     efficiency in the bridge bench, 11 mA of tank current, a closing dead time near 25 ns;
     cause not traced) and efficiency at ff_hot fell from 78.7 to 75.4 %. Reverted.
-54. **With the package (1 nH and 0.1 ohm on VBAT, VCTL and VSS) the bridge bench reads 2.6 to
-    4.6 % reverse charge** (0.4 to 0.7 % without it), VBAT at the chip swinging 1.72 to 1.89 V
-    at tt and VCTL dipping 98 to 163 mV; 50 pF of MOS decoupling on VBAT in each diode did
-    not mend it (and was taken out again). Cause not traced; open (F4).
+54. **With the package (1 nH and 0.1 ohm on VBAT, VCTL and VSS) the bridge bench read 2.6 to
+    4.6 % reverse charge** (tt, ss_cold, ss_hot, ff_hot), VBAT at the chip swinging 1.72 to
+    1.89 V at tt and VCTL dipping 98 to 163 mV. Those runs had 50 pF of MOS decoupling on VBAT in
+    each diode, tried against the package's ringing and then taken out again. On the blocks as
+    committed the same bench with the package reads 0.55 / 0.53 / 0.48 / 0.69 % (crossing runs
+    below), within the row; VBAT at the chip still swings 1.34 to 2.14 V at tt and VCTL droops
+    149 mV (44 mV without the package). Which element made the difference is not shown by a run
+    of its own. The package is not yet in the system bench (F4 open).
 55. **Bench: the package stopped the bridge bench** (time step too small): without capacitance
     from the chip and the floating tank to the board, the VSS inductance rang at the time step,
     and 1 nH against the pins' pF rang at 2 to 5 GHz. Fix: 1 pF from each pin to the board and
@@ -270,3 +274,70 @@ Each failure met while designing Broadcoil: what failed, its cause, the fix. New
     ss; offset range runs, `make zcd-range-ss`): the trim step grows 1.13 to 1.30 times from -20
     to 85 C, the offset by another share. Fix: cal_sar searches again every 8,192 clocks
     (8.2 ms) in service.
+
+## Crossings (each block's shortest bench at the corners the sign-off does not run)
+
+64. **The window opened no window at ff, 1.62 V, 85 C with low passives** (window bench,
+    ff_1v62_hot: one window in 20 us, 23 hold-off edges). A probe run showed the cause: the
+    carrier-lost ramp, meant to trip 1200 ns after a rising edge, tripped 964 ns after it, inside
+    the 1000 ns period; the too-short ramp tripped at 648 ns for 800. Every timer of the block
+    scales as C VCTL / I, and here the MIM capacitance and VCTL are both at their lowest. With
+    nominal passives at the same process, supply and temperature all 10 windows open. Not
+    mended yet (open): the limits moved to about 1.4 us and 0.7 us, or better the timer current
+    trimmed against CLK during calibration.
+65. **T_q and tau leave their budgets wherever process and passives do not offset each other**
+    (window bench): T_q -21 / -17.5 / +19.9 % at ff_1v62_hot / ss_rc_low / ff_rc_high against
+    +-15 %; tau -34 / -30 / +34 % off its law against +-20 %. The sign-off's corners pair ss
+    with high capacitors and ff with low ones, which cancels the VCTL term: there T_q is 214.1,
+    220.7 and 187.7 ns and tau 32.7, 36.7 and 27.0 ns (ss_hot, ss_cold, ff_hot). Open: the same
+    fix as entry 64, with tau taken from 1/vBAT.
+66. **The comparator's rising delay on a 40 uV/ns ramp is 47.3 ns at sf** (budget 40; 28.0 at
+    tt; 55.3 ns on 30 uV/ns). A probe of the inner nodes showed the cause: with X low, D2 sits at
+    0.871 V at sf (0.783 V at tt) and must fall to about 0.68 V before X rises, about 190 mV of
+    slew against 50 mV at tt: the clamp that holds D2 while X is low is a pfet, MN2's threshold
+    an nfet's, and the gap opens at sf. Open: a clamp referred to an nfet.
+67. **Bench: the window deck's glitches sit at fixed times set from tt's T_q**, so at ff_rc_high,
+    fs, ss_rc_low and ss_cold with high passives a glitch lands before OPEN or after the blanking
+    and the block, rightly, counts it as an edge and loses 2 or 3 windows; with the glitches
+    moved, all 10 windows open. RUN falls at 20.216 us, between windows, so the fall inside a
+    window is not measured there. Open: glitches and the RUN fall derived from OPEN and CUT.
+68. **Tooling: `benches/run_block.sh` at its four main corners ran `tt_mm` as plain `tt`** (the
+    mismatch bench gave 20 equal offsets) and kept nominal passives where the sign-off's corners
+    take high (ss) and low (ff). So the README's block figures at ss_cold, ss_hot and ff_hot are
+    not at the sign-off's passives for the window, the zcd and the decap. Open: the four main
+    corners given their passives and the mismatch rule, as the crossings have.
+
+## The drawn comparator (layout/zcd.py)
+
+69. **Magic's DRC failed the first drawing**: tap contacts at the ring ends had under 0.12 um of
+    tap (licon.7); pfet poly contacts sat 0.19 um from p+ diffusion where 0.235 um is needed
+    (licon.9 with psdm.5a); a ring pin's mcon merged with a ring mcon (ct.1_b). Fix: 0.12 um of
+    tap, poly contacts 0.24 um away, no mcon on ring pins.
+70. **The first extracted comparator miscalibrated with no mismatch**: code 13, trimmed
+    2.69 mV, 11 output edges on one slow crossing (schematic: code 15, 0.107 mV, one edge). The
+    extraction showed the cause: a met4 spine in alphabetical order put X beside VG and Y over
+    about 100 um; X carried 116 fF, 35 fF of it to Y and 33 fF to VG, and the clamp loop rang
+    during the search. Fix: columns near their pins, 1.6 um apart, signal tracks separated:
+    code 15, 0.103 mV, one edge.
+71. **Metal-3 minimum area**: once the columns moved near their pins, a track holding a single
+    via was 0.17 um2 against 0.24 um2. Fix: tracks at least 0.9 um long.
+72. **The offset bench's identity check refused the extracted comparator** (9 to 20 samples of
+    20 on successive layouts): after CAL falls at 12.5 us each output edge kicks IB, a
+    high-impedance bias node, by about 15 mV through a few fF of wiring, for about 100 ns, and
+    the check averaged IB over exactly that span. Fixes: the bias lines shielded by supply
+    tracks (IB's mismatch between the runs from up to 2.6 mV to 22 to 54 uV); the check averages
+    IB from 12.0 to 12.45 us, before CAL falls (`signoff run signoff/zcd.toml`: 20 of 20).
+73. **The extracted comparator is 3.5 to 4 times slower than the schematic** (open): a 20 mV
+    step takes 32 / 36 ns against 8.2 / 10.4 ns (copies of the delay bench, extracted against
+    schematic). Shown on the same extracted netlist: with every wiring capacitance removed the
+    delays equal the schematic's; removing only D2's 19 fF brings them to 15.1 / 19.4 ns. D2,
+    the first gain node, has about 8 fF of its own. Moving the signal path into one band, the
+    critical nets onto the lowest tracks and the long mirror devices upright brought it from
+    64 / 68 ns to 32 / 36 ns. Open: D2 kept within a few fF by a hand-placed cluster, or a
+    schematic that tolerates the load. Until then the receiver is simulated with the schematic.
+
+## Logic through the flow
+
+74. **Detailed placement failed after clock-tree synthesis** once the window's logic and the
+    recalibration counter joined cal_sar (80 um by 80 um die). Fix: a 130 um by 130 um die;
+    no violation, slack 0.421 ns slow and 0.135 ns fast (flow bench).

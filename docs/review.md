@@ -27,17 +27,55 @@ Every figure here comes from the schematic (no layout is drawn yet). The circuit
 
 | # | Finding | Test or run | Result | Status |
 |---|---|---|---|---|
-| P1 | S_R opened at each vC peak delivers nothing | The error model running both laws; the system bench running the chosen law (a window centred on every third current peak) | Sign-off run: eff_pct 76.5 % at tt, 74.1 % at ss_hot, 71.2 % at ff_hot; not settled at ss_cold (a simulator artifact, failure log entry 38). The model is not built, so the two laws are not compared | open (model) |
+| P1 | S_R opened at each vC peak delivers nothing | The error model running both laws; the system bench running the chosen law (a window centred on every third current peak) | Clean-clone sign-off run of e79b903: eff_pct 76.5 / 75.3 / 74.1 / 71.8 % (tt / ss_cold / ss_hot / ff_hot), 23 windows in each 50 us run, none missed. The model is not built, so the two laws are not compared | open (model) |
 | R1 | The power budget does not close at N = 1 | System bench at N = 3 (sign-off run) and at N = 1 (N = 1 run); sr_switch with sr_driver at each corner (`make bench B=sr_switch`) | N = 3: eff_pct 76.5 % at tt. N = 1: the power never settled in 36 us (mean into vBAT 769, -84 and 852 uW over 18-24, 24-30 and 30-36 us); 29 windows at uneven spacing, centred up to 238 ns early; the tank current fell to 17.6 mA peak; the worst cycle returned 80 % of its charge (median 1.2 %). sr_switch bench, tt / ss_cold / ss_hot / ff_hot: R_on LA-LB 0.207 / 0.210 / 0.301 / 0.211 ohm; charge from VCTL per open-close cycle 35.3 / 30.3 / 31.3 / 42.8 pC (1.10 / 1.04 / 1.08 / 1.21 x C_G V); G edges 0.45 to 0.94 ns | absent at N = 3 (the design); at N = 1 the fault shows, as the review expects |
 | R2 | A pfet and S_R conduct together | System bench per window: overlap, both dead times, charge out of VBAT; a planted fault that drops the S_R-off sense must fail reverse_charge | Sign-off run: overlap at most 0.11 / 0.20 / 0.17 / 0.07 ns a window (tt / ss_cold / ss_hot / ff_hot); dead time S_R off to pfet on 0.27 to 0.63 ns; pfet off to S_R on -0.19 to -0.07 ns. Bridge bench (bench-timed windows), every corner: no overlap with gates as the measure (S_R: G > 0.35 V; pfet: VBAT - PG > 0.45 V); opening dead time 0.71 to 0.79 ns, closing 0.27 to 0.54 ns. The system bench's measure also counts a pfet conducting as a channel diode (pin above max(PIN, VBAT) - PG > 0.4 V with the gate at VBAT): by it S_R and a pfet overlap about 0.1 ns at each closing, while the pin commutes to S_R. The planted fault is not built | failing (a 0.1 ns commutation overlap at closing, by the stricter measure; reverse charge within its row) |
 | R3 | S_R's turn-off charge pulls the pins below VSS and turns it back on | Bridge bench (`make bench B=bridge`): lowest pin voltage per window, S_R current 2 ns after its gate is off; system bench: lowest pin, time below -0.2 V a window | Bridge bench, tt / ss_cold / ss_hot / ff_hot: lowest pin -0.30 / -0.33 / -0.22 / -0.30 V, below -0.2 V for 0.15 / 0.19 / 0.21 / 0.13 ns a window (at the window start, while the ground nfet takes the current); S_R current 2 ns after gate off 0.009 / 0.013 / 0.019 / 0.039 mA (no turn-back-on). Sign-off run: lowest pin -0.35 / -0.29 / -0.29 V (ss_cold / ss_hot / ff_hot), below -0.2 V for at most 0.16 ns a window | failing (pins below -0.2 V for up to about 0.2 ns a window) |
-| R4 | Windows at small current reverse the charge during ring-up; a glitch at the end of calibration | Reverse charge of every switching cycle from a dead tank at every corner (the sign-off run's reverse_pct takes the worst); a 50 ns, 30 mA glitch into LA as calibration ends (glitch run) | Sign-off run: worst cycle 0.40 % (tt), 0.33 % (ss_cold, void with its unsettled power), 0.33 % (ss_hot), 0.52 % (ff_hot). Glitch run (tt): the pulse made two zcd_s edges 24 and 78 ns after CAL_DONE; the hold-off and the period check held windows off until 18.73 us, when the tank carried 42 mA; worst reverse charge of its 3 cycles 0.22 %. The glitch was not run at the other corners | absent at tt (glitch); reverse charge within its row at every corner measured (ss_cold void) |
+| R4 | Windows at small current reverse the charge during ring-up; a glitch at the end of calibration | Reverse charge of every switching cycle from a dead tank at every corner (the sign-off run's reverse_pct takes the worst); a 50 ns, 30 mA glitch into LA as calibration ends (glitch run) | Clean-clone sign-off run of e79b903: worst cycle 0.40 / 0.37 / 0.33 / 0.52 % (tt / ss_cold / ss_hot / ff_hot). Glitch run (tt): the pulse made two zcd_s edges 24 and 78 ns after CAL_DONE; the hold-off and the period check held windows off until 18.73 us, when the tank carried 42 mA; worst reverse charge of its 3 cycles 0.22 %. The glitch was not run at the other corners | absent at tt (glitch); reverse charge within its row at every corner |
 | R5 | Opening S_R to disable makes the pins fly | At ff_hot: EN falls at a vC peak and in a window at a current peak, rises 5 us later (EN runs); highest pin voltage | EN runs at ff_hot. At a vC peak: EN fell at 30.028 us, between windows, with S_R already closed; pins within -3.7 to +3.8 mV until EN rose; calibration again done 11.47 us after EN rose. In a window at the current peak: EN fell at 30.231 us with OPEN high; S_R's gate was back on 2.18 ns later; the pins, at 2.95 V in the window when EN fell, stayed at or below 0.38 V from 2 ns after S_R closed, lowest -0.016 V; calibration again done 11.27 us after EN rose. Neither run reached a window after re-enable within its 50 us (calibration and the 8-edge hold-off take about 16 us). The window bench shows RUN falling inside a window: OPEN fell within 0.38 to 0.58 ns | absent (S_R closes on disable; no run shows a window after re-enable) |
 | R6 | Body-diode current goes to the substrate | nwell = max(PIN, VBAT) selector; drain-to-nwell junction charge per cycle (device model's junction current, forward part) | Sign-off run: at most 3e-8 / 5e-8 / 1.1e-6 / 2e-7 pC a cycle (tt / ss_cold / ss_hot / ff_hot). EN runs (ff_hot): at most 1.96e-7 pC a cycle; zcd_s offset run (tt): 2.97e-8 pC. Bridge bench: 2e-8 / 5e-8 / 7e-7 / 8e-8 pC (tt / ss_cold / ss_hot / ff_hot) | absent |
 | R7 | Trimmed at one common mode, used at another | Offset bench: cal_sar's search through d_cosim, trip point at CM 0, +15, +30 mV, 20 samples a corner; system bench: pin CM at the vC peaks | Sign-off run: worst trimmed offset 0.72 / 0.65 / 0.69 / 0.57 mV (tt / ss_cold / ss_hot / ff_hot, 20 samples each), 0.76 mV worst at +15 and +30 mV; untrimmed sigma 2.2 mV. System bench, pin CM at the vC peaks: 0.32 / 0.34 / 0.46 / 0.34 mV (tt / ss_cold / ss_hot / ff_hot). Bridge bench: pin CM with S_R closed under 0.07 mV at every corner | absent |
 | R8 | A fixed tau is a constant 75 mV load | Model sweep of EMF 50 to 300 mV (model not built); transistor runs at 100 and 250 mV; a run with no EMF (`make review-no-emf`) printing i_ctrl | No-EMF run (tt, 50 us): calibration done 11.5 us after EN, no window opened, highest pin 0.35 mV, control current 17.3 uA (mean of the last 12 us; comparators, window and drivers idle). The EMF runs at 100 and 250 mV were not run | open (model; EMF runs missing) |
-| R9 | CI time | Each bench's measured time in the README; CI wall time | README, section Results: bench times. Sign-off run: the sign-off run of 6102817 took 100 minutes (the system bench 84 to 91 minutes a corner, four at once); the plan aims at 30 minutes | open: the system bench takes over an hour a corner |
+| R9 | CI time | Each bench's measured time in the README; CI wall time | README, section Results: bench times. Clean-clone sign-off run of e79b903: 47 minutes (the system bench 37 to 40 CPU-minutes a corner, four at once, and the offset bench beside them); the sign-off run of 6102817 took 100. The plan aims at 30 minutes | open: over the 30-minute aim (F1) |
 | R10 | The model cannot agree from offset, delay and R_on alone | The model with three inputs and with all | Model not built | open (model) |
 | R11 | pfet off-leakage at ff_hot | diode_leak bench at ff_hot; the system bench's reverse_pct at ff_hot | diode_leak at ff_hot: 323 nA from VBAT, 0.065 % of the delivered charge (budget 0.5 %); sign-off run, reverse_pct at ff_hot: 0.52 % worst cycle (median 0.49 %) | absent |
 | S1 | A hold-off on half-period length stops power at offsets the 2 mV row accepts | The window judges whole periods (rising edge to rising edge, 800 to 1200 ns), where a comparator offset cancels; a system run with 2 mV on zcd_s (zcd_s offset run) | zcd_s offset run (tt): eff_pct 75.8 % (679 uW), settled within 1.2 %, start-up 15.8 us, reverse charge 0.40 % worst, 22 windows in 50 us. The marks moved about 95 ns: windows came 1.41 and 1.60 us apart by turns, centred 35 ns after the current peak on average (63 ns worst). One window was missing at 27 us; its cause was the simulator, not the circuit (failure log, entry 38). Window bench, tt and ss_cold: a 700 ns period restarts the hold-off (10 edges), the side alternation is kept. T_q is a fixed delay, not ratiometric | absent at tt |
 | S2 | cal_sar can miss a short EN low and finish with a wrong trim | EN low clears cal_sar at once (DONE, CAL, codes, search state); only the release is synchronised; the logic bench applies a 0.9 us EN low pulse between two clock edges during the search, with false comparator readings while they restart | Logic bench: failures = 0, unknown_outputs = 0; the planted fault (search turned the wrong way) makes it fail with 183 failures | absent |
+
+## Review of the first cut (F1 to F5, L1 to L8) and the crossings
+
+Runs named below, besides those above:
+
+- *clean-clone sign-off run*: `.ci/run` (`make test`: `signoff run` on `signoff/broadcoil.toml`
+  and `signoff/zcd.toml`) on a clean clone of commit e79b903, 2026-12-21, schematic but for
+  the drawn comparator's own configuration (extracted). System bench: gear, reltol 1e-4,
+  bypass, 50 us from a dead tank; offset bench: 20 samples a corner.
+- *speed runs*: the system deck at tt, first 14 us or 21 us or 50 us, as named in the failure
+  log (entries 43 to 45), 2026-12-21.
+- *range runs*: `make zcd-range`, `zcd-range-ss`, `zcd-range-ff` (20 samples each; search at
+  one temperature and supply, offset measured with the held code at -20, 27, 85 C x 1.62,
+  1.8, 1.98 V), `make zcd-edges` (80 samples), `make zcd-noise`, on the working tree of
+  2026-12-21 (schematic).
+- *bridge runs*: `make bench B=bridge` with the package and the pads' ESD, and a copy without
+  the package, on the blocks as committed (schematic).
+- *crossing runs*: `bash benches/run_block.sh BENCH CORNER` at ff_1v62_hot (ff, 1.62 V,
+  85 C, passives low), ff_1v98_cold (ff, 1.98 V, -20 C, low), sf and fs (1.8 V, 27 C),
+  ss_rc_low (ss, 1.62 V, 85 C, low) and ff_rc_high (ff, 1.98 V, -20 C, high), on the blocks
+  of commit e79b903 (the window bench's failing crossings rerun on e79b903 itself).
+
+| # | Finding | Test or run | Result | Status |
+|---|---|---|---|---|
+| F1 | One whole-receiver run costs 84 to 91 CPU-minutes a corner | The window's state logic as SystemVerilog in the one d_cosim instance (`rtl/window_ctl.sv`), the same deck timed before and after; looser settings tried; each bench's time in the README | Speed runs at tt: the first 14 us took 523 s before and 227 s after (8,204 and 7,311 points); the whole 50 us at the old settings 60 CPU-minutes (74,550 points). reltol 1e-3 with a 20 ns cap broke the run (failure log 44); itl4 had no effect; bypass saved 17 %. Clean-clone sign-off run: system bench 37 to 40 CPU-minutes a corner; CI wall time 47 minutes. The three comparators (408 of about 770 devices) and their toggles (about 200 points a vC peak) now set the cost | failing: over the 20 CPU-minute aim |
+| F2 | ss_cold lost its windows; a row once met parked in pending | The window's flip-flops out of the matrix (they flipped in cut steps); one short period costs one window, two in a row restart the hold-off; the system bench prints missed windows and hold-off restarts after the first window | Clean-clone sign-off run, tt / ss_cold / ss_hot / ff_hot: missed windows 0 / 0 / 0 / 0, hold-off restarts 0 / 0 / 0 / 0; efficiency 76.5 / 75.3 / 74.1 / 71.8 %. Logic bench: one short period keeps the hold-off and costs one window, two restart it (window_ctl_tb, cases 2 and 3) | absent: every row met at every corner |
+| F3 | The pin devices are driven past their rating | System bench prints each pin device's largest VDS, VGS, VGD and its ns a window above 1.95 V and 2.2 V; the bridge bench the same, with the package | Clean-clone sign-off run, largest across the pin devices (tt / ss_cold / ss_hot / ff_hot): 3.05 / 2.94 / 2.81 / 3.07 V (a ground-pair nfet's VGD; S_R and the clamp near it), above 2.2 V for at most 0.78 / 1.21 / 1.05 / 0.66 ns a window; the main pfets at most 2.13 / 1.98 / 1.91 / 2.27 V; pins -0.34 to 3.03, -0.36 to 2.92, -0.29 to 2.78, -0.29 to 3.05 V. A hold level on the armed pfet's gate brought the pins to 2.28 V (tt) and 2.37 V (ff_hot) in the bridge bench, but broke the bridge at ss_cold (33 %) and cost 3 points at ff_hot: reverted (failure log 49 to 53). At ff_hot vBAT is 1.98 V, so every device across the supply sits above 1.95 V all the time | failing |
+| F4 | The benches feed the chip from ideal supplies | Bridge bench with a package model (1 nH, 0.1 ohm on VBAT, VCTL, VSS) and the pads' ESD on LA and LB (`ip/esd.spice`) | Bridge runs with the package: reverse charge 0.55 / 0.53 / 0.48 / 0.69 % (tt / ss_cold / ss_hot / ff_hot), efficiency of the power path 80.5 % at tt; VCTL droops 149 mV at tt (44 mV without the package) and VBAT at the chip swings 1.34 to 2.14 V. The ESD in the system top stopped the system run at its first window (failure log 46), so the system bench still has neither package nor ESD | open |
+| F5 | The trim is found at one temperature and supply and used across the range | Range runs; and recalibration in service: cal_sar searches again every 8,192 clocks (8.2 ms) | Range runs, worst held-code residual over 20 samples: search at tt 27 C 1.22 mV; at -20 C 1.92 mV; at 85 C 1.22 mV; at 1.62 V 1.37 mV; at 1.98 V 1.22 mV; ss search at -20 C 2.03 mV (one sample, at 85 C and 1.98 V); ss at 85 C 1.17 mV; ff at 85 C 1.22 mV. Supply moves the residual by at most 0.15 mV. Logic bench: the search runs again 8,192 clocks after DONE and finds the moved offsets (cal_sar_tb). The receiver was not simulated through a recalibration (over 8 ms) | absent by design in the logic; not simulated in the receiver |
+| L1 | S_R and a pfet overlap 0.07 to 0.19 ns at each closing; the interlock fault is unbuilt | System bench's dead times by the channel-diode measure | Clean-clone sign-off run, pfet off to S_R on: -0.11 / -0.19 / -0.17 / -0.07 ns (negative: overlap); the interlock fault is not built (signoff/pending) | open |
+| L2 | No noise estimate of the comparator | `.noise` at the trip point (`benches/zcd_noise.sp`), input-referred, 1 kHz to 23 MHz (the decision time on a 40 uV/ns ramp); an estimate: ngspice has no periodic noise analysis | 262 / 230 / 307 / 303 uV rms (tt / ss_cold / ss_hot / ff_hot); half a code plus three sigma 1.43 / 1.26 / 1.63 / 1.64 mV, within 2 mV. With a 100 MHz band (the 20 mV step's delay) 572 to 685 uV, and 2.76 mV at ss_hot | estimate within budget at the slow-ramp band, over it at 100 MHz |
+| L3 | zcd_a and zcd_b are enabled later than the search assumes | All three comparators are enabled by EN together; the offset bench enables its comparator with cal_sar's EN | Design: `ip/broadcoil.spice`; the offset bench represents all three | absent |
+| L4 | The control current leaves out the pfet gate drive from VBAT | Efficiency is net of it; i_ctrl is VCTL alone | Not measured separately | open |
+| L5 | Pins below -0.2 V forward-bias the n+ drains | System and bridge benches: lowest pin and its time below -0.2 V; guard rings asked for in the blocks' comments | Clean-clone sign-off run: lowest pin -0.34 / -0.36 / -0.29 / -0.29, below -0.2 V for at most 0.15 / 0.18 / 0.14 / 0.12 ns a window V. Guard rings are noted beside the ground pair, S_R, the clamp and the ESD; only the comparator is drawn | failing |
+| L6 | cal_time at ss_cold is a valid figure | Clean-clone sign-off run | t_cal_us 11.5 us at every corner, ss_cold included (a valid run: every row met there) | absent |
+| L7 | The clamp loop oscillated once near its trip point | Output edges per slow crossing (1.2 uV/ns) in the offset bench, 80 samples (`make zcd-edges`) | crossing_edges = 1 in all 80 samples; trimmed offset worst 0.717 / 0.643 / 0.719 / 0.605 mV | absent |
+| L8 | Windows centre 14 to 28 ns after the current peak | System bench's window centre | Clean-clone sign-off run: mean centre 13.8 / 28.9 / 15.3 / 12.4 ns after the peak; zcd step delay still 5.3 to 8.5 ns against 3 ns | open |
+| X1 | Crossings (each block's shortest bench outside the sign-off's corners) | Crossing runs | Met at every crossing: sr_switch (R_on 0.153 to 0.301 ohm, drive 1.08 to 1.15 C_G V, edges within 0.86 ns), ground_pair (0.50 to 0.98 ohm), diode_leak (at most 0.040 % of delivered charge), sr_latch (no truth-table error), zcd_trim (LSB 1.17 to 1.39 mV, monotonic), zcd_mismatch (sigma 2.05 to 3.14 mV), the bridge's reverse charge (0.41 to 0.59 %). Failing: the window opens one window in 20 us at ff_1v62_hot (its 1200 ns timeout trips at 964 ns; failure log 64); T_q is -21 / -17.5 / +19.9 % at ff_1v62_hot / ss_rc_low / ff_rc_high (+-15 %) and tau -34 / -30 / +34 % off its law (+-20 %) (entry 65); the comparator's rising delay on 40 uV/ns is 47.3 ns at sf (40; entry 66); the bridge's largest terminal voltage is 3.16 V at ff_1v98_cold (F3) | failing (window at ff_1v62_hot, T_q and tau, zcd at sf): listed, not mended |
