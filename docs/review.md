@@ -1,12 +1,16 @@
 # Review table
 
-Each finding of the design review of the plan (Broadcoil design review: P1 and R1 to R11)
-and each case of the second review of the plan (S1, S2), with the test or run that covers
-it, what that run gave, and its status: **absent** (the run shows the fault absent),
-**open** (the run is missing or incomplete), or **failing** (the run shows the fault).
+Each finding of the design review of the plan (Broadcoil design review: P1 and R1 to R11),
+each case of the second review of the plan (S1, S2), and each finding of the review of the
+first cut (F1 to F5, L1 to L8, in the second table, with the crossings), with the test or run
+that covers it, what that run gave, and its status: **absent** (the run shows the fault
+absent), **open** (the run is missing or incomplete), or **failing** (the run shows the fault).
 
-Every figure here comes from the schematic (no layout is drawn yet). The circuit (`ip/`,
-`rtl/`) is the same in every run named below; the benches changed as each run says. Runs:
+Every figure here comes from the schematic, except those of the drawn comparator's own
+configuration (extracted). In the first table the circuit (`ip/`, `rtl/`) is the first cut's,
+the same in every run named just below, except where a row names the clean-clone sign-off run
+of e79b903 (the second table's run list), whose circuit has the window's state logic in
+SystemVerilog. Runs:
 
 - *sign-off run*: `signoff run signoff/broadcoil.toml` (what `make test` runs) on a clean
   clone of commit 6102817, 2026-12-21: the offset bench (20 mismatch samples a corner) and
