@@ -112,6 +112,9 @@ XP12 rpd runb IB tmob VCTL VSS window_ramp cff=345
 XIT tmob TMO VCTL VSS bc_inv
 
 * ---- armed side from the logic: buffered to the diodes, and go = ARM_A or ARM_B ----
+* First inverters minimum size: they give the logic's bridge a gate's load and real edges, and
+* drive only the 2x inverter and the NAND; the 2x inverters drive a diode's enable NAND and
+* its wire (a few fF), as the first cut's ARM outputs did.
 XOA1 ARML_A arma_b VCTL VSS bc_inv
 XOA2 arma_b ARM_A VCTL VSS bc_inv wn=0.84 wp=1.68
 XOB1 ARML_B armb_b VCTL VSS bc_inv

@@ -597,19 +597,17 @@ def build():
     by = {d.name: d for d in devs}
     placed = {}
 
-    def use(name, part=0, parts=1):
+    def use(name, part=0, parts=1, shape=None):
+        """Part `part` of `parts` of device `name`, drawn once only (Mos, or VMos for long
+        channels)."""
         d = by[name]
         key = (name, part)
         assert key not in placed, key
         placed[key] = parts
-        return Mos(f"{name}#{part}", d.w / parts, d.l, d.d, d.g, d.s)
+        return (shape or Mos)(f"{name}#{part}", d.w / parts, d.l, d.d, d.g, d.s)
 
     def vuse(name, part=0, parts=1):
-        d = by[name]
-        key = (name, part)
-        assert key not in placed, key
-        placed[key] = parts
-        return VMos(f"{name}#{part}", d.w / parts, d.l, d.d, d.g, d.s)
+        return use(name, part, parts, VMos)
 
     def vdummy(w, l):
         return VMos("dummy", w, l, None, None, None, dummy=True)

@@ -200,7 +200,10 @@ Each failure met while designing Broadcoil: what failed, its cause, the fix. New
     CUT through the logic in d_cosim (an event of the digital side exactly while the bridge
     commutates). Fix: the logic clears the armed side 50 ns later, once the blanking after CUT
     has ended (TEND = td and not blanking); CUT stays high meanwhile, so the diode stays off.
-    Whether that removes the fault is shown only by the runs listed in the README.
+    After it, two clean-clone sign-off runs (e79b903 and c3ce868) gave 23 windows at each of
+    the four corners with none missed and all four gate edges (S_R off, pfet on, pfet off, S_R
+    on) found in every window; since
+    no run pinned down the cause, that shows the symptom absent there, not the cause removed.
 46. **The pads' ESD stopped the system run at its first window** (time step too small at LA):
     with the diodes on the pad side, their junction capacitance and the 20 mohm strap made a
     10 fs time constant; moved to the strap's inner end, the run stopped again at the ESD
