@@ -1,7 +1,9 @@
 Bridge power path with a real coil: S_R, its driver, ground pair, clamp, two active diodes, the pads' ESD and the package
-* Corner: change the three lines below (tt 1.8 V 27 C; ss 1.62 V -20/85 C; ff 1.98 V 85 C).
+* Runs in the sign-off at each corner (signoff/broadcoil.toml, bench bridge: the project's row
+* bridge_reverse_charge), which supplies the models, vdd and the temperature, and by hand with
+* `bash benches/run_block.sh bridge CORNER`, which rewrites the .lib and vdd lines below and adds
+* the corner's temperature (the deck sets none, so that the sign-off's stands).
 .param vdd=1.8
-.temp 27
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .include ../ip/gates.spice

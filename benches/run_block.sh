@@ -60,8 +60,12 @@ if [ -n "${rc:-}" ]; then
         libline=".include $out/corner.spice"
     fi
 fi
+# A deck that sets no temperature of its own (one the sign-off also runs) gets the corner's
+# after its vdd line.
+tline=""
+grep -q '^\.temp ' "$deck" || tline="\n.temp $temp"
 sed -e "s#^\.lib .*sky130\.lib\.spice.*#$libline#" \
-    -e "s#^\.param vdd=.*#.param vdd=$vdd#" -e "s#^\.temp .*#.temp $temp#" \
+    -e "s#^\.param vdd=.*#.param vdd=$vdd$tline#" -e "s#^\.temp .*#.temp $temp#" \
     -e "s#^\.include \.\./ip/#.include $root/ip/#" -e "s#\$ROOT/#$root/#g" "$deck" > "$out/$bench.sp"
 cd "$out"
 ngspice -b "$bench.sp" > "$bench.log" 2>&1 || { tail -20 "$bench.log"; echo "error: ngspice failed"; exit 1; }

@@ -77,12 +77,14 @@ xdut la lb vbat_chip vctl_chip 0 ibias clk en n1s cal_done
 + @m.xdut.xda.xmp.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xdb.xmp.msky130_fd_pr__pfet_01v8[ibd]
 
 * Gear integration: trapezoidal steps rang after each pin edge and the ringing read as reverse
-* charge. reltol 1e-4: at reltol 1e-3 with a 20 ns step cap (the window's state logic already in
-* d_cosim) a diode's gate driver settled at a wrong level after the first window and held S_R
-* open for 200 ns, and the run depended on its step path (failure log). bypass: devices whose
-* terminal voltages did not move are not evaluated again; at tt to 21 us it gave the same
-* windows, dead times within 6 ps and reverse charge within 0.03 points, 17 % faster.
-.options method=gear reltol=1e-4 bypass=1
+* charge. reltol 1e-3: against 1e-4 the four corners' 50 us runs gave every row within 0.2
+* points, the same 23 windows, dead times within 15 ps, in about 35 % less time (failure log).
+* An earlier run at 1e-3 with a 20 ns step cap, when the armed side was still cleared one gate
+* after CUT, held a diode's gate half on after the first window. The 5 ns cap stays: 20 ns read
+* the power 2 to 3 % low. chgtol stays at its default: with 1e-13 no window opened. bypass:
+* devices whose terminal voltages did not move are not evaluated again (17 % faster at reltol
+* 1e-4, the same windows).
+.options method=gear reltol=1e-3 bypass=1
 .control
 set num_threads=1
 tran 1n 50u 0 5n

@@ -344,3 +344,44 @@ Each failure met while designing Broadcoil: what failed, its cause, the fix. New
 74. **Detailed placement failed after clock-tree synthesis** once the window's logic and the
     recalibration counter joined cal_sar (80 um by 80 um die). Fix: a 130 um by 130 um die;
     no violation, slack 0.421 ns slow and 0.135 ns fast (flow bench).
+
+## The whole-receiver run's cost (design review of the first cut, F1), continued
+
+75. **Which tolerance bounds the step** (system bench to 22 us at tt, commit 3226a13, four
+    windows; each variant one run, six at once on the machine). As committed (gear, reltol
+    1e-4, bypass, 5 ns cap): 29,316 points, 751 s. trtol 25: the same points to the last one
+    (trtol does not bound the step here). reltol 3e-4: 21,090 points, 623 s. chgtol 1e-13 at
+    reltol 1e-4: 15,644 points, 534 s. reltol 1e-3: 15,166 points, 492 s. Over the four windows
+    every variant gave the same figures within a few tenths of a percent (reverse charge
+    0.273 / 0.277 %, dead times within 10 ps, pins 3.026 / 3.023 V, power per 1.5 us within
+    0.8 %). Most points sit at the edges of zcd_s and of the edge pulse EPG: about 440 points
+    in the 30 ns around one zcd_s edge, at steps near 5 ps (a non-window microsecond has about
+    1,200 points, one with a window about 2,500). Kept: reltol 1e-3, after the whole 50 us at
+    the four corners (commit 3226a13 with that one option changed, four runs at once beside
+    other work): efficiency 76.50 / 75.44 / 74.11 / 71.94 % against 76.52 / 75.31 / 74.14 /
+    71.79 % at reltol 1e-4 (tt / ss_cold / ss_hot / ff_hot), reverse charge 0.404 / 0.369 /
+    0.330 / 0.523 % against 0.398 / 0.365 / 0.327 / 0.520 %, start-up and calibration the same,
+    23 windows, none missed, no hold-off restart; 1,450 to 1,570 s of analysis a corner (24 to
+    26 CPU-minutes) against 37 to 40. The aim of 20 is still not met.
+76. **Looser charge tolerance stopped the windows**: reltol 1e-3 with chgtol 1e-13 (and with
+    1e-12, and with vntol 1e-5 and abstol 1e-10 added) opened no window in 22 us at tt: the
+    edge pulses came and the hold-off ended (HD high), but OPEN never rose; the cause was not
+    traced. Not used.
+77. **A 20 ns step cap lost tank energy**: reltol 1e-3 with a 20 ns cap (316 s to 22 us) read
+    the power into vBAT 2 to 3 % low against the 5 ns cap (1266 against 1293 uW over the first
+    window's 1.5 us, 926 against 954 uW three windows later); the cause was not traced.
+    Kept: the 5 ns cap.
+
+## Planted faults
+
+78. **The interlock slip that the design review names moved nothing**: with the S_R-off sense
+    (GOFF) dropped from the active diode's turn-on, the bridge bench read 80.57 % and 0.548 %
+    reverse charge at tt (as committed: 80.55 %, 0.547 %), 0.530 % at ss_cold and 0.686 % at
+    ff_hot (0.53 and 0.69 % as committed). Cause: the diode turns on only once its pin is
+    sensed above vBAT, and the pin cannot rise while S_R conducts, so the pin-high sense
+    already carries the S_R-off condition. The opposite interlock, the diodes' gate-off sense
+    (PGOFF) dropped from S_R's closing, moved nothing either (0.522 / 0.516 / 0.668 % at tt /
+    ss_cold / ff_hot; the closing dead time fell from 0.38 to 0.19 ns at tt): the diode's
+    pfet turns off two gates after CUT, well before S_R's large driver closes it. Planted
+    instead: CUT left off the diode's enable gate, so the pfet stays on after its window until
+    the armed side clears; the bridge bench read 3301 % reverse charge at tt.
