@@ -24,6 +24,14 @@ apart (not at minimum space), a bias line's column has no neighbour within 2.86 
 line's track has a supply track on either side (extra VSS shields where the channel has too
 few), signal tracks have logic tracks between them where a channel has any, and the signal
 path (pair, cascodes, stage 2 and 3, their pfets) sits in neighbouring bands.
+Stage 2 is the most sensitive: D2 moves by tens of mV while X swings by over a volt, so each
+fF between them costs as much delay as several fF from D2 to ground. So D2 takes the lowest
+track with M2's drain and VG (quiet nodes) between it and X; risers are minimum met2 width
+between their pads; on each device whose gate and one terminal are two gain nodes (MN2,
+MFN, MFP, MN3, MP3G, the inverter after Y; and MP2, whose gate is the bias line PQ) the gate
+pin stands 1 um from that terminal's pin, moved toward the quiet one; MFP is drawn turned
+over, its D2 source away from MP2's drain (X); and the I0 row has one gate poly with one
+contact, so no PB riser stands beside D2's.
 
 Matching.
   - Input pair M1/M2 (each split in two, W = 3 um) and cascodes MC1/MC2 (two of W = 1 um):
@@ -33,8 +41,9 @@ Matching.
     array's centre, two shorted dummies at each end.
   - Bias mirrors (L = 4 um units, drawn with their current along y to keep rows short): the
     I0 sources A A A B B B B B B A A A (M1 side A, D2 side B: common centroid, the D2 side
-    together, for a short D2), the pfet reference diode with its nfet-line copy at its
-    centre, the nfet reference line interleaved with its copies, dummies at the ends.
+    together, for a short D2) on one gate poly, the pfet reference diode with its nfet-line
+    copy at its centre, the nfet reference line interleaved with its copies, dummies at the
+    ends.
 Dummies have gate, source, drain and body on the ring's supply, so LVS drops them.
 
 Layer numbers and minimum rules: the kit's GDS map (sky130A) and the device geometry that the
@@ -84,7 +93,7 @@ RING_W = 0.34      # guard ring width (tap, li, met1)
 RING_CLR = 0.8     # device extent to the ring
 TRACK_W, TRACK_PITCH = 0.34, 0.7   # met3 tracks
 COL_W, COL_PITCH = 0.34, 1.6       # met4 columns, 1.26 um apart against coupling
-RISER_W = 0.30     # met2 risers
+RISER_W = 0.14     # met2 risers (pads of PAD_W at both ends)
 DUM_POLY = 0.24 + CO + 0.08   # DAC dummy poly past its diffusion, to hold its contact
 
 
@@ -241,27 +250,35 @@ def contacts_along(y_lo, y_hi):
 
 
 class Mos:
-    """One single-finger MOS: current along x, gate poly along y, diffusion top at y = 0."""
+    """One single-finger MOS: current along x, gate poly along y, diffusion top at y = 0.
+    shift > 0 moves the gate's contact and pin that far toward the drain (< 0: toward the
+    source) over a longer diffusion on that side, so the gate pin stands 2 x PIN_PITCH from
+    the pin on the other side: used where gate and that terminal are two gain nodes."""
 
-    def __init__(self, name, w, l, d, g, s, dummy=False):
+    def __init__(self, name, w, l, d, g, s, dummy=False, shift=0.0):
         self.name, self.w, self.l = name, w, l
         self.d, self.g, self.s = d, g, s
         self.dummy = dummy
+        self.shift = shift
         self.sd = sd_ext(l)
-        self.width = 2 * self.sd + l
+        self.sd_s = self.sd + max(0.0, -shift)
+        self.sd_d = self.sd + max(0.0, shift)
+        self.width = self.sd_s + l + self.sd_d
         self.bottom = -w - POLY_END
 
     def draw(self, art, x0, y0, rail, ring_top, ring_bot=None):
-        w, l, sd = self.w, self.l, self.sd
+        w, l = self.w, self.l
         art.box("diff", x0, y0 - w, x0 + self.width, y0)
-        xg0, xg1 = x0 + sd, x0 + sd + l
+        xg0, xg1 = x0 + self.sd_s, x0 + self.sd_s + l
         xg = (xg0 + xg1) / 2
+        xh = xg + self.shift
         art.box("poly", xg0, y0 - w - POLY_END, xg1, y0 + HEAD_GAP)
         hw = max(HEAD, l)
-        art.box("poly", xg - hw / 2, y0 + HEAD_GAP, xg + hw / 2, y0 + HEAD_GAP + HEAD)
+        art.box("poly", min(xg - hw / 2, xh - HEAD / 2), y0 + HEAD_GAP,
+                max(xg + hw / 2, xh + HEAD / 2), y0 + HEAD_GAP + HEAD)
         yc = y0 + HEAD_GAP + HEAD / 2
-        art.cbox("licon", xg, yc, CO, CO)
-        art.cbox("npc", xg, yc, CO + 0.2, CO + 0.2)
+        art.cbox("licon", xh, yc, CO, CO)
+        art.cbox("npc", xh, yc, CO + 0.2, CO + 0.2)
         pins = []
         xs = x0 + CO_DIFF + CO / 2
         xd = x0 + self.width - CO_DIFF - CO / 2
@@ -269,7 +286,7 @@ class Mos:
             for y in contacts_along(y0 - w, y0):
                 art.cbox("licon", x, y, CO, CO)
         ybot = contacts_along(y0 - w, y0)[0] - CO / 2 - 0.08
-        terminals = ((self.s, xs, ybot), (self.g, xg, yc - CO / 2 - 0.08), (self.d, xd, ybot))
+        terminals = ((self.s, xs, ybot), (self.g, xh, yc - CO / 2 - 0.08), (self.d, xd, ybot))
         return pins + riser_pins(art, terminals, self.dummy, rail, ring_top, y0)
 
     def implant_box(self, x0, y0):
@@ -280,12 +297,15 @@ class VMos:
     """One single-finger MOS with its current along y, for long channels: diffusion W wide
     (top at y = 0, drain contacts there), gate poly across it, the gate contact beside it on
     the right, source contacts at the bottom into the ring below. The source must be on the
-    ring's supply. Takes W + 0.5 um of row instead of L + 0.58 um."""
+    ring's supply. Takes W + 0.5 um of row instead of L + 0.58 um. join: the gate poly runs on
+    across the gap into the next device's gate, with no contact or pin of its own (a row of
+    devices on one gate net then has one gate contact, on its last device)."""
 
     def __init__(self, name, w, l, d, g, s, dummy=False):
         self.name, self.w, self.l = name, w, l
         self.d, self.g, self.s = d, g, s
         self.dummy = dummy
+        self.join = False
         self.sd = 2 * CO_DIFF + CO
         self.h = l + 2 * self.sd
         self.gx = 0.24 + CO + 0.08          # poly past the diffusion, to hold the gate contact
@@ -297,11 +317,13 @@ class VMos:
         yb = y0 - self.h
         art.box("diff", x0, yb, x0 + w, y0)
         yg0, yg1 = yb + sd, y0 - sd
-        art.box("poly", x0 - POLY_END, yg0, x0 + w + self.gx, yg1)
+        xp1 = x0 + w + self.gx + (DEV_GAP if self.join else 0.0)
+        art.box("poly", x0 - POLY_END, yg0, xp1, yg1)
         xg = x0 + w + 0.24 + CO / 2
         ygc = y0 - sd - CO / 2 - 0.08
-        art.cbox("licon", xg, ygc, CO, CO)
-        art.cbox("npc", xg, ygc, CO + 0.2, CO + 0.2)
+        if not self.join:
+            art.cbox("licon", xg, ygc, CO, CO)
+            art.cbox("npc", xg, ygc, CO + 0.2, CO + 0.2)
         # drain contacts along the top, source contacts along the bottom
         xs = contacts_along(x0, x0 + w)
         for x in xs:
@@ -312,7 +334,9 @@ class VMos:
         assert self.dummy or self.s == rail, f"{self.name}: source must be on {rail}"
         art.box("li", x0 + w / 2 - CO / 2, ring_bot - 0.1, x0 + w / 2 + CO / 2, yb + CO_DIFF + CO)
         xd = x0 + w / 2
-        terminals = ((self.d, xd, y0 - CO_DIFF - CO), (self.g, xg, ygc - CO / 2 - 0.08))
+        terminals = [(self.d, xd, y0 - CO_DIFF - CO)]
+        if not self.join:
+            terminals.append((self.g, xg, ygc - CO / 2 - 0.08))
         return riser_pins(art, terminals, self.dummy, rail, ring_top, y0)
 
     def implant_box(self, x0, y0):
@@ -597,13 +621,17 @@ def build():
     by = {d.name: d for d in devs}
     placed = {}
 
-    def use(name, part=0, parts=1, shape=None):
+    def use(name, part=0, parts=1, shape=None, shift=0.0, swap=False):
         """Part `part` of `parts` of device `name`, drawn once only (Mos, or VMos for long
         channels)."""
         d = by[name]
         key = (name, part)
         assert key not in placed, key
         placed[key] = parts
+        if shift or swap:
+            # swap: source drawn on the right, drain on the left (LVS permutes them)
+            dd, ss = (d.s, d.d) if swap else (d.d, d.s)
+            return Mos(f"{name}#{part}", d.w / parts, d.l, dd, d.g, ss, shift=shift)
         return (shape or Mos)(f"{name}#{part}", d.w / parts, d.l, d.d, d.g, d.s)
 
     def vuse(name, part=0, parts=1):
@@ -643,12 +671,22 @@ def build():
     # cascodes and the input pair (lvt) | the DAC's steering switches.
     a = [vuse(f"XMP0A{i}", k, 2) for i in (1, 2, 3) for k in (0, 1)]
     b = [vuse(f"XMP0B{i}", k, 2) for i in (1, 2, 3) for k in (0, 1)]
-    pcore = Block("pcore", "p", [vdummy(1, 4)] + a[:3] + b + a[3:] + [vdummy(1, 4)] + [use(n) for n in (
-        "XMP3L", "XMYON", "XI2.XMP", "XMP3G", "XMP2", "XMFP")])
-    ncore = Block("ncore", "n", [use(n) for n in ("XI2.XMN", "XMN3", "XMXOFF", "XMN2", "XMVGOFF")])
+    # one gate poly (PB) along the I0 row, contacted on its last device: no PB riser beside
+    # each D2 drain
+    i0 = a[:3] + b + a[3:]
+    for dev in i0[:-1]:
+        dev.join = True
+    # Where a gate and a terminal of one device are two gain nodes (d2 and x, x and y, y and
+    # yb), or a bias line and a gain node (MP2: PQ and X), the gate's pin moves 0.5 um toward
+    # the quiet terminal (shift), 1 um from the other
+    pcore = Block("pcore", "p", [vdummy(1, 4)] + i0 + [vdummy(1, 4)] + [
+        use("XMP3L"), use("XMYON"), use("XI2.XMP", shift=-0.5), use("XMP3G", shift=-0.5),
+        use("XMP2", shift=-0.5), use("XMFP", shift=-0.5, swap=True)])
+    ncore = Block("ncore", "n", [use("XMVGOFF"), use("XI2.XMN", shift=-0.5),
+                                 use("XMN3", shift=-0.5), use("XMXOFF"), use("XMN2", shift=-0.5)])
     # lvt: the follower MFN, the cascodes and the input pair, each group A B B A with dummies
-    pair = Block("pair", "n", [use("XMFN"), dummy(1, 0.5), mc1[0], mc2[0], mc2[1], mc1[1],
-                               dummy(1, 0.5), dummy(3, 1), m1[0], m2[0], m2[1], m1[1],
+    pair = Block("pair", "n", [use("XMFN", shift=0.5), dummy(1, 0.5), mc1[0], mc2[0], mc2[1],
+                               mc1[1], dummy(1, 0.5), dummy(3, 1), m1[0], m2[0], m2[1], m1[1],
                                dummy(3, 1)], lvt=True)
     # the DAC's steering switches, beside the pair (they end on VG and M2's drain)
     psw = Block("psw", "p", [use(n) for n in (
@@ -683,7 +721,10 @@ SUPPLY = ("VSS", "VCTL")
 BIAS = ("IB", "pb", "nr", "pq", "pdr", "vcn")
 LOGIC = ("EN", "CAL", "T4", "T3", "T2", "T1", "T0", "enb", "calb", "t4b", "t3b", "t2b",
          "t1b", "t0b", "grun", "gcal")
-CRITICAL = ("d2", "x", "y", "vg", "m2d")   # lowest tracks, an empty row above each
+# The high-gain nodes take the lowest tracks, bottom up: d2 lowest (its 11 risers shortest),
+# then M2's drain and VG, which move by millivolts only and so stand between d2 and x as quiet
+# neighbours (each fF of d2 to x is multiplied by stage 2's gain), then x and y.
+CRITICAL = ("d2", "m2d", "vg", "x", "y")
 SHIELD = "VSS"        # net of the extra shield tracks (a port: its column spans every channel)
 
 
@@ -719,7 +760,7 @@ def track_order(nets):
 
 def draw(bands, ports):
     art = Art()
-    band_gap = 3.0
+    band_gap = 1.7        # ring to ring; nwells (0.18 past their rings) 1.34 apart, over nwell.2a
     y = 0.0
     channels = []          # (y of the first track, pins, track order)
     width = 0.0
@@ -807,7 +848,9 @@ def draw(bands, ports):
                     art.cbox("mcon", p.x, p.y, CO, CO)
                 art.cbox("met1", p.x, p.y, PAD_W, PAD_H)
                 art.cbox("via1", p.x, p.y, 0.15, 0.15)
-                art.box("met2", p.x - RISER_W / 2, p.y - PAD_H / 2, p.x + RISER_W / 2, yt + 0.2)
+                art.box("met2", p.x - RISER_W / 2, p.y, p.x + RISER_W / 2, yt)
+                art.cbox("met2", p.x, p.y, PAD_W, PAD_H)
+                art.cbox("met2", p.x, yt, PAD_W, 0.37)
                 art.cbox("via2", p.x, yt, 0.2, 0.2)
     y_top = channels[-1][0] + len(channels[-1][2]) * TRACK_PITCH + 1.0
     for net, x in col_x.items():

@@ -125,3 +125,60 @@ def test_gds_has_both_cells_and_every_port(tmp_path):
     tiles.read(str(tmp_path / "zcd_tiles.gds"))
     assert [c.name for c in tiles.top_cells()] == ["zcd_tiles"]
     assert tiles.top_cells()[0].child_instances() == 3
+
+
+def pins_of(dev):
+    art = zcd.Art()
+    return {p.net: p.x for p in dev.draw(art, 0.0, 0.0, "VSS", 2.0)}
+
+
+def test_shifted_gate_pin_stands_away_from_the_other_terminal():
+    plain = pins_of(zcd.Mos("m", 0.42, 0.15, "d", "g", "s"))
+    assert plain["g"] - plain["s"] == pytest.approx(zcd.PIN_PITCH)
+    assert plain["d"] - plain["g"] == pytest.approx(zcd.PIN_PITCH)
+    # toward the drain: twice the pitch from the source, still a pitch from the drain
+    right = pins_of(zcd.Mos("m", 0.42, 0.15, "d", "g", "s", shift=0.5))
+    assert right["g"] - right["s"] == pytest.approx(2 * zcd.PIN_PITCH)
+    assert right["d"] - right["g"] == pytest.approx(zcd.PIN_PITCH)
+    # toward the source: the other way round, on a longer source diffusion
+    left = pins_of(zcd.Mos("m", 0.42, 0.5, "d", "g", "s", shift=-0.5))
+    assert left["g"] - left["s"] == pytest.approx(zcd.PIN_PITCH)
+    assert left["d"] - left["g"] == pytest.approx(2 * zcd.PIN_PITCH)
+    assert zcd.Mos("m", 0.42, 0.5, "d", "g", "s", shift=-0.5).width == pytest.approx(
+        zcd.Mos("m", 0.42, 0.5, "d", "g", "s").width + 0.5)
+
+
+def band_pins(band):
+    art = zcd.Art()
+    pins, x = [], 0.0
+    for blk in band:
+        e = blk.extent()
+        pins += blk.draw(art, x - e[0], 0.0)
+        x += e[2] - e[0] + 1.7
+    return pins
+
+
+def test_stage_two_gain_nodes_keep_their_pins_apart():
+    bands, _ = zcd.build()
+    band = next(b for b in bands if any(blk.name == "ncore" for blk in b))
+    pins = band_pins(band)
+    for a, b in (("d2", "x"), ("x", "y"), ("y", "yb")):
+        xa = [p.x for p in pins if p.net == a]
+        xb = [p.x for p in pins if p.net == b]
+        assert xa and xb
+        gap = min(abs(u - v) for u in xa for v in xb)
+        assert gap >= 2 * zcd.PIN_PITCH - 1e-6, (a, b, gap)
+    # MFP drawn turned over: its source (d2) on the right, away from MP2's drain (x)
+    pcore = next(blk for blk in band if blk.name == "pcore")
+    mfp = [it for it in pcore.items if it.name.startswith("XMFP")][0]
+    assert (mfp.s, mfp.d) == ("VSS", "d2")
+
+
+def test_d2_takes_the_lowest_track_with_quiet_nets_before_x():
+    order = [n for n, _ in zcd.track_order({"x", "d2", "y", "vg", "m2d", "VSS", "pb", "EN"})]
+    assert order[0] == "d2"
+    assert order.index("m2d") < order.index("x") and order.index("vg") < order.index("x")
+    assert order.index("x") < order.index("y")
+    # an empty row above each high-gain node
+    for n in ("d2", "x", "y"):
+        assert order[order.index(n) + 1] is None

@@ -385,3 +385,31 @@ Each failure met while designing Broadcoil: what failed, its cause, the fix. New
     pfet turns off two gates after CUT, well before S_R's large driver closes it. Planted
     instead: CUT left off the diode's enable gate, so the pfet stays on after its window until
     the armed side clears; the bridge bench read 3301 % reverse charge at tt.
+
+## The drawn comparator, continued (the extracted core's speed)
+
+79. **nwell.2a at a 1.5 um ring gap**: two pfet rings' nwells were 1.14 um apart, against
+    1.27 um needed. Fix: a 1.7 um gap.
+80. **Supply shields on both sides of D2 and X** raised D2's wiring from 17.0 to 27.4 fF and
+    cut the D2-X coupling only to 1.9 fF: the rest of the coupling came from D2 and X pins
+    0.5 um apart on MN2, MFN and MFP. Fix: the gate pins moved 0.5 um towards the quiet
+    terminal, minimum-width risers, and the quiet nets M2D and VG between the two tracks; the
+    shields dropped.
+81. **MVGOFF moved into the input-switch block** gave VG a column beside INN and INP (INN-VG
+    2.7 fF, VG 29.6 fF). Reverted.
+82. **Layout alone cannot bring the extracted comparator near its schematic** (entry 73, open):
+    with the track order, pins and rings above, D2's wiring fell from 17.0 to 13.9 fF (D2-X
+    from 2.88 to 1.05 fF) and the 20 mV step from 36.4 / 32.3 to 29.6 / 23.9 ns at tt (copies
+    of the delay bench on the extracted netlist; 10.4 / 8.2 ns on the schematic in the same
+    copies). On the earlier extracted netlist, with every wiring capacitance of D2, X and Y
+    removed, the step still took 13.5 / 11.0 ns and the 40 uV/ns ramp 66.8 ns (2.4 times the
+    schematic); D2's length is set by the common-centroid I0 row and the cascode group. A
+    schematic with four times the current in every mirror and MN2 and MN3 four times wider
+    came within 1.12 to 1.50 times the schematic's delays on the extracted netlist (tt and
+    ss_hot), at 21.9 against 5.4 uA a comparator (about 50 uA for three, some 10 points of
+    efficiency): not taken.
+83. **Four times the current alone failed at ss_hot**: D2 rose from 0.77 to 0.98 V at tt and
+    the I0 pfets lost headroom at 1.62 V. In the trial above MN2 and MN3 were four times wider
+    (D2 at 0.82 V).
+84. **Doubling the stage-2 and stage-3 bias alone** left the step at 32.4 / 31.8 ns (against
+    36.4 / 32.3): the charging of D2 by the input stage dominates.
