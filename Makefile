@@ -10,7 +10,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-RTL_VVP := build/rtl/cal_sar.vvp build/rtl/broadcoil_logic.vvp build/rtl/window_ctl.vvp
+RTL_VVP := build/rtl/cal_sar.vvp build/rtl/broadcoil_logic.vvp
 
 ZCD_CONFIG ?= signoff/zcd.toml
 
@@ -20,13 +20,9 @@ all: rtl
 
 rtl: $(RTL_VVP)
 
-# The logic for d_cosim (Icarus): the system bench loads the logic top
-# build/rtl/broadcoil_logic.vvp, the offset bench cal_sar alone, the window bench window_ctl.
+# The logic for d_cosim (Icarus): the system and window benches load the logic top
+# build/rtl/broadcoil_logic.vvp, the offset bench cal_sar alone.
 build/rtl/cal_sar.vvp: rtl/cal_sar.sv
-	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $<
-
-build/rtl/window_ctl.vvp: rtl/window_ctl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
@@ -93,7 +89,17 @@ review-zcd-s-offset:
 	$(MAKE) -C $(ZSOS)/tree rtl
 	cd $(ZSOS)/tree && $(SIGNOFF) sim $(CONFIG) system --corner tt --out ../run
 
+# The system bench with the package on VBAT, VCTL and VSS (design review of the first cut, F4),
+# on a patched copy, at CORNER (about 40 CPU-minutes a corner).
+PKG := build/review/package
+review-package:
+	rm -rf $(PKG)/tree && mkdir -p $(PKG)/tree
+	cp -r ip benches rtl signoff Makefile $(PKG)/tree/
+	patch -p1 -d $(PKG)/tree < tests/cases/system_package.patch
+	$(MAKE) -C $(PKG)/tree rtl
+	cd $(PKG)/tree && $(SIGNOFF) sim $(CONFIG) system --corner $(CORNER) --out ../run-$(CORNER)
+
 include benches/zcd.mk
 include layout/layout.mk
 
-.PHONY: review-n1 review-en-vcpeak review-en-ipeak review-glitch review-no-emf review-zcd-s-offset
+.PHONY: review-n1 review-en-vcpeak review-en-ipeak review-glitch review-no-emf review-zcd-s-offset review-package

@@ -154,8 +154,10 @@ Ren en_s en 1k
 Vclk clk_s 0 pulse(0 {vdd} {T_CLK0:.9g} 2n 2n 498n 1u)
 Rclk clk_s clk 50
 xz inp inn out zen cal t4 t3 t2 t1 t0 ib vctl 0 zcd
-{LOAD}aadc [clk en out out out] [dclk den dz2 dz1 dz0] bc_adc
-asar [dclk den dz2 dz1 dz0] [d4 d3 d2 d1 d0 da4 da3 da2 da1 da0 db4 db3 db2 db1 db0 dcal ddone] cal_sar_cosim
+{LOAD}* cal_sar's TF input (the window's calibration ramp) tied low; its code T_W left unconnected
+aadc [clk en out out out 0] [dclk den dz2 dz1 dz0 dtf] bc_adc
+asar [dclk den dz2 dz1 dz0 dtf] [d4 d3 d2 d1 d0 da4 da3 da2 da1 da0 db4 db3 db2 db1 db0
++ dw4 dw3 dw2 dw1 dw0 dcal ddone] cal_sar_cosim
 adac4 [d4] [t4] bc_dac_t4
 adac3 [d3] [t3] bc_dac_t3
 adac2 [d2] [t2] bc_dac_t2

@@ -38,10 +38,15 @@ Cr n3 lb 2.53n
 Rfl n3 0 1g
 
 * ---- battery through 1 ohm; ammeters on the chip's VBAT and VCTL pins ----
+* The chip's pins vbat_chip, vctl_chip and vss_chip meet the board directly here (Vss0 ties the
+* chip's ground to the board's). The package (1 nH and 0.1 ohm on each) is a review run:
+* tests/cases/system_package.patch, `make review-package` (it costs about half as much again;
+* the bridge bench holds reverse charge with the package at every corner in the sign-off).
 Vbat bat 0 {vdd}
 Rbat bat vrail 1
 Vibat vrail vbat_chip 0
 Victl vrail vctl_chip 0
+Vss0 vss_chip 0 0
 
 * ---- bias, clock, enable, strap ----
 Iref 0 ibias 1u
@@ -68,10 +73,10 @@ Vn1 n1_src 0 {nstrap*vdd}
 Rn1 n1_src n1s 1k
 Iglitch 0 la pulse(0 {iglitch} {t_glitch} 2n 2n 50n 1)
 
-xdut la lb vbat_chip vctl_chip 0 ibias clk en n1s cal_done
+xdut la lb vbat_chip vctl_chip vss_chip ibias clk en n1s cal_done
 + ts4 ts3 ts2 ts1 ts0 ta4 ta3 ta2 ta1 ta0 tb4 tb3 tb2 tb1 tb0 broadcoil
 
-.save i(vil) v(en) v(cal_done) i(vbat) i(vibat) i(victl) v(vrail)
+.save v(vss_chip) v(vbat_chip) v(vctl_chip) i(vil) v(en) v(cal_done) i(vbat) i(vibat) i(victl) v(vrail)
 + v(xdut.la_p) v(xdut.lb_p) v(xdut.g) v(xdut.m) v(xdut.zs) v(xdut.open) v(xdut.cut)
 + v(xdut.xda.pg) v(xdut.xdb.pg) v(ts4) v(ts0) v(ta4) v(tb4) v(xdut.hd) v(xdut.epg)
 + @m.xdut.xda.xmp.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xdb.xmp.msky130_fd_pr__pfet_01v8[ibd]

@@ -41,6 +41,16 @@ class Run:
     def v(self, *names):
         return m.need(self.vec, *names)
 
+    def chip(self, *names):
+        """Node voltages against the chip's own VSS pin (the bench feeds the chip through a
+        package: its VSS moves against the board's ground)."""
+        vss, = self.v("v(vss_chip)")
+        return [y - vss for y in self.v(*names)]
+
+    def rail(self):
+        """vBAT at the chip's VBAT pin, against its VSS pin: the main pfets' source."""
+        return self.chip("v(vbat_chip)")[0]
+
     def windows(self):
         opn, = self.v("v(xdut.open)")
         opens = m.crossings(self.t, opn, self.vdd / 2, "rise")
@@ -91,8 +101,9 @@ def review(run):
     """Interlock and pin figures per window (design review R2, R3, R5), window centring."""
     t, vdd = run.t, run.vdd
     opens, closes = run.windows()
-    la, lb, g, src = run.v("v(xdut.la_p)", "v(xdut.lb_p)", "v(xdut.g)", "v(xdut.m)")
-    gpa, gpb, rail = run.v("v(xdut.xda.pg)", "v(xdut.xdb.pg)", "v(vrail)")
+    la, lb, g, src = run.chip("v(xdut.la_p)", "v(xdut.lb_p)", "v(xdut.g)", "v(xdut.m)")
+    gpa, gpb = run.chip("v(xdut.xda.pg)", "v(xdut.xdb.pg)")
+    rail = run.rail()
     sr_on = ((g - src) > VTH_ON).astype(float)
     pfa_on = ((np.maximum(la, rail) - gpa) > VTH_ON).astype(float)
     pfb_on = ((np.maximum(lb, rail) - gpb) > VTH_ON).astype(float)
@@ -172,8 +183,9 @@ def ratings(run):
     from VBAT to the pin (their rating is 5.5 V)."""
     t = run.t
     opens, _ = run.windows()
-    la, lb, g, src = run.v("v(xdut.la_p)", "v(xdut.lb_p)", "v(xdut.g)", "v(xdut.m)")
-    gpa, gpb, rail = run.v("v(xdut.xda.pg)", "v(xdut.xdb.pg)", "v(vrail)")
+    la, lb, g, src = run.chip("v(xdut.la_p)", "v(xdut.lb_p)", "v(xdut.g)", "v(xdut.m)")
+    gpa, gpb = run.chip("v(xdut.xda.pg)", "v(xdut.xdb.pg)")
+    rail = run.rail()
     zero = np.zeros_like(t)
     devices = {"sr_a": (la, g, src), "sr_b": (lb, g, src),
                "gnd_a": (la, lb, zero), "gnd_b": (lb, la, zero),
@@ -194,7 +206,7 @@ def common_mode(run):
     """Pin common mode at the vC peaks (zcd_s edges) after calibration (design review R7)."""
     t, vdd = run.t, run.vdd
     done, zs = run.v("v(cal_done)", "v(xdut.zs)")
-    la, lb = run.v("v(xdut.la_p)", "v(xdut.lb_p)")
+    la, lb = run.chip("v(xdut.la_p)", "v(xdut.lb_p)")
     t_done = m.crossings(t, done, vdd / 2, "rise")
     edges = m.crossings(t, zs, vdd / 2, "both")
     if t_done.size == 0 or edges[edges > t_done[0]].size == 0:
@@ -226,8 +238,8 @@ def enable(run):
     """EN taken low after power is up and back 5 us later (design review R5): where the fall
     landed, how fast S_R closed, the pins while disabled, and the restart."""
     t, vdd = run.t, run.vdd
-    en, opn, g, src = run.v("v(en)", "v(xdut.open)", "v(xdut.g)", "v(xdut.m)")
-    la, lb, done = run.v("v(xdut.la_p)", "v(xdut.lb_p)", "v(cal_done)")
+    en, opn, done = run.v("v(en)", "v(xdut.open)", "v(cal_done)")
+    la, lb, g, src = run.chip("v(xdut.la_p)", "v(xdut.lb_p)", "v(xdut.g)", "v(xdut.m)")
     falls = m.crossings(t, en, vdd / 2, "fall")
     falls = falls[falls > run.t_en]
     if falls.size == 0:
@@ -258,10 +270,26 @@ def enable(run):
     return out
 
 
+def supply(run):
+    """The chip's supplies through the package (design review of the first cut, F4), from the
+    first window on: VCTL's lowest level against vBAT at the battery (its droop), vBAT at the
+    chip pin, and the chip's VSS against the board's ground."""
+    t, vdd = run.t, run.vdd
+    opens, _ = run.windows()
+    sel = t >= opens[0]
+    vctl, = run.chip("v(vctl_chip)")
+    vbat = run.rail()
+    vss, = run.v("v(vss_chip)")
+    return [("vctl_droop_mv", 1e3 * float(vdd - vctl[sel].min())),
+            ("vbat_chip_min_v", float(vbat[sel].min())),
+            ("vbat_chip_max_v", float(vbat[sel].max())),
+            ("vss_bounce_mv", 1e3 * float(np.abs(vss[sel]).max()))]
+
+
 def idle(run):
     """Highest pin voltage and mean control current over the record after enable."""
     t = run.t
-    la, lb = run.v("v(xdut.la_p)", "v(xdut.lb_p)")
+    la, lb = run.chip("v(xdut.la_p)", "v(xdut.lb_p)")
     i_ctl, = run.v("i(victl)")
     sel = t >= run.t_en
     return [("pin_max_all_v", float(max(la[sel].max(), lb[sel].max()))),
@@ -271,7 +299,7 @@ def idle(run):
 # Groups whose figures are rows of the specification: one that cannot be measured makes the
 # run fail. The others are review figures: their errors are printed, and the rows stand.
 ROW_GROUPS = [calibration, power, control_current, reverse]
-GROUPS = ROW_GROUPS + [pacing, review, ratings, common_mode, junction, enable, idle]
+GROUPS = ROW_GROUPS + [pacing, review, ratings, common_mode, junction, enable, supply, idle]
 
 
 def main(argv):

@@ -18,6 +18,11 @@ set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks epg]
 # asynchronous (it clears the reset synchroniser at once) and is given the same budget for its
 # release.
 set_input_delay  [expr $clk_period * 0.2] -clock clk [get_ports {CMP[*] EN}]
+# TF, the window's calibration ramp: rises when the ramp crosses, inside the low half of CLK,
+# and falls a few gates after the rising edge that reads it (the ramp's reset), hence 1 ns of
+# hold budget.
+set_input_delay -max [expr $clk_period * 0.2] -clock clk [get_ports TF]
+set_input_delay -min 1.0 -clock clk [get_ports TF]
 
 # window_ctl. ZS0 settles 3 ns before the EPG edge that samples it (the edge pulse's delay);
 # P8B changes either long before an edge or a few gates after it (the ramp's reset follows the
@@ -31,7 +36,7 @@ set_input_delay -min 0.5 -clock epg [get_ports {TMO TEND}]
 # N1 is a strap, static while the receiver runs.
 set_false_path -from [get_ports N1]
 
-set_output_delay [expr $clk_period * 0.2] -clock clk [get_ports {T_S[*] T_A[*] T_B[*] CAL DONE}]
+set_output_delay [expr $clk_period * 0.2] -clock clk [get_ports {T_S[*] T_A[*] T_B[*] T_W[*] CAL DONE}]
 set_output_delay [expr $epg_period * 0.2] -clock epg [get_ports {ARM_A ARM_B HD}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 [all_inputs]
 set_load 0.01 [all_outputs]

@@ -4,7 +4,7 @@
 *       VBAT      power output into the storage rail
 *       VCTL      control supply (vBAT outside), VSS ground
 *       IBIAS     1 uA reference current in
-*       CLK       1 MHz clock for the calibration logic
+*       CLK       1 MHz clock for the calibration logic and the window's timer trim
 *       EN        enable; low: S_R closed, diodes off, comparators off
 *       N1        strap: 0 = a window every third vC peak (the design), 1 = every peak
 *       CAL_DONE  calibration finished; TRIM_S/A/B[4:0] the three comparators' trim codes
@@ -23,18 +23,28 @@
 + TRIM_B4 TRIM_B3 TRIM_B2 TRIM_B1 TRIM_B0
 
 * ---- logic (d_cosim): cal_sar and the window's state logic under one top ----------------
-* rtl/broadcoil_logic.sv. Inputs CLK, EN, CMP[2:0] = {zcd_b, zcd_a, zcd_s}, then the window's
-* EPG, ZS0, P8B, TMO, TEND and the strap N1; outputs the trim codes, CAL, DONE, the armed side
-* and HD (hold-off done, for the benches). Vectors are listed MSB first.
-alog_in [CLK EN zb za zs epg zs0 p8b tmo tend N1]
-+ [d_clk d_en d_zb d_za d_zs d_epg d_zs0 d_p8b d_tmo d_tend d_n1] bc_adc
-alog [d_clk d_en d_zb d_za d_zs d_epg d_zs0 d_p8b d_tmo d_tend d_n1]
-+ [d_s4 d_s3 d_s2 d_s1 d_s0 d_a4 d_a3 d_a2 d_a1 d_a0 d_b4 d_b3 d_b2 d_b1 d_b0 d_cal d_done
-+  d_arma d_armb d_hd] logic_cosim
-alog_out [d_s4 d_s3 d_s2 d_s1 d_s0 d_a4 d_a3 d_a2 d_a1 d_a0 d_b4 d_b3 d_b2 d_b1 d_b0 d_cal d_done
-+  d_arma d_armb d_hd]
+* rtl/broadcoil_logic.sv. Inputs CLK, EN, CMP[2:0] = {zcd_b, zcd_a, zcd_s}, the window's
+* calibration ramp TF, then the window's EPG, ZS0, P8B, TMO, TEND and the strap N1; outputs the
+* comparators' trim codes, the window's timer trim T_W[4:0], CAL, DONE, the armed side and HD
+* (hold-off done, for the benches). Vectors are listed MSB first.
+alog_in [clk_i EN zb za zs tf epg zs0 p8b tmo tend N1]
++ [d_clk d_en d_zb d_za d_zs d_tf d_epg d_zs0 d_p8b d_tmo d_tend d_n1] bc_adc
+alog [d_clk d_en d_zb d_za d_zs d_tf d_epg d_zs0 d_p8b d_tmo d_tend d_n1]
++ [d_s4 d_s3 d_s2 d_s1 d_s0 d_a4 d_a3 d_a2 d_a1 d_a0 d_b4 d_b3 d_b2 d_b1 d_b0
++  d_w4 d_w3 d_w2 d_w1 d_w0 d_cal d_done d_arma d_armb d_hd] logic_cosim
+alog_out [d_s4 d_s3 d_s2 d_s1 d_s0 d_a4 d_a3 d_a2 d_a1 d_a0 d_b4 d_b3 d_b2 d_b1 d_b0
++  d_w4 d_w3 d_w2 d_w1 d_w0 d_cal d_done d_arma d_armb d_hd]
 + [TRIM_S4 TRIM_S3 TRIM_S2 TRIM_S1 TRIM_S0 TRIM_A4 TRIM_A3 TRIM_A2 TRIM_A1 TRIM_A0
-+  TRIM_B4 TRIM_B3 TRIM_B2 TRIM_B1 TRIM_B0 cal CAL_DONE arml_a arml_b hd] bc_dac
++  TRIM_B4 TRIM_B3 TRIM_B2 TRIM_B1 TRIM_B0 tw4 tw3 tw2 tw1 tw0 cal CAL_DONE arml_a arml_b hd]
++ bc_dac
+
+* ---- clock input buffer -------------------------------------------------------------------
+* Two inverters square the pin's edge (2 ns through the bench's 50 ohm) before the logic and the
+* window's calibration ramp take it, so both see one sharp edge. Without it, with the pin
+* feeding both directly, d_cosim reported two time reversals at CLK edges at ss_hot (ngspice
+* stepping back after the logic had advanced), which void the run; with it, none (failure log).
+XCKI1 CLK clk_b VCTL VSS bc_inv
+XCKI2 clk_b clk_i VCTL VSS bc_inv wn=0.84 wp=1.68
 
 * ---- bias ---------------------------------------------------------------------------------
 xbias IBIAS EN ib_s ib_a ib_b ib_w VCTL VSS bias
@@ -50,8 +60,10 @@ xza VSS lb_s za EN cal TRIM_A4 TRIM_A3 TRIM_A2 TRIM_A1 TRIM_A0 ib_a VCTL VSS zcd
 xzb VSS la_s zb EN cal TRIM_B4 TRIM_B3 TRIM_B2 TRIM_B1 TRIM_B0 ib_b VCTL VSS zcd
 
 * ---- window timer -------------------------------------------------------------------------
-* its state logic is in the logic top above (EPG, ZS0, P8B, TMO, TEND in; ARML_A, ARML_B out)
-xwin zs CAL_DONE open cut arml_a arml_b arm_a arm_b epg zs0 p8b tmo tend ib_w VCTL VSS window
+* its state logic is in the logic top above (EPG, ZS0, P8B, TMO, TEND in; ARML_A, ARML_B out);
+* its timer current is trimmed against CLK during calibration (CAL, TW4..TW0 in; TF out)
+xwin zs CAL_DONE open cut arml_a arml_b arm_a arm_b epg zs0 p8b tmo tend
++ clk_i cal tw4 tw3 tw2 tw1 tw0 tf ib_w VCTL VSS window
 
 * ---- S_R: latch, driver, switch ------------------------------------------------------------
 xlat cut open EN q VCTL VSS sr_latch
@@ -63,6 +75,13 @@ xgp la_p lb_p VSS ground_pair
 xcl la_p lb_p g VSS cm_clamp
 xda la_p VBAT arm_a za goff cut pga VCTL VSS active_diode
 xdb lb_p VBAT arm_b zb goff cut pgb VCTL VSS active_diode
+
+* ---- pads' ESD on the coil pins (ip/esd.spice) -----------------------------------------------
+* In the netlist at the strap's inner end: at the pad the diodes' capacitance and the 20 mohm
+* strap made a 10 fs time constant that stopped the run (failure log); the strap's 20 mohm
+* between the two places is 0.5 mV at 24 mA.
+xesa la_p VBAT VSS esd
+xesb lb_p VBAT VSS esd
 
 * ---- estimated wire loads --------------------------------------------------------------------
 * Pin straps from the pads to the power devices.
@@ -89,6 +108,7 @@ Cwzs0 zs0 VSS 5f
 Cwp8b p8b VSS 5f
 Cwtmo tmo VSS 5f
 Cwtend tend VSS 5f
+Cwtf tf VSS 5f
 
 * ---- VCTL decap: >= 100 pF; it supplies the ~30 pC that S_R's gate takes at each closing ----
 * 60 MIM units of 30 um x 30 um, about 1.8 pF each: 108 pF.

@@ -13,21 +13,43 @@
 * the T_q and tau timers.
 *
 * Timers: a mirrored copy of the IB current charges a MIM capacitor, reset by a switch, to a
-* long-L inverter's threshold (about VCTL/2, so T_q and tau track VCTL). tq_ns and tau_ns set
-* the capacitor sizes by a linear scaling set from one tt run at the defaults (the ramp
-* node's own capacitance, about 10 fF, is assumed, not fitted); other values need a run.
-* IB: 1 uA sink from the bias block, taken by a diode-connected pfet to VCTL.
+* long-L inverter's threshold (about VCTL/2). Each time is C Vth / I, so untrimmed it moves
+* with the MIM corner, VCTL and the mirror (-21 to +20 % on T_q over the crossings before
+* this trim).
+* Trim against CLK: the diode that takes IB is 10 units plus 31 quarter units switched in by
+* T_W[4:0] (unit: pfet W=0.5 L=4; every mirror device here is made of that unit), so the code
+* scales every timer current at once, by 1.30 to 0.77 from code 12 (tt), 1.4 to 2.5 % a
+* code. During calibration (CAL high) a calibration ramp built like the T_q timer (same
+* mirror copy, same MIM, same threshold inverter) charges while CLK is low and is reset while
+* CLK is high; TF, its output, is read by the logic at each rising CLK edge, before the reset
+* reaches the ramp several gates later. The search in the logic (cal_sar) sets T_W so that
+* this ramp crosses its threshold at the end of the 500 ns low half of CLK; every timer is
+* then a fixed ratio of capacitances and copy sizes times that half period, so it holds its
+* time over process, passives, VCTL and temperature, within a code step. The code is held in
+* service and searched again at every recalibration. CLK's duty cycle enters directly: 1 %
+* of duty error is 2 % on every timer.
+* tau therefore no longer follows 1/vBAT: it stays near 31 ns at every corner, against the
+* law's 34.7 ns at 1.62 V and 28.4 ns at 1.98 V, so about 10 % off the law at the supply's ends.
+* The capacitors are sized as ratios to the calibration ramp's, fitted from tt runs (each
+* timer's offset term is the charge that its copy's drain held at VDD, dumped onto the
+* capacitor when the series switch closes); other tq_ns and tau_ns need a run.
+* IB: 1 uA sink from the bias block, taken by the trimmed diode to VCTL.
 *
 * Ports: ZS, RUN inputs (0/VCTL); ARML_A, ARML_B from the logic (0/VCTL); OPEN, CUT, ARM_A,
-* ARM_B outputs (0/VCTL); EPG, ZS0, P8B, TMO, TEND to the logic (0/VCTL); IB bias input
-* (sinks about 1 uA from this block); VCTL supply; VSS ground.
+* ARM_B outputs (0/VCTL); EPG, ZS0, P8B, TMO, TEND to the logic (0/VCTL); CLK (1 MHz), CAL
+* and the trim code TW4..TW0 from the logic (0/VCTL); TF to the logic (0/VCTL: the
+* calibration ramp passed within CLK low); IB bias input (sinks about 1 uA from this block);
+* VCTL supply; VSS ground.
 
 * Timer: while ENB=0 the mirror pfet MS (gate PG) charges C, while ENB=1 C is held at VSS.
 * OUT rises when C crosses the first inverter's threshold. cff is C in fF.
-* MS: W=2 L=4 copies the diode (W=2 L=4) k:1 (k sets the timer current); L=4 for output resistance.
+* MS: u units (W=0.5 L=4, as m=u copies of the diode's unit, so that every ratio between
+* copies holds at every corner: a W=12 copy against a W=3 one gave 2.65 to 2.96 instead of 4,
+* moving with the trim code) against the trimmed diode's 10 to 17.75 units; L=4 for output
+* resistance.
 * Threshold inverter L=1: the input ramps slowly, so long L limits its crossing current.
-.subckt window_timer ENB PG OUT VDD VSS cff=100 k=1
-XMS ns PG VDD VDD sky130_fd_pr__pfet_01v8 L=4 W={2*k} ad={0.58*k} as={0.58*k} pd={4*k+0.58} ps={4*k+0.58}
+.subckt window_timer ENB PG OUT VDD VSS cff=100 u=6
+XMS ns PG VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=0.5 m={u} ad=0.145 as=0.145 pd=1.58 ps=1.58
 * series switch: the mirror draws nothing while the timer is idle
 XMW vc ENB ns VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * reset switch: W=1 discharges a few hundred fF in under 2 ns
@@ -39,11 +61,28 @@ XMTN x1 vc VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.12 as=0.12 pd=1.42 ps
 XI2 x1 OUT VDD VSS bc_inv
 .ends window_timer
 
+* Timer with its copy always on, for the short tau: while ENB=1 the reset switch holds C at
+* VSS and takes the copy's current. With no series switch no drain charge is dumped onto C
+* and the copy never leaves saturation, so it gives no kick into PG when it starts; with the
+* series switch (window_timer) both were about a quarter of tau and moved with VCTL,
+* temperature and the MIM corner: tau 29.0 to 34.7 ns over the corners against T_q within
+* 3 %. It costs the copy's current (about 1.7 uA at tt) while the bias is on.
+.subckt window_timer_on ENB PG OUT VDD VSS cff=100 u=24
+XMS vc PG VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=0.5 m={u} ad=0.145 as=0.145 pd=1.58 ps=1.58
+* reset switch: W=1 discharges about 60 fF in under 1 ns and sinks the copy's 1.7 uA
+XMR vc ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC vc VSS sky130_fd_pr__cap_mim_m3_1 W={sqrt(cff/2)} L={sqrt(cff/2)}
+XMTP x1 vc VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTN x1 vc VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI2 x1 OUT VDD VSS bc_inv
+.ends window_timer_on
+
 * Ramp for the period check: charged by the mirror (gate PG) while ENB=0, reset by RST=1.
-* OUTB is low once the ramp has passed the threshold. W=0.5 L=8 against the diode's
-* W=2 L=4: about 0.2 uA keeps the 800/1200 ns capacitors near 250/350 fF.
+* OUTB is low once the ramp has passed the threshold. Two units (m=2 of the diode's unit, so
+* that it follows the trim as the timers do): the 800/1200 ns capacitors are 154/236 fF (set
+* from tt runs against the calibration ramp).
 .subckt window_ramp RST ENB PG OUTB VDD VSS cff=300
-XMS ns PG VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMS ns PG VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=0.5 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * series switch: no current while the block is not running
 XMW vc ENB ns VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * reset: W=1 empties the ramp capacitor within the 3.5 ns edge pulse
@@ -64,12 +103,54 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.
 XMC VSS Y VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends window_dly
 
-.subckt window ZS RUN OPEN CUT ARML_A ARML_B ARM_A ARM_B EPG ZS0 P8B TMO TEND IB VCTL VSS
+* Switched parts of the trimmed diode, all of the one unit (pfet W=0.5 L=4; a W=0.5 device
+* carries about three times the current per width of a W=5.25 one here, so only copies of one
+* unit keep their ratios): n units in parallel (window_trim_unit), or 2 or 4 units in series
+* for a half or a quarter unit. Each is diode-connected (gate PG) and its drain joins PG
+* through an nfet switch while T=1; while T=0 the drain floats up to VDD and it carries no
+* current. The nfet passes tens to hundreds of nA with VGS = VDD - V(PG), about 0.8 V or more;
+* its drop only adds to the units' VSD, which stays above saturation.
+.subckt window_trim_unit T PG VDD VSS n=1
+XMU d PG VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=0.5 m={n} ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMT d T PG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends window_trim_unit
+.subckt window_trim_half T PG VDD VSS
+XMU1 m1 PG VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU2 d PG m1 VDD sky130_fd_pr__pfet_01v8 L=4 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMT d T PG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends window_trim_half
+.subckt window_trim_quarter T PG VDD VSS
+XMU1 m1 PG VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU2 m2 PG m1 VDD sky130_fd_pr__pfet_01v8 L=4 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU3 m3 PG m2 VDD sky130_fd_pr__pfet_01v8 L=4 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU4 d PG m3 VDD sky130_fd_pr__pfet_01v8 L=4 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMT d T PG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends window_trim_quarter
+
+.subckt window ZS RUN OPEN CUT ARML_A ARML_B ARM_A ARM_B EPG ZS0 P8B TMO TEND
++ CLK CAL TW4 TW3 TW2 TW1 TW0 TF IB VCTL VSS
 + tq_ns=200 tau_ns=31
 
-* ---- bias: IB sinks about 1 uA through this diode; every timer mirrors it ----
-* W=2 L=4: long L for mirror accuracy and output resistance
-XMD IB IB VCTL VCTL sky130_fd_pr__pfet_01v8 L=4 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- bias: IB sinks about 1 uA through the trimmed diode; every timer mirrors it ----
+* Unit: W=0.5 L=4 (long L for mirror accuracy and output resistance). 10 units fixed; the
+* code adds 4, 2, 1, 1/2 and 1/4 units, the two lowest bits as 2 and 4 units in series. The
+* range, 10 to 17.75 units, scales every timer by 0.74 to 1.31 from the middle of the range.
+XMD IB IB VCTL VCTL sky130_fd_pr__pfet_01v8 L=4 W=0.5 m=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMD4 TW4 IB VCTL VSS window_trim_unit n=4
+XMD3 TW3 IB VCTL VSS window_trim_unit n=2
+XMD2 TW2 IB VCTL VSS window_trim_unit n=1
+XMD1 TW1 IB VCTL VSS window_trim_half
+XMD0 TW0 IB VCTL VSS window_trim_quarter
+
+* ---- calibration ramp: as the T_q timer (6 units, MIM, L=1 threshold inverter) ----
+* charges while CLK is low and CAL high, reset while CLK is high; held reset (no current) out
+* of calibration. 300 fF puts the code at tt at 12, so that the corners' codes (4 to 29
+* seen) stay inside the range; every other capacitor is sized against it.
+XCK1 CLK clkb VCTL VSS bc_inv
+XCKE clkb CAL crb VCTL VSS bc_nand2
+XCR crb IB tfr VCTL VSS window_timer cff=300 u=6
+XCF1 tfr tfb VCTL VSS bc_inv
+XCF2 tfb TF VCTL VSS bc_inv
 
 * ---- inputs ----
 XIR1 RUN runb VCTL VSS bc_inv
@@ -106,9 +187,9 @@ XRD4 rd3 runi rpd VCTL VSS bc_nand2 wn=1.68 wp=1.68
 
 * ---- whole-period ramps (rising edge to rising edge) ----
 * 800 ns ramp: P8B still high at a rising edge = period too short
-XP8 rpd runb IB P8B VCTL VSS window_ramp cff=225
+XP8 rpd runb IB P8B VCTL VSS window_ramp cff=154
 * 1200 ns ramp: TMO high = no rising edge for 1200 ns (period too long, carrier lost)
-XP12 rpd runb IB tmob VCTL VSS window_ramp cff=345
+XP12 rpd runb IB tmob VCTL VSS window_ramp cff=236
 XIT tmob TMO VCTL VSS bc_inv
 
 * ---- armed side from the logic: buffered to the diodes, and go = ARM_A or ARM_B ----
@@ -122,11 +203,14 @@ XOB2 armb_b ARM_B VCTL VSS bc_inv wn=0.84 wp=1.68
 XGO arma_b armb_b go VCTL VSS bc_nand2
 XGI go gob VCTL VSS bc_inv
 
-* ---- T_q: the IB copy (1:1) into cq = 1.35 fF/ns x tq_ns - 10 fF ----
-XTQ gob IB tq VCTL VSS window_timer cff={1.35*tq_ns-10} k=1
+* ---- T_q: 6 units (the calibration ramp's copy) into 0.625 fF/ns x (tq_ns + 9.4 ns) - 10 fF
+* When the series switch closes, the charge that the copy's drain held at VDD jumps onto the
+* capacitor: worth about 8 ns of every timer here, hence the offset (fitted from tt runs).
+XTQ gob IB tq VCTL VSS window_timer cff={0.625*(tq_ns+9.4)-10} u=6
 XTQI tq tqb VCTL VSS bc_inv
-* ---- tau: twice the IB copy into ct = 2.74 fF/ns x tau_ns - 10 fF ----
-XTT tqb IB td VCTL VSS window_timer cff={2.74*tau_ns-10} k=2
+* ---- tau: 24 units (4 x T_q's current), always on, into 2.13 fF/ns x tau_ns - 10 fF ----
+* (scaled from crossing runs: 44.6 and 45.6 ns with 88 fF at ff_rc_high and ff_1v62_hot)
+XTT tqb IB td VCTL VSS window_timer_on cff={2.13*tau_ns-10} u=24
 XTDI td tdb VCTL VSS bc_inv
 * TEND = td and blk: tau has run out and the 50 ns blanking after CUT has ended. The logic
 * clears the armed side on it, so the logic and the ARM buffers switch 50 ns after the bridge
@@ -142,7 +226,8 @@ XOPN CUT OPEN VCTL VSS bc_inv wn=0.84 wp=1.68
 XOPI CUT openi VCTL VSS bc_inv
 
 * ---- blanking: ramp reset while OPEN, then the IB copy for about 50 ns after CUT rises ----
-XBL openi IB blk VCTL VSS window_timer cff=60 k=1
+* 12 units into 82 fF - 10 fF (scaled as tau from the same tt runs)
+XBL openi IB blk VCTL VSS window_timer cff=72 u=12
 * blk high once the ramp has passed: blb = not blank
 XBLI blk blkb VCTL VSS bc_inv
 XBLJ blkb blb VCTL VSS bc_inv

@@ -1,10 +1,19 @@
-// cal_sar: start-up calibration of Broadcoil's three zero-current comparators.
+// cal_sar: start-up calibration of Broadcoil's three zero-current comparators and of the
+// window block's timer current.
 //
-// Three 5-bit successive-approximation searches run at once, MSB first, one bit a clock.
+// Four 5-bit successive-approximation searches run at once, MSB first, one bit a clock.
 // During the search CAL is high: each comparator's inputs are tied to VSS behind its own
 // switches, so its output is the sign of its trimmed offset. A comparator's trip point rises
 // with its code, so a trial bit is kept while the output still reads 1 (trip point still below
 // zero) and cleared when it reads 0. The codes are then held and DONE rises.
+//
+// The fourth search trims the one mirror that sets every timer current of the window block
+// (T_W: units switched into the diode that takes IB, so a higher code gives less current and
+// longer times). While CAL is high the window block charges a calibration ramp, built like its
+// timers, during each low half of CLK and resets it while CLK is high; TF high at a rising
+// edge of CLK means the ramp passed its threshold within the 500 ns half period (timers too
+// fast). A trial bit is kept while TF reads 1, so the search ends on the largest code whose
+// ramp is still fast, within one code step (about 2 %) of the half period.
 //
 // EN low clears everything at once (DONE, CAL, codes, search state), asynchronously; only the
 // release is synchronised to CLK, by two flip-flops. A low pulse on EN of any length that the
@@ -29,9 +38,11 @@ module cal_sar #(
     input  logic       CLK,
     input  logic       EN,
     input  logic [2:0] CMP,   // comparator outputs: [0] zcd_s, [1] zcd_a, [2] zcd_b
+    input  logic       TF,    // window's calibration ramp passed within CLK low: timers fast
     output logic [4:0] T_S,   // trim code of zcd_s
     output logic [4:0] T_A,   // trim code of zcd_a
     output logic [4:0] T_B,   // trim code of zcd_b
+    output logic [4:0] T_W,   // trim code of the window's timer current
     output logic       CAL,   // search in progress: comparator inputs tied to VSS
     output logic       DONE   // codes final and held
 );
@@ -67,6 +78,7 @@ module cal_sar #(
             T_S     <= MID;
             T_A     <= MID;
             T_B     <= MID;
+            T_W     <= MID;
             bit_ptr <= MID;
             settle  <= 3'd0;
             held    <= '0;
@@ -79,6 +91,7 @@ module cal_sar #(
             T_S     <= MID;
             T_A     <= MID;
             T_B     <= MID;
+            T_W     <= MID;
             bit_ptr <= MID;
             settle  <= 3'd0;
         end else if (DONE) begin
@@ -89,6 +102,7 @@ module cal_sar #(
             T_S     <= step(T_S, bit_ptr, CMP[0]);
             T_A     <= step(T_A, bit_ptr, CMP[1]);
             T_B     <= step(T_B, bit_ptr, CMP[2]);
+            T_W     <= step(T_W, bit_ptr, TF);
             bit_ptr <= bit_ptr >> 1;
             if (bit_ptr == 5'b00001) begin
                 CAL  <= 1'b0;         // last bit decided

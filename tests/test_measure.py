@@ -266,3 +266,37 @@ def test_terminal_stress_values_and_time_above():
         m.terminal_stress(t, vd, vg, vs, [])
     with pytest.raises(m.MeasureError):
         m.terminal_stress(t, vd[:-1], vg, vs, [1.0e-6])
+
+
+def _post_run(vectors):
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+    import system_post
+    return system_post, system_post.Run(vectors, 1.8)
+
+
+def test_system_post_takes_chip_voltages_against_the_chip_ground():
+    t = np.linspace(0, 10e-6, 10001)
+    vss = 0.05 * np.sin(2 * np.pi * 1e6 * t)              # the chip's VSS moves on the board
+    la = 1.0 + vss                                         # 1 V above the chip's ground
+    vbat = 1.8 - 0.1 * (t > 5e-6) + vss                    # vBAT at the pin: 1.8 V, 1.7 V later
+    vctl = 1.8 - 0.12 * ((t > 6e-6) & (t < 6.5e-6)) + vss  # a 120 mV dip of VCTL
+    opn = np.where((t > 4e-6) & (t < 4.03e-6), 1.8, 0.0)   # one window at 4 us
+    vec = {"time": t, "v(en)": np.where(t > 1e-6, 1.8, 0.0), "v(vss_chip)": vss,
+           "v(xdut.la_p)": la, "v(vbat_chip)": vbat, "v(vctl_chip)": vctl,
+           "v(xdut.open)": opn}
+    post, run = _post_run(vec)
+    la_c, = run.chip("v(xdut.la_p)")
+    assert np.allclose(la_c, 1.0)
+    assert np.allclose(run.rail()[t < 5e-6], 1.8)
+    fig = dict(post.supply(run))
+    assert fig["vctl_droop_mv"] == pytest.approx(120, abs=0.5)
+    assert fig["vbat_chip_min_v"] == pytest.approx(1.7, abs=1e-6)
+    assert fig["vbat_chip_max_v"] == pytest.approx(1.8, abs=1e-6)
+    assert fig["vss_bounce_mv"] == pytest.approx(50, abs=0.5)
+    # without the chip's ground the chip's voltages cannot be taken
+    del vec["v(vss_chip)"]
+    post, run = _post_run(vec)
+    with pytest.raises(post.m.MeasureError):
+        run.chip("v(xdut.la_p)")
+    with pytest.raises(post.m.MeasureError):
+        post.supply(run)

@@ -31,12 +31,12 @@ module window_ctl_tb;
 
     // The logic top, for its reset test only: EN low at power-up, clock running.
     logic clk = 1'b0, en;
-    logic [4:0] t_s, t_a, t_b;
+    logic [4:0] t_s, t_a, t_b, t_w;
     logic cal, done, top_arm_a, top_arm_b, top_hd;
-    broadcoil_logic top (.CLK(clk), .EN(en), .CMP(3'b000), .EPG(epg), .ZS0(zs), .P8B(p8b),
-                         .TMO(tmo), .TEND(tend), .N1(n1), .T_S(t_s), .T_A(t_a), .T_B(t_b),
-                         .CAL(cal), .DONE(done), .ARM_A(top_arm_a), .ARM_B(top_arm_b),
-                         .HD(top_hd));
+    broadcoil_logic top (.CLK(clk), .EN(en), .CMP(3'b000), .TF(1'b0), .EPG(epg), .ZS0(zs),
+                         .P8B(p8b), .TMO(tmo), .TEND(tend), .N1(n1), .T_S(t_s), .T_A(t_a),
+                         .T_B(t_b), .T_W(t_w), .CAL(cal), .DONE(done), .ARM_A(top_arm_a),
+                         .ARM_B(top_arm_b), .HD(top_hd));
     always #500 clk = ~clk;
 
     integer failures = 0;
@@ -143,6 +143,7 @@ module window_ctl_tb;
         #1;
         if (checking_x && ($isunknown(arm_a) || $isunknown(arm_b) || $isunknown(hd) ||
                            $isunknown(t_s) || $isunknown(t_a) || $isunknown(t_b) ||
+                           $isunknown(t_w) ||
                            $isunknown(cal) || $isunknown(done) || $isunknown(top_arm_a) ||
                            $isunknown(top_arm_b) || $isunknown(top_hd))) begin
             unknowns++;

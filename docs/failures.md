@@ -285,15 +285,16 @@ Each failure met while designing Broadcoil: what failed, its cause, the fix. New
     carrier-lost ramp, meant to trip 1200 ns after a rising edge, tripped 964 ns after it, inside
     the 1000 ns period; the too-short ramp tripped at 648 ns for 800. Every timer of the block
     scales as C VCTL / I, and here the MIM capacitance and VCTL are both at their lowest. With
-    nominal passives at the same process, supply and temperature all 10 windows open. Not
-    mended yet (open): the limits moved to about 1.4 us and 0.7 us, or better the timer current
-    trimmed against CLK during calibration.
+    nominal passives at the same process, supply and temperature all 10 windows open. Mended:
+    the timer current trimmed against CLK during calibration (entries 85 to 88); the window
+    bench at ff_1v62_hot then opened every window, P8B tripping at 816 ns and TMO at 1216 ns.
 65. **T_q and tau leave their budgets wherever process and passives do not offset each other**
     (window bench): T_q -21 / -17.5 / +19.9 % at ff_1v62_hot / ss_rc_low / ff_rc_high against
     +-15 %; tau -34 / -30 / +34 % off its law against +-20 %. The sign-off's corners pair ss
     with high capacitors and ff with low ones, which cancels the VCTL term: there T_q is 214.1,
-    220.7 and 187.7 ns and tau 32.7, 36.7 and 27.0 ns (ss_hot, ss_cold, ff_hot). Open: the same
-    fix as entry 64, with tau taken from 1/vBAT.
+    220.7 and 187.7 ns and tau 32.7, 36.7 and 27.0 ns (ss_hot, ss_cold, ff_hot). Mended by the
+    trim against CLK (entries 85 to 88): T_q within -0.6 to +2.7 % and tau within -7.7 to
+    +9.5 % of its law at the four corners and six crossings; tau no longer follows 1/vBAT.
 66. **The comparator's rising delay on a 40 uV/ns ramp is 47.3 ns at sf** (budget 40; 28.0 at
     tt; 55.3 ns on 30 uV/ns). A probe of the inner nodes showed the cause: with X low, D2 sits at
     0.871 V at sf (0.783 V at tt) and must fall to about 0.68 V before X rises, about 190 mV of
@@ -303,7 +304,9 @@ Each failure met while designing Broadcoil: what failed, its cause, the fix. New
     fs, ss_rc_low and ss_cold with high passives a glitch lands before OPEN or after the blanking
     and the block, rightly, counts it as an edge and loses 2 or 3 windows; with the glitches
     moved, all 10 windows open. RUN falls at 20.216 us, between windows, so the fall inside a
-    window is not measured there. Open: glitches and the RUN fall derived from OPEN and CUT.
+    window is not measured there. With the timers trimmed (entries 85 to 88) the bench, its
+    glitches at the same times, opened the same windows at the four corners and six crossings;
+    it now also drops EN inside a window (OPEN falls 0.2 to 0.4 ns after RUN).
 68. **Tooling: `benches/run_block.sh` at its four main corners ran `tt_mm` as plain `tt`** (the
     mismatch bench gave 20 equal offsets) and kept nominal passives where the sign-off's corners
     take high (ss) and low (ff). So the README's block figures at ss_cold, ss_hot and ff_hot are
@@ -413,3 +416,35 @@ Each failure met while designing Broadcoil: what failed, its cause, the fix. New
     (D2 at 0.82 V).
 84. **Doubling the stage-2 and stage-3 bias alone** left the step at 32.4 / 31.8 ns (against
     36.4 / 32.3): the charging of D2 by the input stage dominates.
+
+## The window's timers trimmed against CLK (crossings, entries 64 to 67)
+
+85. **The first trimmed diode was not monotonic** (DC sweep of the diode's copy current, tt):
+    it mixed widths and lengths; the copy current rose from 414 to 462 nA from code 7 to 8, a
+    W = 0.5 bit weighed about three times its share against the W = 5.25 fixed part, and a
+    W = 12 copy gave 2.65 to 2.96 times a W = 3 one instead of 4, moving with the code. In the
+    window bench tau (sized for 31 ns) came out at 24.3 ns at tt; the blanking shortened with
+    it, so the 250 ns glitch counted as an edge and a window came an edge early. Sized for the
+    old copy, the period ramps then tripped at 1652 ns, so every period read as short and no
+    window opened. Shown by the sweep: the pfet's narrow-width effect at W = 0.5. Fix: every
+    mirror device of the block made of one unit (W = 0.5, L = 4; m= copies; the half and
+    quarter bits as 2 and 4 units in series), the capacitors sized again from tt runs.
+86. **Bench: with EN rising before the first CLK edge cal_sar stayed unknown** (no CLK edge
+    while EN was low, so CAL never rose and no window opened). Fix: the window bench's EN
+    rises at 1.5 us, after a CLK edge with EN low.
+87. **Tooling: in an ngspice control block `let x = (a > b)` reads as an output redirect**
+    ("ambiguous output redirect"). Fix: `gt`.
+88. **tau from a series-switched copy did not hold its calibration**: 28.98 ns at ff_1v62_hot
+    to 34.73 ns at ss_cold, -16.5 to +14.5 % off its law, while T_q held within 3 % (window
+    bench, 8 of the 10 corners). When the series switch closes, the 24-unit copy's drain
+    charge is dumped onto the capacitor and the copy's step into saturation kicks the shared
+    gate line; together about a quarter of tau, not scaled by the trimmed current. Without the
+    switch the spread between ff_rc_high and ff_1v62_hot fell from 12 to 2 %. Fix: tau's copy
+    always on, its reset switch taking the copy's current while idle (1.3 to 1.9 uA more);
+    tau 30.95 to 33.97 ns, -7.7 to +9.5 % off its law at every corner and crossing.
+89. **d_cosim reported time reversals at ss_hot once the window took CLK**: with the pin CLK
+    feeding both the logic's bridge and the window's calibration-ramp gate, the system bench
+    at ss_hot printed "time reversal ... in Icarus Shim VPI" at the CLK edges at 0.50 and
+    3.50 us (ngspice stepping back about 30 ps after the logic had advanced), which voids the
+    run; the other three corners printed none. Fix: a two-inverter clock input buffer in the
+    top, whose output feeds both; the first 4.2 us at ss_hot then printed none.
