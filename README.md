@@ -5,9 +5,9 @@ storage rail vBAT (1.62 to 1.98 V) from a 10 uH coil a few centimetres from its 
 through a switched resonant bridge: the coil and an off-chip 2.53 nF capacitor resonate at
 1 MHz through an on-chip switch S_R, and a window centred on every third current peak opens
 S_R and lets the bridge (two active pfet diodes and a cross-coupled ground pair) apply vBAT
-against the tank current. Three zero-current comparators time the bridge; their offsets are
-trimmed at start-up by a successive-approximation search (SystemVerilog, run inside ngspice
-through d_cosim). Its main figure is the share of the coil's deliverable power
+against the tank current. Three zero-current comparators time the bridge; their offsets, and
+the current of the window's timers against the 1 MHz clock, are trimmed at start-up by
+successive-approximation searches (SystemVerilog, run inside ngspice through d_cosim). Its main figure is the share of the coil's deliverable power
 P_O' = vEMF^2 / (8 R_SER) (896 uW at 150 mV and 3.14 ohm) that reaches vBAT, net of all its
 own supply current.
 
@@ -23,13 +23,15 @@ own supply current.
     +----||--------------o LB --+------------+-------------+----------------+ is closed)
        2.53 nF                  | G                         | ARM ZC GOFF CUT
                            sr_driver <--- sr_latch <------ window (edge pulse, blanking,
-                            | PGA PGB      SET=CUT          period ramps, T_q, tau)  ^ ZS
-                            | GOFF         RST=OPEN           | EPG ZS0 P8B TMO TEND ^ ARM
+                            | PGA PGB      SET=CUT          period ramps, T_q, tau,  ^ ZS
+                            | GOFF         RST=OPEN         calibration ramp; CLK)   ^ ARM
+                                                              | EPG ZS0 P8B TMO TEND TF ^ T_W
               zcd_s (LA vs LB) -----------------------------------+---------+
               zcd_a (VSS vs LB), zcd_b (VSS vs LA) ---> ZC of the diodes   |
                                                                    v         |
               logic top (rtl/broadcoil_logic.sv, one d_cosim instance):      |
-                cal_sar: TRIM_S/A/B[4:0], CAL, CAL_DONE  <--- CLK, EN        |
+                cal_sar: TRIM_S/A/B[4:0], T_W[4:0], CAL, CAL_DONE <--- CLK, EN
+                         (four searches at once: three offsets, the timers)  |
                 window_ctl: hold-off, whole-period check, divide by 3 -------+
               bias (1 uA in) ---> comparators, window          VCTL decap 108 pF
               esd (x2) on the pads LA and LB
@@ -39,9 +41,14 @@ One block a file in `ip/` (hand-written SPICE, sizes with their reasons beside t
 `sr_switch`, `sr_driver`, `sr_latch`, `ground_pair`, `cm_clamp`, `active_diode`, `zcd`,
 `window` (its analog part), `bias`, `esd`, the shared gates `gates.spice`, and the top
 `broadcoil.spice` with its estimated wire loads. The logic is synthesisable SystemVerilog
-under one top, `rtl/broadcoil_logic.sv`: the start-up search `rtl/cal_sar.sv` and the window's
-state logic `rtl/window_ctl.sv` (hold-off, divide by N, side select, whole-period check), run
-in ngspice through a single d_cosim instance and through the stock OpenROAD flow as one block.
+under one top, `rtl/broadcoil_logic.sv`: the start-up search `rtl/cal_sar.sv` (the three
+comparators' offsets and the window's timer current, four searches on the same clocks) and the
+window's state logic `rtl/window_ctl.sv` (hold-off, divide by N, side select, whole-period
+check), run in ngspice through a single d_cosim instance and through the stock OpenROAD flow
+as one block. Every timer of the window (T_q, tau, the blanking and the period ramps) is a
+mirrored current into a MIM capacitor; the mirror's diode is trimmed during calibration so
+that a calibration ramp built like the timers crosses its threshold at the end of CLK's
+500 ns low half, which holds every timer over process, passives, vBAT and temperature.
 
 ## Results
 
@@ -49,45 +56,50 @@ Every figure below names its run and comes from the schematic, except the drawn 
 own configuration, which is extracted.
 
 **Specification rows**, from the clean-clone sign-off run: `.ci/run` (`make test`) on a clean
-clone of commit e79b903, 2026-12-21: `signoff run signoff/broadcoil.toml` and, beside it,
+clone of commit a6a3176, 2026-12-21: `signoff run signoff/broadcoil.toml` and, beside it,
 `signoff run signoff/zcd.toml`. Its offset bench draws 20 fixed-seed mismatch samples a corner
 and runs cal_sar's search through d_cosim, then finds the trip points with the code held; its
-system bench runs the whole receiver for 50 us from a dead tank (EN at 1 us; gear, reltol 1e-4,
-bypass) at each corner, with the logic (cal_sar and the window's state logic) in one d_cosim
-instance. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_hot
-(1.98 V, 85 C). Verdicts: broadcoil SIGNOFF OPEN (every row met but model_agreement, which is
+system bench runs the whole receiver for 50 us from a dead tank (EN at 1 us; gear, reltol 1e-3,
+bypass, 5 ns step cap) at each corner, with the logic (cal_sar with its four searches and the
+window's state logic) in one d_cosim instance, the pads' ESD in the top and the board's supplies
+at the chip's pins; its bridge bench runs the power path alone with the package and the ESD.
+Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V,
+85 C). Verdicts: broadcoil SIGNOFF OPEN (every row met but model_agreement, which is
 pending: no model yet); zcd SIGNOFF PASS.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| efficiency_typ, efficiency | >= 50 % at tt; >= 40 % | 76.5 % | 75.3 % | 74.1 % | 71.8 % |
-| P_BAT into vBAT, net (uW) | | 685 | 675 | 664 | 643 |
-| reverse_charge (worst cycle) | <= 2 % | 0.40 % | 0.37 % | 0.33 % | 0.52 % |
+| efficiency_typ, efficiency | >= 50 % at tt; >= 40 % | 76.2 % | 76.2 % | 74.2 % | 71.2 % |
+| P_BAT into vBAT, net (uW) | | 682 | 682 | 665 | 638 |
+| reverse_charge (worst cycle) | <= 2 % | 0.50 % | 0.44 % | 0.40 % | 0.63 % |
+| bridge_reverse_charge (the project's row: power path with the package and ESD) | <= 2 % | 0.55 % | 0.53 % | 0.48 % | 0.62 % |
 | startup | <= 30 us | 15.8 us | 15.8 us | 15.8 us | 15.8 us |
 | cal_time | <= 20 us | 11.5 us | 11.5 us | 11.5 us | 11.5 us |
-| control_current | <= 230 uA at tt | 46.0 uA | (40.3 uA) | (43.1 uA) | (62.9 uA) |
-| offset_trimmed (worst of 20 a corner) | <= 2 mV | 0.72 mV worst over the four corners (ss_hot); 0.67 mV on the drawn, extracted comparator at tt (signoff/zcd.toml) | | | |
+| control_current | <= 230 uA at tt | 47.1 uA | (41.6 uA) | (44.4 uA) | (64.3 uA) |
+| offset_trimmed (worst of 20 a corner) | <= 2 mV | 0.72 mV worst over the four corners (ss_hot; 80 samples); 0.64 mV on the drawn, extracted comparator at tt (20 samples, signoff/zcd.toml) | | | |
 | offset_untrimmed (reported) | | 0.003 to 6.2 mV over the 80 samples | | | |
 | model_agreement | <= 10 % | no model yet (pending) | | | |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | | | |
-| flow_violations, slack_slow, slack_fast | 0, >= 0, >= 0 ns | 0; 0.421 ns; 0.135 ns (the logic top) | | | |
+| flow_violations, slack_slow, slack_fast | 0, >= 0, >= 0 ns | 0; 0.305 ns; 0.135 ns (the logic top, with the timer search) | | | |
 
 Review figures of the same system runs (tt / ss_cold / ss_hot / ff_hot): 23 windows in each
-run, none missed after the first, no hold-off restart; tank current peak 24.7 / 23.0 / 24.4 /
-25.1 mA; windows centred 13.8 / 28.9 / 15.3 / 12.4 ns after the current peak; dead times S_R
-off to pfet on 0.32-0.59 / 0.28-0.59 / 0.28-0.55 / 0.36-0.63 ns, pfet off to S_R on -0.11 /
--0.19 / -0.17 / -0.07 ns (a commutation overlap at closing, counting a pfet that conducts as a
-channel diode); pins -0.34..3.03 / -0.36..2.92 / -0.29..2.78 / -0.29..3.05 V; the largest
-voltage across a pin device 3.05 / 2.94 / 2.81 / 3.07 V (a ground-pair nfet), above 2.2 V for
-at most 0.78 / 1.21 / 1.05 / 0.66 ns a window (design review of the first cut, F3: not met);
-pin common mode at the vC peaks 0.32 / 0.34 / 0.46 / 0.34 mV; forward drain-to-nwell charge
-3e-8 / 5e-8 / 1.1e-6 / 2e-7 pC a cycle. Offset bench: one output edge per slow crossing in
-every sample. The drawn comparator: 115.1 um x 141.5 um (16,287 um2) each, DRC and LVS clean,
-its planted layout fault caught by LVS.
+run, none missed after the first, no hold-off restart; tank current
+peak 23.7 / 24.6 / 24.7 / 22.5 mA; windows centred 14.6 / 17.5 / 14.2 / 14.5 ns after the current peak; dead times S_R off
+to pfet on 0.35-0.67 / 0.30-0.59 / 0.31-0.60 / 0.38-0.76 ns, pfet off to S_R on -0.11 / -0.20 / -0.16 / -0.07 ns (a commutation overlap at
+closing, counting a pfet that conducts as a channel diode); pins -0.34 to 2.79, -0.36 to 2.71, -0.29 to 2.48, -0.30 to 2.83 V (the pads' ESD diodes conduct
+to VBAT above it); the largest
+voltage across a pin device 2.81 / 2.73 / 2.52 / 2.85 V (a ground-pair nfet; the main pfets at most
+2.14 / 1.98 / 1.91 / 2.28 V), above 2.2 V for at most 0.78 / 1.18 / 1.02 / 0.65 ns a window (design review of the first
+cut, F3: not met); pin common mode at the vC peaks 0.32 / 0.34 / 0.46 / 0.34 mV; forward drain-to-nwell charge
+2.4e-08 / 2.3e-07 / 3.3e-07 / 6.0e-08 pC a cycle; VCTL at most 45 / 29 / 31 / 63 mV below vBAT. Planted faults: cal_sar_inverted_decision caught by logic_bench (256 failures); diode_cut_dropped caught by bridge_reverse_charge at every corner (1784 to 17567 %).
+The drawn comparator: 115.2 um x 141.5 um each, DRC and LVS clean, its planted layout fault
+caught by LVS. With the package (review run, `make review-package`, four corners): efficiency
+75.8 / 75.7 / 73.9 / 70.7 %, reverse charge 0.58 / 0.54 / 0.49 / 0.66 %, VCTL down by up to
+199 mV, vBAT at the chip 1.13 to 2.35 V (review table, F4).
 
 ![System bench at ss_hot](docs/plots/system_ss_hot.png)
 
-*The system bench at ss_hot, from the clean-clone sign-off run of e79b903 (schematic): tank
+*The system bench at ss_hot, from the clean-clone sign-off run of a6a3176 (schematic): tank
 current from a dead tank, power into vBAT (mean over one 3 us pattern) against P_O' and the
 50 % row, and the last 3 us with both pins and the window. Generated by
 `benches/plot_system.py` from that run's waveforms.*
@@ -118,31 +130,34 @@ on 2026-12-20 on the committed blocks; tt / ss_cold / ss_hot / ff_hot):
 | | delay on a 40 uV/ns ramp, rise / fall (ns) | 29 / 33 | 40 / 37 | 28 / 36 | 22 / 26 | <= 40 |
 | | supply current on (uA) | 5.4 | 5.0 | 5.7 | 5.9 | <= 15 |
 | | LSB (mV); range at code 0 / 31 (mV) | 1.29; -19.4 / 20.6 | 1.15; -17.2 / 18.5 | | 1.47; -22.1 / 23.3 | range >= 4 sigma |
-| window | T_q (ns), tau (ns) at the default settings | 200.9, 30.3 | 195.5, 31.8 | 189.1, 28.3 | 214.5, 31.7 | T_q +-15 %, tau +-20 % |
-| | current from VCTL running (uA) | 2.4 | 2.2 | 2.4 | 7.4 | <= 10 |
+| window | timer trim code found (0 to 31) | 12 | 15 | 16 | 9 | inside the range |
+| | T_q (ns); tau (ns) against its law | 200.5; 31.5 (31.25) | 205.4; 34.0 (34.7) | 202.5; 32.8 (34.7) | 202.4; 31.1 (28.4) | T_q +-15 %, tau +-20 % |
+| | P8B / TMO trip after a rising edge (ns) | 814 / 1213 | 818 / 1209 | 822 / 1222 | 820 / 1223 | inside 1000 ns with margin |
+| | current from VCTL running (uA) | 3.8 | 3.3 | 3.5 | 6.4 | <= 10 |
 | bias | each output (uA) | 0.93 | 0.92 | 0.93 | 0.95 | |
 
-The window's tt column is from its bench on commit e79b903's analog part with the state logic
-in d_cosim (2026-12-21; hold-off 8 edges, the armed side falling 45 ns after CUT); its other
-corners are from the first cut's block (the timers are unchanged). The ss and ff columns of
-these block benches keep nominal resistors and capacitors, where the sign-off's corners take
-them high (ss) and low (ff) (failure log, 68). At the crossings (review table, X1) the
-window stops at ff, 1.62 V, 85 C with low passives, T_q and tau leave their budgets, and the
-comparator's ramp delay is 47 ns at sf. The zcd rows come from the second round of the comparator (its delay and current are
+The window's rows are from its bench with the timers trimmed against CLK (`bash
+benches/run_block.sh window CORNER`, working tree of 2026-12-21, the logic top with the trim
+search in d_cosim, schematic); at the six crossings too every window opened, T_q stayed within
+-0.6 to +2.7 % and tau within -7.7 to +9.5 % of its law (review table, X1). The other ss and
+ff columns of these block benches keep nominal resistors and capacitors, where the sign-off's
+corners take them high (ss) and low (ff) (failure log, 68). At the crossings the comparator's
+ramp delay is 47 ns at sf (not mended). The zcd rows come from the second round of the comparator (its delay and current are
 unchanged by the third round's half-unit trim cell at tt: 6.5 / 5.9 ns, 5.4 uA; the other
 corners of the third round's delay were not run). Misses against the plan's block budgets:
-the comparator's step delay (5.3 to 8.5 ns against 3 ns), the pins' excursions at the window
-edges, and the window's tau tracking VCTL instead of 1/vBAT (28.3 ns at 1.62 V where the law
-wants 35 ns).
+the comparator's step delay (5.3 to 8.5 ns against 3 ns) and the pins' excursions at the
+window edges. The window's tau, held by the trim, no longer follows 1/vBAT: within -7.7 to
++9.5 % of the law at 1.62 and 1.98 V.
 
 **Bench run times** (one core a run, this machine; from the clean-clone sign-off run of
-e79b903 unless named): system bench 37 to 40 CPU-minutes a corner (four corners at once beside
-the offset bench; the design review's aim is 20: not met, failure log 43 to 44); offset bench
-about 0.35 CPU-minutes a sample (36 s of wall time a sample on average on the loaded machine,
-80 samples), the drawn comparator's configuration about 6 minutes with its DRC, LVS and 20
-extracted samples; flow bench about 3 minutes; logic bench seconds; bridge bench 46 to 100 s;
-sr_switch, ground_pair, diode_leak about 10 s; zcd benches 80 to 140 s; window bench about 4
-minutes. CI wall time: 47 minutes (`.ci/run` on a clean clone of e79b903; the plan aims at 30).
+a6a3176 unless named): system bench 23.6 to 26.4 CPU-minutes a corner (four corners at once beside the
+offset bench; the design review's aim is 20: not met, failure log 43 to 45 and 75 to 77; with
+the package, the review run, 42 to 46); offset bench about 0.35 CPU-minutes a sample, 80
+samples; bridge bench about a minute a corner, and again under its planted fault; the drawn
+comparator's configuration about 6 minutes with its DRC, LVS and 20 extracted samples; flow
+bench about 3 minutes; logic bench seconds; sr_switch, ground_pair, diode_leak about 10 s;
+zcd benches 80 to 140 s; window bench about 4 minutes. CI wall time: 31 minutes (`.ci/run`
+on a clean clone of a6a3176; the plan aims at 30, the design review allows 45).
 
 ## Pins
 
@@ -163,7 +178,7 @@ minutes. CI wall time: 47 minutes (`.ci/run` on a clean clone of e79b903; the pl
 
 On a fresh machine, from the project's root:
 
-- `make sim`: the main job, the system bench at the typical corner (over an hour of one
+- `make sim`: the main job, the system bench at the typical corner (about 27 minutes of one
   core); prints every figure of the run.
 - `make test`: what CI runs: the measurement code's unit tests, then `signoff run` on the
   configuration `signoff/broadcoil.toml` (every row at every corner, mismatch samples, the

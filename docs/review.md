@@ -9,8 +9,8 @@ absent), **open** (the run is missing or incomplete), or **failing** (the run sh
 Every figure here comes from the schematic, except those of the drawn comparator's own
 configuration (extracted). In the first table the circuit (`ip/`, `rtl/`) is the first cut's,
 the same in every run named just below, except where a row names the clean-clone sign-off run
-of e79b903 (the second table's run list), whose circuit has the window's state logic in
-SystemVerilog. Runs:
+of e79b903 (reltol 1e-4 and untrimmed timers; its figures are in the README of that
+commit), whose circuit has the window's state logic in SystemVerilog. Runs:
 
 - *sign-off run*: `signoff run signoff/broadcoil.toml` (what `make test` runs) on a clean
   clone of commit 6102817, 2026-12-21: the offset bench (20 mismatch samples a corner) and
@@ -51,9 +51,12 @@ SystemVerilog. Runs:
 Runs named below, besides those above:
 
 - *clean-clone sign-off run*: `.ci/run` (`make test`: `signoff run` on `signoff/broadcoil.toml`
-  and `signoff/zcd.toml`) on a clean clone of commit e79b903, 2026-12-21, schematic but for
-  the drawn comparator's own configuration (extracted). System bench: gear, reltol 1e-4,
-  bypass, 50 us from a dead tank; offset bench: 20 samples a corner.
+  and `signoff/zcd.toml`) on a clean clone of commit a6a3176, 2026-12-21, schematic but for
+  the drawn comparator's own configuration (extracted). System bench: gear, reltol 1e-3,
+  bypass, 5 ns step cap, 50 us from a dead tank, the timers trimmed against CLK, the pads' ESD
+  in the top, the board's supplies at the chip's pins; bridge bench with the package and the
+  ESD; offset bench: 20 samples a corner. (Until commit a6a3176 the rows below cited the
+  clean-clone run of e79b903: reltol 1e-4, untrimmed timers, no ESD.)
 - *speed runs*: the system deck at tt, first 14 us or 21 us or 50 us, as named in the failure
   log (entries 43 to 45), 2026-12-21.
 - *range runs*: `make zcd-range`, `zcd-range-ss`, `zcd-range-ff` (20 samples each; search at
@@ -66,20 +69,33 @@ Runs named below, besides those above:
   85 C, passives low), ff_1v98_cold (ff, 1.98 V, -20 C, low), sf and fs (1.8 V, 27 C),
   ss_rc_low (ss, 1.62 V, 85 C, low) and ff_rc_high (ff, 1.98 V, -20 C, high), on the blocks
   of commit e79b903 (the window bench's failing crossings rerun on e79b903 itself).
+- *tolerance runs*: the system deck of commit 3226a13 to 22 us at tt with its options varied,
+  and to 50 us at the four corners with reltol 1e-3 (failure log 75 to 77), 2026-12-21.
+- *trim runs*: the window bench with the timers trimmed against CLK (`bash
+  benches/run_block.sh window CORNER`) at the four corners and the six crossings, on the
+  working tree of 2026-12-21 that became commit a6a3176 (schematic).
+- *interlock runs*: the bridge bench at tt, ss_cold and ff_hot on copies of commit 3226a13's
+  blocks with the S_R-off sense (GOFF) dropped from the diodes' turn-on, with the diodes'
+  gate-off sense (PGOFF) dropped from S_R's closing, and with CUT dropped from the diode's
+  enable (the planted fault diode_cut_dropped), 2026-12-21 (failure log 78).
+- *package runs*: the system deck with the package (1 nH, 0.1 ohm on VBAT, VCTL and VSS;
+  `tests/cases/system_package.patch`, what `make review-package CORNER=...` runs) at the four
+  corners, on the working tree of 2026-12-21 that became commit a6a3176 (the pads' ESD in
+  the top, the timers trimmed; schematic).
 
 | # | Finding | Test or run | Result | Status |
 |---|---|---|---|---|
-| F1 | One whole-receiver run costs 84 to 91 CPU-minutes a corner | The window's state logic as SystemVerilog in the one d_cosim instance (`rtl/window_ctl.sv`), the same deck timed before and after; looser settings tried; each bench's time in the README | Speed runs at tt: the first 14 us took 523 s before and 227 s after (8,204 and 7,311 points); the whole 50 us at the old settings 60 CPU-minutes (74,550 points). reltol 1e-3 with a 20 ns cap broke the run (failure log 44); itl4 had no effect; bypass saved 17 %. Clean-clone sign-off run: system bench 37 to 40 CPU-minutes a corner; CI wall time 47 minutes. The three comparators (408 of about 770 devices) and their toggles (about 200 points a vC peak) now set the cost | failing: over the 20 CPU-minute aim |
-| F2 | ss_cold lost its windows; a row once met parked in pending | The window's flip-flops out of the matrix (they flipped in cut steps); one short period costs one window, two in a row restart the hold-off; the system bench prints missed windows and hold-off restarts after the first window | Clean-clone sign-off run, tt / ss_cold / ss_hot / ff_hot: missed windows 0 / 0 / 0 / 0, hold-off restarts 0 / 0 / 0 / 0; efficiency 76.5 / 75.3 / 74.1 / 71.8 %. Logic bench: one short period keeps the hold-off and costs one window, two restart it (window_ctl_tb, cases 2 and 3) | absent: every row met at every corner |
-| F3 | The pin devices are driven past their rating | System bench prints each pin device's largest VDS, VGS, VGD and its ns a window above 1.95 V and 2.2 V; the bridge bench the same, with the package | Clean-clone sign-off run, largest across the pin devices (tt / ss_cold / ss_hot / ff_hot): 3.05 / 2.94 / 2.81 / 3.07 V (a ground-pair nfet's VGD; S_R and the clamp near it), above 2.2 V for at most 0.78 / 1.21 / 1.05 / 0.66 ns a window; the main pfets at most 2.13 / 1.98 / 1.91 / 2.27 V; pins -0.34 to 3.03, -0.36 to 2.92, -0.29 to 2.78, -0.29 to 3.05 V. A hold level on the armed pfet's gate brought the pins to 2.28 V (tt) and 2.37 V (ff_hot) in the bridge bench, but broke the bridge at ss_cold (33 %) and cost 3 points at ff_hot: reverted (failure log 49 to 53). At ff_hot vBAT is 1.98 V, so every device across the supply sits above 1.95 V all the time | failing |
-| F4 | The benches feed the chip from ideal supplies | Bridge bench with a package model (1 nH, 0.1 ohm on VBAT, VCTL, VSS) and the pads' ESD on LA and LB (`ip/esd.spice`) | Bridge runs with the package: reverse charge 0.55 / 0.53 / 0.48 / 0.69 % (tt / ss_cold / ss_hot / ff_hot), efficiency of the power path 80.5 % at tt; VCTL droops 149 mV at tt (44 mV without the package) and VBAT at the chip swings 1.34 to 2.14 V. The ESD in the system top stopped the system run at its first window (failure log 46), so the system bench still has neither package nor ESD | open |
+| F1 | One whole-receiver run costs 84 to 91 CPU-minutes a corner | The window's state logic as SystemVerilog in the one d_cosim instance (`rtl/window_ctl.sv`), the same deck timed before and after; the tolerances tried on the same deck (tolerance runs); each bench's time in the README | Speed runs at tt: the first 14 us took 523 s before and 227 s after the logic moved (8,204 and 7,311 points). Tolerance runs to 22 us at tt: 751 s at reltol 1e-4, 492 s at 1e-3 (29,316 and 15,166 points), the four windows' figures within a few tenths of a percent; trtol changed nothing; chgtol 1e-13 with reltol 1e-3 opened no window; a 20 ns cap read the power 2 to 3 % low (failure log 75 to 77). reltol 1e-3 over 50 us at the four corners: every row within 0.2 points of reltol 1e-4, the same 23 windows. Clean-clone sign-off run (reltol 1e-3, the timers trimmed, the pads' ESD in the top): the system bench took 23.6 to 26.4 minutes a corner (one core each, four at once beside the offset bench); CI wall time 31 minutes (47 before). Most points now sit at the edges of zcd_s and of the edge pulse (about 440 points in 30 ns around one edge) | failing: over the 20 CPU-minute aim |
+| F2 | ss_cold lost its windows; a row once met parked in pending | The window's flip-flops out of the matrix (they flipped in cut steps); one short period costs one window, two in a row restart the hold-off; the system bench prints missed windows and hold-off restarts after the first window | Clean-clone sign-off run: missed windows 0 / 0 / 0 / 0, hold-off restarts 0 / 0 / 0 / 0 (tt / ss_cold / ss_hot / ff_hot); efficiency 76.2 / 76.2 / 74.2 / 71.2 %. Logic bench: one short period keeps the hold-off and costs one window, two restart it (window_ctl_tb, cases 2 and 3) | absent: every row met at every corner |
+| F3 | The pin devices are driven past their rating | System bench prints each pin device's largest VDS, VGS, VGD and its ns a window above 1.95 V and 2.2 V; the bridge bench the same, with the package | Clean-clone sign-off run, largest across the pin devices (tt / ss_cold / ss_hot / ff_hot): 2.81 / 2.73 / 2.52 / 2.85 V (a ground-pair nfet's VGD; S_R and the clamp near it), above 2.2 V for at most 0.78 / 1.18 / 1.02 / 0.65 ns a window; pins -0.34 to 2.79, -0.36 to 2.71, -0.29 to 2.48, -0.30 to 2.83 V: lower than the 3.05 V of the run of e79b903 since the pads' ESD diodes, now in the top, conduct to VBAT above it. With the package (package runs) the pins reach 2.97 / 2.95 / 2.71 / 3.04 V. A hold level on the armed pfet's gate brought the pins to 2.28 V (tt) and 2.37 V (ff_hot) in the bridge bench, but broke the bridge at ss_cold (33 %) and cost 3 points at ff_hot: reverted (failure log 49 to 53). The cause stands: the pin rises at about 4 V/ns (24 mA into about 6 pF) and the pfet's gate is on 0.3 to 0.8 ns after S_R opens; at ff_hot vBAT is 1.98 V, so every device across the supply sits above 1.95 V all the time | failing |
+| F4 | The benches feed the chip from ideal supplies | The bridge bench with a package model (1 nH, 0.1 ohm on VBAT, VCTL, VSS) and the pads' ESD on LA and LB (`ip/esd.spice`), now a sign-off bench with the project's row bridge_reverse_charge at every corner; the pads' ESD in the receiver's top; the system bench with the package (package runs); the system bench prints VCTL's droop, vBAT at the chip and the chip's ground bounce | Clean-clone sign-off run: bridge_reverse_charge 0.55 / 0.53 / 0.48 / 0.62 % (at most 2; tt / ss_cold / ss_hot / ff_hot); the system bench (ESD in the top, no package) efficiency 76.2 / 76.2 / 74.2 / 71.2 %. Package runs: efficiency 75.8 / 75.7 / 73.9 / 70.7 %, reverse charge 0.58 / 0.54 / 0.49 / 0.66 %, 23 windows, none missed; VCTL droops 145 / 98 / 103 / 199 mV below vBAT, vBAT at the chip swings 1.18-2.28 / 1.15-2.13 / 1.13-1.96 / 1.33-2.35 V, the chip's ground moves 266 / 191 / 200 / 303 mV; about 45 CPU-minutes a corner against about 26 without the package, so the sign-off's system deck keeps the board's supplies at the chip's pins. 108 pF of MIM on VBAT held vBAT at the chip within 1.72 to 1.89 V in the bridge bench but read 3.8 % reverse charge (charge ringing between the package and the capacitor): not taken | absent in the package runs (every row met); the sign-off's system bench has no package |
 | F5 | The trim is found at one temperature and supply and used across the range | Range runs; and recalibration in service: cal_sar searches again every 8,192 clocks (8.2 ms) | Range runs, worst held-code residual over 20 samples: search at tt 27 C 1.22 mV; at -20 C 1.92 mV; at 85 C 1.22 mV; at 1.62 V 1.37 mV; at 1.98 V 1.22 mV; ss search at -20 C 2.03 mV (one sample, at 85 C and 1.98 V); ss at 85 C 1.17 mV; ff at 85 C 1.22 mV. Supply moves the residual by at most 0.15 mV. Logic bench: the search runs again 8,192 clocks after DONE and finds the moved offsets (cal_sar_tb). The receiver was not simulated through a recalibration (over 8 ms) | absent by design in the logic; not simulated in the receiver |
-| L1 | S_R and a pfet overlap 0.07 to 0.19 ns at each closing; the interlock fault is unbuilt | System bench's dead times by the channel-diode measure | Clean-clone sign-off run, pfet off to S_R on: -0.11 / -0.19 / -0.17 / -0.07 ns (negative: overlap); the interlock fault is not built (signoff/pending) | open |
+| L1 | S_R and a pfet overlap 0.07 to 0.19 ns at each closing; the interlock fault is unbuilt | System bench's dead times by the channel-diode measure; the interlock slips in the bridge bench (interlock runs); a planted fault | Clean-clone sign-off run, pfet off to S_R on: -0.11 / -0.20 / -0.16 / -0.07 ns (negative: overlap of a pfet still conducting as a channel diode). Interlock runs: the slip the review names (GOFF dropped from the diodes' turn-on) moved nothing (80.57 against 80.55 %, reverse 0.548 against 0.547 % at tt; 0.530 and 0.686 % at ss_cold and ff_hot): the pin-high sense already waits for S_R to be off. PGOFF dropped from S_R's closing moved nothing either (0.522 / 0.516 / 0.668 %). CUT dropped from the diode's enable read 3301 % at tt: planted as diode_cut_dropped, which fails bridge_reverse_charge at every corner (1784 to 17567 %) | the named slip cannot fail a row here (runs); the planted fault is caught |
 | L2 | No noise estimate of the comparator | `.noise` at the trip point (`benches/zcd_noise.sp`), input-referred, 1 kHz to 23 MHz (the decision time on a 40 uV/ns ramp); an estimate: ngspice has no periodic noise analysis | 262 / 230 / 307 / 303 uV rms (tt / ss_cold / ss_hot / ff_hot); half a code plus three sigma 1.43 / 1.26 / 1.63 / 1.64 mV, within 2 mV. With a 100 MHz band (the 20 mV step's delay) 572 to 685 uV, and 2.76 mV at ss_hot | estimate within budget at the slow-ramp band, over it at 100 MHz |
 | L3 | zcd_a and zcd_b are enabled later than the search assumes | All three comparators are enabled by EN together; the offset bench enables its comparator with cal_sar's EN | Design: `ip/broadcoil.spice`; the offset bench represents all three | absent |
 | L4 | The control current leaves out the pfet gate drive from VBAT | Efficiency is net of it; i_ctrl is VCTL alone | Not measured separately | open |
-| L5 | Pins below -0.2 V forward-bias the n+ drains | System and bridge benches: lowest pin and its time below -0.2 V; guard rings asked for in the blocks' comments | Clean-clone sign-off run: lowest pin -0.34 / -0.36 / -0.29 / -0.29, below -0.2 V for at most 0.15 / 0.18 / 0.14 / 0.12 ns a window V. Guard rings are noted beside the ground pair, S_R, the clamp and the ESD; only the comparator is drawn | failing |
+| L5 | Pins below -0.2 V forward-bias the n+ drains | System and bridge benches: lowest pin and its time below -0.2 V; guard rings asked for in the blocks' comments | Clean-clone sign-off run: lowest pin -0.34 / -0.36 / -0.29 / -0.30 V, below -0.2 V for at most 0.15 / 0.18 / 0.15 / 0.15 ns a window. Guard rings are noted beside the ground pair, S_R, the clamp and the ESD; only the comparator is drawn | failing |
 | L6 | cal_time at ss_cold is a valid figure | Clean-clone sign-off run | t_cal_us 11.5 us at every corner, ss_cold included (a valid run: every row met there) | absent |
 | L7 | The clamp loop oscillated once near its trip point | Output edges per slow crossing (1.2 uV/ns) in the offset bench, 80 samples (`make zcd-edges`) | crossing_edges = 1 in all 80 samples; trimmed offset worst 0.717 / 0.643 / 0.719 / 0.605 mV | absent |
-| L8 | Windows centre 14 to 28 ns after the current peak | System bench's window centre | Clean-clone sign-off run: mean centre 13.8 / 28.9 / 15.3 / 12.4 ns after the peak; zcd step delay still 5.3 to 8.5 ns against 3 ns | open |
-| X1 | Crossings (each block's shortest bench outside the sign-off's corners) | Crossing runs | Met at every crossing: sr_switch (R_on 0.153 to 0.301 ohm, drive 1.08 to 1.15 C_G V, edges within 0.86 ns), ground_pair (0.50 to 0.98 ohm), diode_leak (at most 0.040 % of delivered charge), sr_latch (no truth-table error), zcd_trim (LSB 1.17 to 1.39 mV, monotonic), zcd_mismatch (sigma 2.05 to 3.14 mV), the bridge's reverse charge (0.41 to 0.59 %). Failing: the window opens one window in 20 us at ff_1v62_hot (its 1200 ns timeout trips at 964 ns; failure log 64); T_q is -21 / -17.5 / +19.9 % at ff_1v62_hot / ss_rc_low / ff_rc_high (+-15 %) and tau -34 / -30 / +34 % off its law (+-20 %) (entry 65); the comparator's rising delay on 40 uV/ns is 47.3 ns at sf (40; entry 66); the bridge's largest terminal voltage is 3.16 V at ff_1v98_cold (F3) | failing (window at ff_1v62_hot, T_q and tau, zcd at sf): listed, not mended |
+| L8 | Windows centre 14 to 28 ns after the current peak | System bench's window centre | Clean-clone sign-off run: mean centre 14.6 / 17.5 / 14.2 / 14.5 ns after the peak (the timers trimmed: ss_cold's came from 28.9 ns); zcd step delay still 5.3 to 8.5 ns against 3 ns | open |
+| X1 | Crossings (each block's shortest bench outside the sign-off's corners) | Crossing runs; trim runs | Met at every crossing: sr_switch (R_on 0.153 to 0.301 ohm, drive 1.08 to 1.15 C_G V, edges within 0.86 ns), ground_pair (0.50 to 0.98 ohm), diode_leak (at most 0.040 % of delivered charge), sr_latch (no truth-table error), zcd_trim (LSB 1.17 to 1.39 mV, monotonic), zcd_mismatch (sigma 2.05 to 3.14 mV), the bridge's reverse charge (0.41 to 0.59 %). The window, mended by its timers trimmed against CLK (trim runs, failure log 85 to 88): every window opens at the four corners and six crossings (trim code 4 to 26), T_q within -0.6 to +2.7 % of 200 ns, tau within -7.7 to +9.5 % of its law, P8B tripping at 814 to 828 ns and TMO at 1209 to 1234 ns after a rising edge. Still failing: the comparator's rising delay on 40 uV/ns is 47.3 ns at sf (40; failure log 66); the bridge's largest terminal voltage is 3.16 V at ff_1v98_cold (F3) | failing (zcd at sf, F3): listed, not mended; the window mended |
