@@ -43,6 +43,8 @@ alog_out [d_s4 d_s3 d_s2 d_s1 d_s0 d_a4 d_a3 d_a2 d_a1 d_a0 d_b4 d_b3 d_b2 d_b1 
 * window's calibration ramp take it, so both see one sharp edge. Without it, with the pin
 * feeding both directly, d_cosim reported two time reversals at CLK edges at ss_hot (ngspice
 * stepping back after the logic had advanced), which void the run; with it, none (failure log).
+* first stage minimum: the pin sees one gate; second at 2x: it drives the logic's bridge, the
+* window's CLK inverter and their wire (a few fF)
 XCKI1 CLK clk_b VCTL VSS bc_inv
 XCKI2 clk_b clk_i VCTL VSS bc_inv wn=0.84 wp=1.68
 
