@@ -86,8 +86,8 @@ Review figures of the same system runs (tt / ss_cold / ss_hot / ff_hot): 23 wind
 run, none missed after the first, no hold-off restart; tank current
 peak 23.7 / 24.6 / 24.7 / 22.5 mA; windows centred 14.6 / 17.5 / 14.2 / 14.5 ns after the current peak; dead times S_R off
 to pfet on 0.35-0.67 / 0.30-0.59 / 0.31-0.60 / 0.38-0.76 ns, pfet off to S_R on -0.11 / -0.20 / -0.16 / -0.07 ns (a commutation overlap at
-closing, counting a pfet that conducts as a channel diode); pins -0.34 to 2.79, -0.36 to 2.71, -0.29 to 2.48, -0.30 to 2.83 V (the pads' ESD diodes conduct
-to VBAT above it); the largest
+closing, counting a pfet that conducts as a channel diode); pins -0.34 to 2.79, -0.36 to 2.71, -0.29 to 2.48, -0.30 to 2.83 V (lower than before the pads' ESD
+was in the top); the largest
 voltage across a pin device 2.81 / 2.73 / 2.52 / 2.85 V (a ground-pair nfet; the main pfets at most
 2.14 / 1.98 / 1.91 / 2.28 V), above 2.2 V for at most 0.78 / 1.18 / 1.02 / 0.65 ns a window (design review of the first
 cut, F3: not met); pin common mode at the vC peaks 0.32 / 0.34 / 0.46 / 0.34 mV; forward drain-to-nwell charge
