@@ -99,6 +99,9 @@ Xzcb sarmb_r zc_b vctl vss bc_inv
 .save v(vb0) v(la) v(lb) v(g) v(m) v(vbat) v(vctl) v(vss) v(xda.pg) v(xdb.pg) v(goff) v(pga) v(pgb)
 .save i(vbat) i(vctl) i(vil) i(vsr)
 .save @m.xda.xmp.msky130_fd_pr__pfet_01v8[ibd] @m.xdb.xmp.msky130_fd_pr__pfet_01v8[ibd]
+* The channel current of each diode's last gate-drive pfet, whose source is VBAT (design review
+* of the first cut, L4: the control current leaves out the gate drive that VBAT supplies).
+.save @m.xda.xg2p.msky130_fd_pr__pfet_01v8[id] @m.xdb.xg2p.msky130_fd_pr__pfet_01v8[id]
 .save @d.xea.xdn.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xea.xdp.xd1.dsky130_fd_pr__diode_pd2nw_05v5[id]
 .save @d.xeb.xdn.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xeb.xdp.xd1.dsky130_fd_pr__diode_pd2nw_05v5[id]
 .options method=gear
@@ -130,6 +133,14 @@ let pbat_uw = vdd*ibat*1e6
 echo eff_pct = $&eff
 echo pbat_uw = $&pbat_uw
 echo i_vctl_ua = $&ictl_ua
+* The diodes' gate drive from VBAT (L4): the mean channel current of both last-stage pull-ups,
+* as a current and as a share of the current delivered into vBAT (already net in eff_pct).
+let igp = abs(@m.xda.xg2p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdb.xg2p.msky130_fd_pr__pfet_01v8[id])
+meas tran igate avg igp from=$&t1 to=$&t2
+let igate_ua = igate*1e6
+let igate_pct = igate/ibat*100
+echo i_gate_vbat_ua = $&igate_ua
+echo i_gate_vbat_share_pct = $&igate_pct
 * Tank current peak and pin extremes over the same patterns.
 meas tran ilmax max i(vil) from=$&t1 to=$&t2
 meas tran ilmin min i(vil) from=$&t1 to=$&t2

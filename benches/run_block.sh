@@ -8,12 +8,14 @@ set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
 bench="$1"; corner="$2"
 case "$corner" in
-    tt)      proc=tt; vdd=1.8;  temp=27 ;;
-    ss_cold) proc=ss; vdd=1.62; temp=-20 ;;
-    ss_hot)  proc=ss; vdd=1.62; temp=85 ;;
-    ff_hot)  proc=ff; vdd=1.98; temp=85 ;;
-    # Crossings of the sign-off's corners, run once outside CI. rc is the kit's resistor and
-    # capacitor corner: nom (the kit's section for the process), or low or high together.
+    # The sign-off's four corners, with its passives (signoff/broadcoil.limits.toml). rc is the
+    # kit's resistor and capacitor corner: nom (the kit's section for the process), or low or
+    # high together.
+    tt)      proc=tt; vdd=1.8;  temp=27;  rc=nom ;;
+    ss_cold) proc=ss; vdd=1.62; temp=-20; rc=high ;;
+    ss_hot)  proc=ss; vdd=1.62; temp=85;  rc=high ;;
+    ff_hot)  proc=ff; vdd=1.98; temp=85;  rc=low ;;
+    # Crossings of the sign-off's corners, run once outside CI.
     ff_1v62_hot)  proc=ff; vdd=1.62; temp=85;  rc=low ;;   # ff_hot at the lowest vBAT
     ff_1v98_cold) proc=ff; vdd=1.98; temp=-20; rc=low ;;   # ff_hot at the coldest
     sf)           proc=sf; vdd=1.8;  temp=27;  rc=nom ;;
@@ -27,9 +29,8 @@ deck="$root/benches/$bench.sp"
 [ -f "$deck" ] || { echo "error: no bench $deck"; exit 2; }
 out="$root/build/blocks/$bench/$corner"
 mkdir -p "$out"
-# The four sign-off corners keep the kit's .lib section of the process (its passives nominal).
-# A crossing: a deck whose .lib names a mismatch section (tt_mm) keeps mismatch on. With rc =
-# nom the .lib line names the kit's section (sf, fs, or sf_mm, fs_mm). With rc = low or high
+# A deck whose .lib names a mismatch section (tt_mm) keeps mismatch on at every corner. With
+# rc = nom the .lib line names the kit's section (tt, sf, fs, or tt_mm, sf_mm, fs_mm). With rc = low or high
 # there is no such section in sky130.lib.spice (ll and hh are tt only), so the .lib line
 # becomes an .include of corner.spice, written here with the lines of a kit section: its
 # switches, then parameters_fet_PROC, parameters_res_RC and parameters_cap_RC, the model

@@ -140,8 +140,9 @@ The window's rows are from its bench with the timers trimmed against CLK (`bash
 benches/run_block.sh window CORNER`, working tree of 2026-12-21, the logic top with the trim
 search in d_cosim, schematic); at the six crossings too every window opened, T_q stayed within
 -0.6 to +2.7 % and tau within -7.7 to +9.5 % of its law (review table, X1). The other ss and
-ff columns of these block benches keep nominal resistors and capacitors, where the sign-off's
-corners take them high (ss) and low (ff) (failure log, 68). At the crossings the comparator's
+ff columns of these block benches were run with nominal resistors and capacitors, where the
+sign-off's corners take them high (ss) and low (ff); the runner now takes the sign-off's
+(failure log, 68). At the crossings the comparator's
 ramp delay is 47 ns at sf (not mended). The zcd rows come from the second round of the comparator (its delay and current are
 unchanged by the third round's half-unit trim cell at tt: 6.5 / 5.9 ns, 5.4 uA; the other
 corners of the third round's delay were not run). Misses against the plan's block budgets:

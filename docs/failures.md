@@ -310,8 +310,10 @@ Each failure met while designing Broadcoil: what failed, its cause, the fix. New
 68. **Tooling: `benches/run_block.sh` at its four main corners ran `tt_mm` as plain `tt`** (the
     mismatch bench gave 20 equal offsets) and kept nominal passives where the sign-off's corners
     take high (ss) and low (ff). So the README's block figures at ss_cold, ss_hot and ff_hot are
-    not at the sign-off's passives for the window, the zcd and the decap. Open: the four main
-    corners given their passives and the mismatch rule, as the crossings have.
+    not at the sign-off's passives for the window, the zcd and the decap. Mended in the runner:
+    the four main corners now take the sign-off's passives (ss high, ff low) and keep a deck's
+    mismatch section, as the crossings do (sr_switch at ss_hot run through it). The README's
+    block figures at ss_cold, ss_hot and ff_hot were made before and keep nominal passives.
 
 ## The drawn comparator (layout/zcd.py)
 

@@ -93,7 +93,7 @@ Runs named below, besides those above:
 | L1 | S_R and a pfet overlap 0.07 to 0.19 ns at each closing; the interlock fault is unbuilt | System bench's dead times by the channel-diode measure; the interlock slips in the bridge bench (interlock runs); a planted fault | Clean-clone sign-off run, pfet off to S_R on: -0.11 / -0.20 / -0.16 / -0.07 ns (negative: overlap of a pfet still conducting as a channel diode). Interlock runs: the slip the review names (GOFF dropped from the diodes' turn-on) moved nothing (80.57 against 80.55 %, reverse 0.548 against 0.547 % at tt; 0.530 and 0.686 % at ss_cold and ff_hot): the pin-high sense already waits for S_R to be off. PGOFF dropped from S_R's closing moved nothing either (0.522 / 0.516 / 0.668 %). CUT dropped from the diode's enable read 3301 % at tt: planted as diode_cut_dropped, which fails bridge_reverse_charge at every corner (1784 to 17567 %) | the named slip cannot fail a row here (runs); the planted fault is caught |
 | L2 | No noise estimate of the comparator | `.noise` at the trip point (`benches/zcd_noise.sp`), input-referred, 1 kHz to 23 MHz (the decision time on a 40 uV/ns ramp); an estimate: ngspice has no periodic noise analysis | 262 / 230 / 307 / 303 uV rms (tt / ss_cold / ss_hot / ff_hot); half a code plus three sigma 1.43 / 1.26 / 1.63 / 1.64 mV, within 2 mV. With a 100 MHz band (the 20 mV step's delay) 572 to 685 uV, and 2.76 mV at ss_hot | estimate within budget at the slow-ramp band, over it at 100 MHz |
 | L3 | zcd_a and zcd_b are enabled later than the search assumes | All three comparators are enabled by EN together; the offset bench enables its comparator with cal_sar's EN | Design: `ip/broadcoil.spice`; the offset bench represents all three | absent |
-| L4 | The control current leaves out the pfet gate drive from VBAT | Efficiency is net of it; i_ctrl is VCTL alone | Not measured separately | open |
+| L4 | The control current leaves out the pfet gate drive from VBAT | Efficiency is net of it; i_ctrl is VCTL alone; the bridge bench (in the sign-off) prints the diodes' gate drive from VBAT, the mean channel current of both last-stage pull-ups | Bridge bench, `signoff sim signoff/broadcoil.toml bridge` on the working tree of 2026-12-21 (commit 3adcce8 plus that print), tt / ff_hot: 5.9 / 6.5 uA, 1.39 / 1.66 % of the current delivered into vBAT; with it the control draws about 53 uA at tt (47.1 uA from VCTL in the clean-clone sign-off run), within the 230 uA row | absent: measured, within the row with it, and net in the efficiency |
 | L5 | Pins below -0.2 V forward-bias the n+ drains | System and bridge benches: lowest pin and its time below -0.2 V; guard rings asked for in the blocks' comments | Clean-clone sign-off run: lowest pin -0.34 / -0.36 / -0.29 / -0.30 V, below -0.2 V for at most 0.15 / 0.18 / 0.15 / 0.15 ns a window. Guard rings are noted beside the ground pair, S_R, the clamp and the ESD; only the comparator is drawn | failing |
 | L6 | cal_time at ss_cold is a valid figure | Clean-clone sign-off run | t_cal_us 11.5 us at every corner, ss_cold included (a valid run: every row met there) | absent |
 | L7 | The clamp loop oscillated once near its trip point | Output edges per slow crossing (1.2 uV/ns) in the offset bench, 80 samples (`make zcd-edges`) | crossing_edges = 1 in all 80 samples; trimmed offset worst 0.717 / 0.643 / 0.719 / 0.605 mV | absent |
