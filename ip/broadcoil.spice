@@ -81,7 +81,8 @@ xdb lb_p VBAT arm_b zb goff cut pgb VCTL VSS active_diode
 * ---- pads' ESD on the coil pins (ip/esd.spice) -----------------------------------------------
 * In the netlist at the strap's inner end: at the pad the diodes' capacitance and the 20 mohm
 * strap made a 10 fs time constant that stopped the run (failure log); the strap's 20 mohm
-* between the two places is 0.5 mV at 24 mA.
+* between the two places is 0.5 mV at 24 mA. The rail clamp from VBAT to VSS that takes the
+* VBAT diodes' current in a strike is not in this netlist.
 xesa la_p VBAT VSS esd
 xesb lb_p VBAT VSS esd
 

@@ -158,7 +158,8 @@ samples; bridge bench about a minute a corner, and again under its planted fault
 comparator's configuration about 6 minutes with its DRC, LVS and 20 extracted samples; flow
 bench about 3 minutes; logic bench seconds; sr_switch, ground_pair, diode_leak about 10 s;
 zcd benches 80 to 140 s; window bench about 4 minutes. CI wall time: 31 minutes (`.ci/run`
-on a clean clone of a6a3176; the plan aims at 30, the design review allows 45).
+on a clean clone of a6a3176; 29.8 minutes on 124dca0; the plan aims at 30, the design review
+allows 45).
 
 ## Pins
 
@@ -195,7 +196,8 @@ estimate), `make offset CORNER=ss_hot` (20 mismatch samples of the offset bench)
 `make bench B=sr_switch CORNER=ff_hot` (a block bench at a corner; benches `sr_switch`,
 `bridge`, `diode_leak`, `ground_pair`, `zcd_delay`, `zcd_trim`, `zcd_mismatch`, `window`,
 `sr_latch`), and the review runs `make review-n1`, `review-en-vcpeak`, `review-en-ipeak`,
-`review-glitch`, `review-no-emf`, `review-zcd-s-offset` (results in `docs/review.md`).
+`review-glitch`, `review-no-emf`, `review-zcd-s-offset`, `review-package CORNER=...` (the
+system bench with the package; results in `docs/review.md`).
 `python3 benches/plot_system.py RUN_FOLDER VDD OUT.png TITLE` draws a system run (it needs
 matplotlib, which `make test` does not).
 

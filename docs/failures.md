@@ -208,7 +208,9 @@ Each failure met while designing Broadcoil: what failed, its cause, the fix. New
     with the diodes on the pad side, their junction capacitance and the 20 mohm strap made a
     10 fs time constant; moved to the strap's inner end, the run stopped again at the ESD
     diode's internal series node at every corner. Fix for now: the ESD stays out of the
-    system top (the bridge bench has it); open.
+    system top (the bridge bench has it); open. Mended later: at the strap's inner end with the
+    system bench at reltol 1e-3 the run went through at every corner (the clean-clone sign-off
+    run of a6a3176 has the ESD in the top).
 47. **The window bench's N1 = 1 run opened no window** once the logic ran in d_cosim: Icarus
     cannot go back in time for a second `tran` in one deck. Fix: the logic bench runs N1 = 1
     (window_ctl_tb, case 5); the window bench runs N = 3.
@@ -450,3 +452,11 @@ Each failure met while designing Broadcoil: what failed, its cause, the fix. New
     3.50 us (ngspice stepping back about 30 ps after the logic had advanced), which voids the
     run; the other three corners printed none. Fix: a two-inverter clock input buffer in the
     top, whose output feeds both; the first 4.2 us at ss_hot then printed none.
+90. **Bench: the sign-off refused the bridge bench at ss_cold, ss_hot and ff_hot** ("the deck
+    ran at 27 C, not -20 C"): the deck set its own `.temp 27` for runs by hand. Fix: the deck
+    sets no temperature; `benches/run_block.sh` adds the corner's after the vdd line to a deck
+    that has none.
+91. **108 pF of MIM on VBAT broke the bridge's reverse charge** (bridge bench with the package,
+    tt): vBAT at the chip held within 1.72 to 1.89 V (1.34 to 2.14 V without), pins peaked at
+    2.74 V (2.88), but the worst window read 3.77 % reverse charge (0.55 % without); as with the
+    MOS decoupling of entry 54, the cause was not traced. Not taken.
