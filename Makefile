@@ -2,6 +2,8 @@
 #   make sim     the system bench at tt (the main job), figures printed
 #   make test    unit tests of the measurement code, then signoff run on each configuration
 #                (signoff/broadcoil.toml and the drawn core's signoff/zcd.toml, side by side)
+#   Both build the logic for d_cosim and the drawn comparator's GDS first: the sign-off
+#   simulates the comparator extracted.
 # Block benches at a corner: make bench B=sr_switch CORNER=ss_hot
 # Offset over mismatch at one corner: make offset CORNER=tt
 
@@ -30,7 +32,7 @@ build/rtl/broadcoil_logic.vvp: rtl/cal_sar.sv rtl/window_ctl.sv rtl/broadcoil_lo
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s broadcoil_logic -o $@ $^
 
-sim: rtl
+sim: rtl layout
 	$(SIGNOFF) sim $(CONFIG) system --corner tt
 
 test: rtl layout pytest signoff
@@ -50,7 +52,7 @@ signoff: rtl layout
 bench: rtl
 	bash benches/run_block.sh $(B) $(CORNER)
 
-offset: rtl
+offset: rtl layout
 	$(SIGNOFF) sim $(CONFIG) offset --corner $(CORNER)
 
 clean:
@@ -61,22 +63,22 @@ REVIEW_SIM = $(SIGNOFF) sim $(CONFIG) system --corner tt
 REVIEW_SIM_FF = $(SIGNOFF) sim $(CONFIG) system --corner ff_hot
 
 # R1: a window at every vC peak (N = 1) against every third (N = 3, make sim)
-review-n1: rtl
+review-n1: rtl layout
 	$(REVIEW_SIM) --at nstrap=1 --out build/review/n1
 
 # R5 (at ff_hot): after 30 us, EN falls at the first rising edge of zcd_s (a vC peak), or
 # 15 ns after the first window opens (the current peak), and rises 5 us later
-review-en-vcpeak: rtl
+review-en-vcpeak: rtl layout
 	$(REVIEW_SIM_FF) --at trig=1 --at t_arm=30e-6 --out build/review/en_vcpeak
-review-en-ipeak: rtl
+review-en-ipeak: rtl layout
 	$(REVIEW_SIM_FF) --at trig=2 --at t_arm=30e-6 --out build/review/en_ipeak
 
 # R4: a 50 ns, 30 mA current pulse into LA just after calibration ends (a zcd_s glitch)
-review-glitch: rtl
+review-glitch: rtl layout
 	$(REVIEW_SIM) --at iglitch=0.03 --out build/review/glitch
 
 # R8: no EMF at all: the receiver must idle safely
-review-no-emf: rtl
+review-no-emf: rtl layout
 	$(REVIEW_SIM) --at emf=0 --out build/review/no_emf
 
 # Second review, case 1: about 2 mV of offset on zcd_s (tests/cases/zcd_s_offset_2mv.patch,
@@ -84,9 +86,9 @@ review-no-emf: rtl
 ZSOS := build/review/zcd_s_offset
 review-zcd-s-offset:
 	rm -rf $(ZSOS)/tree && mkdir -p $(ZSOS)/tree
-	cp -r ip benches rtl signoff Makefile $(ZSOS)/tree/
+	cp -r ip benches rtl signoff layout Makefile $(ZSOS)/tree/
 	patch -p1 -d $(ZSOS)/tree < tests/cases/zcd_s_offset_2mv.patch
-	$(MAKE) -C $(ZSOS)/tree rtl
+	$(MAKE) -C $(ZSOS)/tree rtl layout
 	cd $(ZSOS)/tree && $(SIGNOFF) sim $(CONFIG) system --corner tt --out ../run
 
 # The system bench with the package on VBAT, VCTL and VSS (design review of the first cut, F4),
@@ -94,9 +96,9 @@ review-zcd-s-offset:
 PKG := build/review/package
 review-package:
 	rm -rf $(PKG)/tree && mkdir -p $(PKG)/tree
-	cp -r ip benches rtl signoff Makefile $(PKG)/tree/
+	cp -r ip benches rtl signoff layout Makefile $(PKG)/tree/
 	patch -p1 -d $(PKG)/tree < tests/cases/system_package.patch
-	$(MAKE) -C $(PKG)/tree rtl
+	$(MAKE) -C $(PKG)/tree rtl layout
 	cd $(PKG)/tree && $(SIGNOFF) sim $(CONFIG) system --corner $(CORNER) --out ../run-$(CORNER)
 
 include benches/zcd.mk

@@ -331,6 +331,35 @@ def peak_offset(t, i, t_open, t_close, half_period=500e-9):
     return float(centre - peak)
 
 
+def free_peak_offset(t, i, t_open, t_close, freq=1e6, span=400e-9, guard=5e-9):
+    """Window centre minus the peak of the current as it would have run with no window.
+
+    Once S_R opens, the bridge puts about vBAT across the coil and the current falls at once,
+    so the largest |i| sits at the window's opening whenever the window opens before the
+    free peak: peak_offset then reads about half the window, however early it opened. Here the
+    free-ringing current over `span` before the opening (S_R closed, the tank alone) is fitted
+    by a + b sin(wt) + c cos(wt) at the carrier, and the fit's extremum nearest the window
+    centre is the free peak. Positive: the window comes late.
+    """
+    t, i = _check(t, i)
+    sel = (t >= t_open - span) & (t <= t_open - guard)
+    if np.count_nonzero(sel) < 8:
+        raise MeasureError("too few samples before the window")
+    w = 2 * np.pi * freq
+    ts, ys = t[sel], i[sel]
+    basis = np.column_stack([np.ones_like(ts), np.sin(w * ts), np.cos(w * ts)])
+    (a, b, c), *_ = np.linalg.lstsq(basis, ys, rcond=None)
+    amp = np.hypot(b, c)
+    if amp < 1e-9 or amp < 5 * np.std(ys - basis @ np.array([a, b, c])):
+        raise MeasureError("the current before the window is no sinusoid")
+    # b sin(wt) + c cos(wt) = amp sin(wt + phi): extrema at wt + phi = pi/2 + k pi
+    phi = np.arctan2(c, b)
+    centre = 0.5 * (t_open + t_close)
+    k = np.round((w * centre + phi - np.pi / 2) / np.pi)
+    peak = (np.pi / 2 + k * np.pi - phi) / w
+    return float(centre - peak)
+
+
 # ---------------------------------------------------------------------------------------------
 # Pacing of the windows (design review of the first cut, F2)
 

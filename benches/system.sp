@@ -78,7 +78,8 @@ xdut la lb vbat_chip vctl_chip vss_chip ibias clk en n1s cal_done
 
 .save v(vss_chip) v(vbat_chip) v(vctl_chip) i(vil) v(en) v(cal_done) i(vbat) i(vibat) i(victl) v(vrail)
 + v(xdut.la_p) v(xdut.lb_p) v(xdut.g) v(xdut.m) v(xdut.zs) v(xdut.open) v(xdut.cut)
-+ v(xdut.xda.pg) v(xdut.xdb.pg) v(ts4) v(ts0) v(ta4) v(tb4) v(xdut.hd) v(xdut.epg)
++ v(xdut.xda.pg) v(xdut.xdb.pg) v(ts4) v(ts0) v(ta4) v(tb4)
++ v(xdut.hd) v(xdut.epg) v(xdut.zs0)
 + @m.xdut.xda.xmp.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xdb.xmp.msky130_fd_pr__pfet_01v8[ibd]
 
 * Gear integration: trapezoidal steps rang after each pin edge and the ringing read as reverse
@@ -89,6 +90,15 @@ xdut la lb vbat_chip vctl_chip vss_chip ibias clk en n1s cal_done
 * the power 2 to 3 % low. chgtol stays at its default: with 1e-13 no window opened. bypass:
 * devices whose terminal voltages did not move are not evaluated again (17 % faster at reltol
 * 1e-4, the same windows).
+* The step tolerance trtol stays at 1: ngspice lowers it from 7 to 1 in any deck with XSPICE
+* devices (the logic's bridges; the log says "Reducing trtol to 1"), so `.options trtol` has no
+* effect here. That bound sets the points: once the bridge switches, about 1,000 a microsecond,
+* mostly 10 to 20 ps steps through each edge of zcd_s (about 170 points) and each window (about
+* 480). Raised with `set xtrtol`, single steps of 0.6 to 2 ns jumped across S_R's closing (the
+* gate and a pin moved over 1 V in one step): 2, 3 and 7 (7 with a 1.5 ns cap) took 259,000
+* iterations at tt down to 223,000, 198,000 and 174,000, and moved reverse_pct from 0.50 % to
+* 0.57, 0.57 and 0.62 % (failure log). The post-processor prints the largest swing in one step
+* (step_swing_v_max): under 0.65 V at every corner with trtol 1.
 .options method=gear reltol=1e-3 bypass=1
 .control
 set num_threads=1

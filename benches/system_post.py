@@ -136,16 +136,18 @@ def review(run):
     out += [("pin_min_v", float(min(la[after_first].min(), lb[after_first].min()))),
             ("pin_max_v", float(max(la[after_first].max(), lb[after_first].max()))),
             ("pin_over_ns_max", 1e9 * max(over)), ("pin_under_ns_max", 1e9 * max(under))]
-    # Window centre against the tank current's peak (the control law's aim).
+    # Window centre against the tank current's free peak (the control law's aim): the peak
+    # the current would have had with no window, from a fit of the ringing before the window
+    # (the largest |i| itself sits at the opening of any early window: failure log).
     i_tank, = run.v("i(vil)")
     shifts = []
     for tw in opens:
         later = closes[closes > tw]
         if later.size and later[0] < t[-1] - 300e-9:
             try:
-                shifts.append(m.peak_offset(t, i_tank, tw, later[0]))
+                shifts.append(m.free_peak_offset(t, i_tank, tw, later[0]))
             except m.MeasureError:
-                pass  # no current peak near this window (a window at small current)
+                pass  # no free ringing before this window (the first, from a dead tank)
     if shifts:
         out += [("window_centre_ns_mean", 1e9 * float(np.mean(shifts))),
                 ("window_centre_ns_worst", 1e9 * float(max(shifts, key=abs)))]
@@ -296,10 +298,62 @@ def idle(run):
             ("i_ctrl_all_ua", 1e6 * m.mean(t, i_ctl, run.t_en, t[-1]))]
 
 
+# Nodes that switch rail to rail within a nanosecond: the S_R gate, the pins, the window's
+# outputs, the diodes' gates, zcd_s and the edge pulse.
+SWING_NODES = ("v(xdut.g)", "v(xdut.la_p)", "v(xdut.lb_p)", "v(xdut.cut)", "v(xdut.open)",
+               "v(xdut.xda.pg)", "v(xdut.xdb.pg)", "v(xdut.zs)", "v(xdut.epg)")
+
+
+def setup_times(t, data, clock, level, t0, near=50e-9):
+    """For each rising edge of `clock` after t0, the time since the nearest crossing of
+    `data` (either direction, within `near`): positive when data settled first, negative when
+    it crossed after the clock edge. A clock edge with no data crossing near it is an error."""
+    edges = m.crossings(t, clock, level, "rise")
+    edges = edges[edges > t0]
+    if edges.size == 0:
+        raise m.MeasureError("no clock edge to judge")
+    flips = m.crossings(t, data, level, "both")
+    out = []
+    for te in edges:
+        if flips.size == 0:
+            raise m.MeasureError("a clock edge with no data edge near it")
+        k = int(np.argmin(np.abs(flips - te)))
+        if abs(flips[k] - te) > near:
+            raise m.MeasureError(f"a clock edge at {te:.4g} s with no data edge near it")
+        out.append(te - flips[k])
+    return np.array(out)
+
+
+def step_swing(t, ys, t0):
+    """Largest change of any of the waveforms ys across one time step after t0."""
+    sel = t[1:] > t0
+    if not np.any(sel):
+        raise m.MeasureError("no time step after the start")
+    return float(max(np.max(np.abs(np.diff(y))[sel]) for y in ys))
+
+
+def numerics(run):
+    """How finely the run resolved the logic's edges. epg_setup_ns_min: the least time by
+    which ZS0 (the side of a zcd_s edge) settles before the edge pulse EPG rises after
+    calibration; the logic samples ZS0 there. step_swing_v_max: the largest change of a
+    switching node within one time step after enable; a step that jumps most of the rail has
+    stepped over an edge (runs at a looser step tolerance jumped over S_R's closing: under
+    0.65 V at the deck's tolerance, about 1.8 V with set xtrtol 2, 3 or 7)."""
+    t, vdd = run.t, run.vdd
+    done, zs0, epg = run.v("v(cal_done)", "v(xdut.zs0)", "v(xdut.epg)")
+    t_done = m.crossings(t, done, vdd / 2, "rise")
+    if t_done.size == 0:
+        raise m.MeasureError("CAL_DONE never rises")
+    setup = setup_times(t, zs0, epg, vdd / 2, t_done[0])
+    return [("epg_setup_ns_min", 1e9 * float(setup.min())),
+            ("step_swing_v_max", step_swing(t, run.v(*SWING_NODES), run.t_en))]
+
+
 # Groups whose figures are rows of the specification: one that cannot be measured makes the
 # run fail. The others are review figures: their errors are printed, and the rows stand.
 ROW_GROUPS = [calibration, power, control_current, reverse]
-GROUPS = ROW_GROUPS + [pacing, review, ratings, common_mode, junction, enable, supply, idle]
+GROUPS = ROW_GROUPS + [pacing, review, ratings, common_mode, junction, enable, supply, idle,
+                       numerics]
 
 
 def main(argv):

@@ -64,8 +64,13 @@ xzb VSS la_s zb EN cal TRIM_B4 TRIM_B3 TRIM_B2 TRIM_B1 TRIM_B0 ib_b VCTL VSS zcd
 * ---- window timer -------------------------------------------------------------------------
 * its state logic is in the logic top above (EPG, ZS0, P8B, TMO, TEND in; ARML_A, ARML_B out);
 * its timer current is trimmed against CLK during calibration (CAL, TW4..TW0 in; TF out)
+* T_q = T/4 - tau/2 - delays (architecture, control law) with the drawn comparator's delays:
+* zcd_s extracted trips its slow crossing about 35 ns later than its schematic, which put the
+* windows' centre 36 ns after the free current peak at tt with T_q = 200 ns (efficiency 73.8
+* against 76.2 %); 165 ns centred them at tt (-0.1 ns, 76.0 %; failure log). 163 ns: the same
+* opening, after the edge pulse was moved 2 ns later (the window block's own default 198).
 xwin zs CAL_DONE open cut arml_a arml_b arm_a arm_b epg zs0 p8b tmo tend
-+ clk_i cal tw4 tw3 tw2 tw1 tw0 tf ib_w VCTL VSS window
++ clk_i cal tw4 tw3 tw2 tw1 tw0 tf ib_w VCTL VSS window tq_ns=163
 
 * ---- S_R: latch, driver, switch ------------------------------------------------------------
 xlat cut open EN q VCTL VSS sr_latch

@@ -129,7 +129,7 @@ XMT d T PG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=
 
 .subckt window ZS RUN OPEN CUT ARML_A ARML_B ARM_A ARM_B EPG ZS0 P8B TMO TEND
 + CLK CAL TW4 TW3 TW2 TW1 TW0 TF IB VCTL VSS
-+ tq_ns=200 tau_ns=31
++ tq_ns=198 tau_ns=31
 
 * ---- bias: IB sinks about 1 uA through the trimmed diode; every timer mirrors it ----
 * Unit: W=0.5 L=4 (long L for mirror accuracy and output resistance). 10 units fixed; the
@@ -155,21 +155,31 @@ XCF2 tfb TF VCTL VSS bc_inv
 * ---- inputs ----
 XIR1 RUN runb VCTL VSS bc_inv
 XIR2 runb runi VCTL VSS bc_inv
-* ZS level taps: ZS0 leads the pulse by several gates, so the side is set up before the clock
+* ZS level taps: ZS0 is the level the logic samples at EPG's rising edge (the side of the edge)
 XIZ1 ZS zsb VCTL VSS bc_inv
 XIZ2 zsb ZS0 VCTL VSS bc_inv
 XIZ3 ZS0 zs1b VCTL VSS bc_inv
 XIZ4 zs1b zs2 VCTL VSS bc_inv
-XIZ5 zs2 zs3b VCTL VSS bc_inv
 
-* ---- edge pulse: ep = zs2 XOR (zs2 delayed about 3 ns) ----
+* ---- edge pulse: ep = (zs2 delayed about 2 ns) XOR (zs2 delayed about 5 ns) ----
+* The pulse starts two delay stages after zs2, so ZS0, which the logic samples at EPG's rising
+* edge, has settled about 2.1 ns before it (tt). Taken from zs2 itself the margin was five
+* gate delays, 0.29 to 0.32 ns at tt: less than the standard cells' setup time at the slow
+* corner (up to 0.35 ns for the reset flip-flop at ss, -40 C, 1.60 V), and a run at ngspice's
+* analog step tolerance (trtol 7) switched ZS0 and EPG within one 0.22 ns step, so the logic
+* read every edge as the other side, judged every period short and opened no window (failure
+* log). A delay stage's slow edge is resolved by the step control, where a chain of fast gates
+* can be stepped over.
 XD1 zs2 d1 VCTL VSS window_dly
 XD2 d1 d2 VCTL VSS window_dly
 XD3 d2 d3 VCTL VSS window_dly
-XD4 d3 zsd VCTL VSS window_dly
+XD4 d3 d4 VCTL VSS window_dly
+XD5 d4 d5 VCTL VSS window_dly
+XD6 d5 zsd VCTL VSS window_dly
+XFB d2 d2b VCTL VSS bc_inv
 XID zsd zsdb VCTL VSS bc_inv
-XX1 zs2 zsdb x1 VCTL VSS bc_nand2
-XX2 zs3b zsd x2 VCTL VSS bc_nand2
+XX1 d2 zsdb x1 VCTL VSS bc_nand2
+XX2 d2b zsd x2 VCTL VSS bc_nand2
 XX3 x1 x2 ep VCTL VSS bc_nand2
 * blanking gate: EPG = ep and not blank; 2x output for the logic's clock input and the ramp gate
 XBG1 ep blb epgb VCTL VSS bc_nand2
@@ -204,6 +214,8 @@ XGO arma_b armb_b go VCTL VSS bc_nand2
 XGI go gob VCTL VSS bc_inv
 
 * ---- T_q: 6 units (the calibration ramp's copy) into 0.625 fF/ns x (tq_ns + 9.4 ns) - 10 fF
+* tq_ns = 198: 200 less the 2 ns by which the edge pulse now starts later (see the edge pulse),
+* so that the window opens where it did (16.736 against 16.734 us at tt before this change).
 * When the series switch closes, the charge that the copy's drain held at VDD jumps onto the
 * capacitor: worth about 8 ns of every timer here, hence the offset (fitted from tt runs).
 XTQ gob IB tq VCTL VSS window_timer cff={0.625*(tq_ns+9.4)-10} u=6

@@ -169,6 +169,40 @@ def test_peak_offset_sign_and_size():
         m.peak_offset(t[:2], i[:2], 0.1e-6, 0.2e-6)
 
 
+def _windowed(t, t_open, tau, free):
+    """A free sinusoid that, from t_open for tau, falls at 0.18 mA/ns toward zero (the bridge
+    across the coil), then rings on from where it was left."""
+    i = free.copy()
+    inside = (t >= t_open) & (t < t_open + tau)
+    i0 = np.interp(t_open, t, free)
+    i[inside] = i0 - np.sign(i0) * 0.18e6 * (t[inside] - t_open)
+    after = t >= t_open + tau
+    i[after] = free[after] * (1 - 0.18e6 * tau / abs(i0))
+    return i
+
+
+def test_free_peak_offset_reads_early_and_late_windows():
+    t = np.linspace(0, 2e-6, 200001)
+    free = 24e-3 * np.sin(2 * np.pi * 1e6 * t) + 1e-4   # peaks at 0.25 us, -0.75 us
+    tau = 31e-9
+    # a window opening 20 ns before the positive peak: centre 4.5 ns early
+    i = _windowed(t, 0.230e-6, tau, free)
+    got = m.free_peak_offset(t, i, 0.230e-6, 0.230e-6 + tau)
+    assert got == pytest.approx(-4.5e-9, abs=0.3e-9)
+    # the largest |i| sits at the opening here, so the old measure reads half the window
+    assert m.peak_offset(t, i, 0.230e-6, 0.230e-6 + tau) == pytest.approx(15.5e-9, abs=1e-9)
+    # 25 ns after the negative peak opens: centre 40.5 ns late
+    i = _windowed(t, 0.775e-6, tau, free)
+    assert m.free_peak_offset(t, i, 0.775e-6, 0.775e-6 + tau) == pytest.approx(40.5e-9,
+                                                                               abs=0.3e-9)
+    # no sinusoid before the window
+    flat = np.full_like(t, 1e-3)
+    with pytest.raises(m.MeasureError):
+        m.free_peak_offset(t, flat, 0.5e-6, 0.53e-6)
+    with pytest.raises(m.MeasureError):
+        m.free_peak_offset(t[:5], i[:5], 0.5e-6, 0.53e-6)
+
+
 def test_system_post_refuses_a_raw_without_its_vectors(tmp_path, capsys):
     sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
     import system_post

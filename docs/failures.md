@@ -357,7 +357,7 @@ Each failure met while designing Broadcoil: what failed, its cause, the fix. New
 75. **Which tolerance bounds the step** (system bench to 22 us at tt, commit 3226a13, four
     windows; each variant one run, six at once on the machine). As committed (gear, reltol
     1e-4, bypass, 5 ns cap): 29,316 points, 751 s. trtol 25: the same points to the last one
-    (trtol does not bound the step here). reltol 3e-4: 21,090 points, 623 s. chgtol 1e-13 at
+    (ngspice holds trtol at 1 in a deck with XSPICE devices: entry 96). reltol 3e-4: 21,090 points, 623 s. chgtol 1e-13 at
     reltol 1e-4: 15,644 points, 534 s. reltol 1e-3: 15,166 points, 492 s. Over the four windows
     every variant gave the same figures within a few tenths of a percent (reverse charge
     0.273 / 0.277 %, dead times within 10 ps, pins 3.026 / 3.023 V, power per 1.5 us within
@@ -460,3 +460,64 @@ Each failure met while designing Broadcoil: what failed, its cause, the fix. New
     tt): vBAT at the chip held within 1.72 to 1.89 V (1.34 to 2.14 V without), pins peaked at
     2.74 V (2.88), but the worst window read 3.77 % reverse charge (0.55 % without); as with the
     MOS decoupling of entry 54, the cause was not traced. Not taken.
+
+## The drawn comparator in the receiver; the window's centre; the run's step control
+
+92. **The drawn comparator in the receiver put the windows 36 ns late** (the system bench with
+    zcd's layout key, extracted, T_q = 200 ns; working tree of 2026-12-21 on c3750ac, one run
+    a corner): efficiency 73.8 / 71.6 / 72.3 / 69.7 % at tt / ss_cold / ss_hot / ff_hot
+    against 76.2 / 76.2 / 74.2 / 71.2 % with the schematic; the windows centred 36.4 / 60.1 /
+    34.4 / 20.9 ns after the free current peak, against -0.3 / +13.9 / -3.8 / -11.7 ns with
+    the schematic (the measure of entry 93 on the clean-clone sign-off run's waveforms). Every
+    row was still met. Cause, from the delay bench on the extracted netlist at tt: zcd_s trips
+    a 30 uV/ns crossing in 67.9 / 69.1 ns (rise / fall) against 32.8 / 35.4 ns on the
+    schematic, and T_q = T/4 - tau/2 - delays had been set for the schematic's delays. Fix:
+    T_q 165 ns in the top: centre -0.1 ns and efficiency 76.0 % at tt; 163 ns after entry 95.
+93. **Measure: the window centre read half the window for every early window.** Taken
+    against the largest |i| near the window, it read 14.6 / 17.5 / 14.2 / 14.5 ns late at the
+    four corners (the review's L8). But once S_R opens, the bridge puts about vBAT across the
+    coil and the current falls at once, so the largest |i| sits at the opening of any window
+    that opens before the free peak. Fix: the free peak from a fit of the ringing before the
+    window (`free_peak_offset`, with a test on a windowed sinusoid that the old measure reads
+    as 15.5 ns late); on the same waveforms -0.3 / +13.9 / -3.8 / -11.7 ns.
+94. **What slows the extracted comparator: its wiring capacitance, not its devices** (entry
+    82; copies of the delay bench at tt on the extracted netlist, Magic's coupling capacitors
+    removed net by net, 2026-12-21). With every wiring capacitor removed: 11.1 / 8.6 ns for the
+    20 mV step and 29.4 / 33.5 ns on 40 uV/ns (schematic 10.4 / 8.2 and 28.0 / 32.9; extracted
+    as drawn 29.6 / 23.9 and 77.8 / 65.9). Rising step and ramp with only D2's removed 19.4 and
+    48.4 ns; only X's 20.4 and 62.3; D2's, X's and Y's 12.7 and 48.0; every other net's but
+    those three 25.8 and 72.2. The pair and the cascodes as two fingers each, as drawn (binned
+    as W = 3 and W = 1), change nothing on the schematic (10.4 and 28.4 ns). Not mended in the
+    layout: the window's T_q takes the delay (entry 92).
+95. **The window's side select had a setup margin of five gate delays**: ZS0, which the logic
+    samples at the edge pulse EPG's rising edge, settled 0.29 to 0.32 ns before it (tt; a short
+    deck to 18.4 us with all nodes saved), below the standard cells' slow-corner setup time
+    (up to 0.35 ns for the reset flip-flop at ss, -40 C, 1.60 V). A run at ngspice's analog
+    step tolerance (`set xtrtol=7`) switched zcd_s, ZS0 and EPG within one 0.22 ns step: the
+    logic took every edge for the other side, judged every period short and armed no window
+    after the hold-off. Fix: the edge pulse starts two delay stages after zs2 (margin 2.11 /
+    3.19 / 3.37 / 1.64 ns at tt / ss_cold / ss_hot / ff_hot, schematic), T_q 2 ns shorter;
+    with xtrtol 7 the windows then opened. Entry 76 (chgtol 1e-13: the hold-off ended, OPEN
+    never rose) has the same symptom; it was not rerun.
+96. **`.options trtol` does nothing in the system deck**: ngspice lowers trtol to 1 in any deck
+    with XSPICE devices (the log says "Reducing trtol to 1 for xspice 'A' devices"); trtol 25
+    gave the same points and iterations to the last one (short deck). That is why trtol 25
+    changed nothing in entry 75. Only `set xtrtol=N` changes it.
+97. **xtrtol 7 stepped over S_R's closing** (short deck, entry 95's fix in place): one accepted
+    step of 2.03 ns at 16.763 us carried CUT 1.7 V, the S_R gate 1.6 V and LB 1.3 V; the pin's
+    overshoot to 2.4 V, resolved at trtol 1 in 122 points, was not seen. Cause: the step's
+    truncation tolerance scales with the step's own capacitor current, so after 5 ns steps a
+    jump that fits into about 2 ns (xtrtol 7), 1.2 ns (3) or 0.9 ns (2) passes; seen: 2.03,
+    1.16 and 0.90 ns. Not used.
+98. **xtrtol 2 and 3 moved the reverse charge** (full 50 us at tt, schematic): xtrtol 3, 28,921
+    points, 18.2 CPU-minutes, one closing in a 1.16 ns step, reverse charge 0.574 % against
+    0.503 %; xtrtol 2, 34,164 points, 21.7 CPU-minutes, a closing in a 0.90 ns step, 0.573 %,
+    efficiency 76.73 against 76.13 %. Not used.
+99. **A 1.5 ns cap with xtrtol 7** (full 50 us at tt): 41,911 points but 173,800 iterations
+    against 259,488, 18.4 CPU-minutes; 0.61 ns steps still carried over 1 V of the S_R gate
+    nine times; reverse charge 0.619 %, overlap 0.152 against 0.111 ns. Not used.
+100. **abstol 1e-10 and itl4 25 changed nothing** (short deck, trtol 1): 12,900 and 12,861
+    attempted points against 12,804, iterations within 1 %. Not used.
+101. **Tooling: CPU time of equal work moves by up to half with the machine's load**: the same
+    short deck took 254 and 376 s; the full 50 us at tt took 25.2 and 19.2 CPU-minutes with the
+    same 43,925 points. Point and iteration counts compare runs; seconds do not.
