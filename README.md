@@ -52,54 +52,70 @@ that a calibration ramp built like the timers crosses its threshold at the end o
 
 ## Results
 
-Every figure below names its run and comes from the schematic, except the drawn comparator's
-own configuration, which is extracted.
+Every figure below names its run and says what it simulates: the sign-off's rows simulate the
+drawn comparator extracted and the other blocks' schematics (they are not drawn); the block
+benches and the review runs simulate schematics unless they say extracted.
 
 **Specification rows**, from the clean-clone sign-off run: `.ci/run` (`make test`) on a clean
-clone of commit a6a3176, 2026-12-21: `signoff run signoff/broadcoil.toml` and, beside it,
-`signoff run signoff/zcd.toml`. Its offset bench draws 20 fixed-seed mismatch samples a corner
-and runs cal_sar's search through d_cosim, then finds the trip points with the code held; its
-system bench runs the whole receiver for 50 us from a dead tank (EN at 1 us; gear, reltol 1e-3,
-bypass, 5 ns step cap) at each corner, with the logic (cal_sar with its four searches and the
-window's state logic) in one d_cosim instance, the pads' ESD in the top and the board's supplies
-at the chip's pins; its bridge bench runs the power path alone with the package and the ESD.
-Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V,
-85 C). Verdicts: broadcoil SIGNOFF OPEN (every row met but model_agreement, which is
-pending: no model yet); zcd SIGNOFF PASS.
+clone of commit da7f16c, 2026-12-21: `signoff run signoff/broadcoil.toml` and, beside it,
+`signoff run signoff/zcd.toml`. The first simulates the drawn comparator extracted (its layout
+from `layout/zcd.py`, Magic's capacitance) and the schematics of the other blocks, which are not
+drawn; the second signs off the drawn comparator alone. The first's offset bench draws 20 fixed-seed
+mismatch samples a corner and runs cal_sar's search through d_cosim, then finds the trip points
+with the code held; its system bench runs the whole receiver for 50 us from a dead tank (EN at 1
+us; gear, reltol 1e-3, bypass, 5 ns step cap) at each corner, with the logic (cal_sar with its
+four searches and the window's state logic) in one d_cosim instance, the pads' ESD in the top
+and the board's supplies at the chip's pins; its bridge bench runs the power path alone with the
+package and the ESD. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C),
+ff_hot (1.98 V, 85 C). Verdicts: broadcoil SIGNOFF OPEN (every row met but model_agreement,
+which is pending: no model yet); zcd SIGNOFF PASS.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| efficiency_typ, efficiency | >= 50 % at tt; >= 40 % | 76.2 % | 76.2 % | 74.2 % | 71.2 % |
-| P_BAT into vBAT, net (uW) | | 682 | 682 | 665 | 638 |
-| reverse_charge (worst cycle) | <= 2 % | 0.50 % | 0.44 % | 0.40 % | 0.63 % |
+| efficiency_typ, efficiency | >= 50 % at tt; >= 40 % | 76.0 % | 75.4 % | 74.3 % | 70.9 % |
+| efficiency_extracted (stretch: the drawn core extracted) | >= 48 % | 76.0 % | 75.4 % | 74.3 % | 70.9 % |
+| P_BAT into vBAT, net (uW) | | 681 | 675 | 666 | 635 |
+| reverse_charge (worst cycle) | <= 2 % | 0.50 % | 0.46 % | 0.40 % | 0.63 % |
 | bridge_reverse_charge (the project's row: power path with the package and ESD) | <= 2 % | 0.55 % | 0.53 % | 0.48 % | 0.62 % |
 | startup | <= 30 us | 15.8 us | 15.8 us | 15.8 us | 15.8 us |
 | cal_time | <= 20 us | 11.5 us | 11.5 us | 11.5 us | 11.5 us |
-| control_current | <= 230 uA at tt | 47.1 uA | (41.6 uA) | (44.4 uA) | (64.3 uA) |
-| offset_trimmed (worst of 20 a corner) | <= 2 mV | 0.72 mV worst over the four corners (ss_hot; 80 samples); 0.64 mV on the drawn, extracted comparator at tt (20 samples, signoff/zcd.toml) | | | |
-| offset_untrimmed (reported) | | 0.003 to 6.2 mV over the 80 samples | | | |
+| control_current | <= 230 uA at tt | 47.8 uA | (42.0 uA) | (44.9 uA) | (65.8 uA) |
+| offset_trimmed (worst of 20 a corner) | <= 2 mV | 0.70 mV worst over the four corners (ss_cold; 80 samples, the comparator extracted); the comparator alone in signoff/zcd.toml: 0.64 mV at tt (20 samples) | | | |
+| offset_untrimmed (reported) | | 0.009 to 6.05 mV over the 80 samples | | | |
 | model_agreement | <= 10 % | no model yet (pending) | | | |
-| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | | | |
-| flow_violations, slack_slow, slack_fast | 0, >= 0, >= 0 ns | 0; 0.305 ns; 0.135 ns (the logic top, with the timer search) | | | |
+| logic_bench, logic_reset | 0, 0 | 0 failures; 0 unknown outputs | | | |
+| flow_violations, slack_slow, slack_fast | 0, >= 0, >= 0 ns | 0; 0.305 ns; 0.135 ns (the logic top) | | | |
 
-Review figures of the same system runs (tt / ss_cold / ss_hot / ff_hot): 23 windows in each
-run, none missed after the first, no hold-off restart; tank current
-peak 23.7 / 24.6 / 24.7 / 22.5 mA; windows centred 14.6 / 17.5 / 14.2 / 14.5 ns after the current peak; dead times S_R off
-to pfet on 0.35-0.67 / 0.30-0.59 / 0.31-0.60 / 0.38-0.76 ns, pfet off to S_R on -0.11 / -0.20 / -0.16 / -0.07 ns (a commutation overlap at
-closing, counting a pfet that conducts as a channel diode); pins -0.34 to 2.79, -0.36 to 2.71, -0.29 to 2.48, -0.30 to 2.83 V (lower than before the pads' ESD
-was in the top); the largest
-voltage across a pin device 2.81 / 2.73 / 2.52 / 2.85 V (a ground-pair nfet; the main pfets at most
-2.14 / 1.98 / 1.91 / 2.28 V), above 2.2 V for at most 0.78 / 1.18 / 1.02 / 0.65 ns a window (design review of the first
-cut, F3: not met); pin common mode at the vC peaks 0.32 / 0.34 / 0.46 / 0.34 mV; forward drain-to-nwell charge
-2.4e-08 / 2.3e-07 / 3.3e-07 / 6.0e-08 pC a cycle; VCTL at most 45 / 29 / 31 / 63 mV below vBAT. Planted faults: cal_sar_inverted_decision caught by logic_bench (256 failures); diode_cut_dropped caught by bridge_reverse_charge at every corner (1784 to 17567 %).
-The drawn comparator: 115.2 um x 141.5 um each, DRC and LVS clean, its planted layout fault
-caught by LVS. With the package (review run, `make review-package`, four corners): efficiency
-75.8 / 75.7 / 73.9 / 70.7 %, reverse charge 0.58 / 0.54 / 0.49 / 0.66 %, VCTL down by up to
-199 mV, vBAT at the chip 1.13 to 2.35 V (review table, F4).
+The sign-off prints efficiency_extracted as "met on the schematic" because the blocks other
+than the comparator are not drawn; in these runs the comparator itself is its extracted
+netlist (the report's note names every other block as "simulated from the SPICE netlist, with
+no layout extracted").
+
+Review figures of the same system runs (tt / ss_cold / ss_hot / ff_hot): 23 / 23 / 23 / 23
+windows in each run, 0 / 0 / 0 / 0 missed after the first, 0 / 0 / 0 / 0 hold-off restarts; tank
+current peak 23.7 / 24.8 / 24.5 / 22.6 mA; windows centred -0.4 / 25.4 / -1.2 / -16.4 ns after
+the free current peak (the peak the current would have had with no window, fitted over the 400
+ns before it; negative: early), the side select's setup before the edge pulse at least 2.11 /
+3.19 / 3.37 / 1.65 ns; dead times S_R off to pfet on 0.35-0.67 / 0.30-0.60 / 0.32-0.61 /
+0.39-0.77 ns, pfet off to S_R on -0.11 / -0.20 / -0.16 / -0.07 ns (a commutation overlap at
+closing, counting a pfet that conducts as a channel diode); pins -0.34 to 2.78, -0.36 to 2.71,
+-0.30 to 2.49, -0.30 to 2.83 V; the largest voltage across a pin device 2.81 / 2.74 / 2.52 /
+2.85 V (a ground-pair nfet; the main pfets at most 2.14 / 1.98 / 1.92 / 2.28 V), above 2.2 V for
+at most 0.78 / 1.18 / 1.01 / 0.66 ns a window (design review of the first cut, F3: not met); pin
+common mode at the vC peaks 0.33 / 0.36 / 0.48 / 0.34 mV; forward drain-to-nwell charge 2.4e-08
+/ 2.3e-07 / 3.3e-07 / 6.1e-08 pC a cycle; VCTL at most 45 / 29 / 31 / 63 mV below vBAT. Planted
+faults: cal_sar_inverted_decision caught by logic_bench (256 failures); diode_cut_dropped caught
+by bridge_reverse_charge at every corner (1784 to 17567 %). The drawn comparator: 115.2 um x
+141.5 um each, DRC and LVS clean, its planted layout fault caught by LVS. With the package
+(review run, `make review-package`, four corners, on the working tree that became a6a3176, the
+comparator's schematic, T_q 200 ns): efficiency 75.8 / 75.7 / 73.9 / 70.7 %, reverse charge 0.58
+/ 0.54 / 0.49 / 0.66 %, VCTL down by up to 199 mV, vBAT at the chip 1.13 to 2.35 V (review
+table, F4).
 
 ![System bench at ss_hot](docs/plots/system_ss_hot.png)
 
-*The system bench at ss_hot, from the clean-clone sign-off run of a6a3176 (schematic): tank
+*The system bench at ss_hot, from the clean-clone sign-off run of da7f16c (the drawn
+comparator extracted, the other blocks' schematics): tank
 current from a dead tank, power into vBAT (mean over one 3 us pattern) against P_O' and the
 50 % row, and the last 3 us with both pins and the window. Generated by
 `benches/plot_system.py` from that run's waveforms.*
@@ -139,27 +155,35 @@ on 2026-12-20 on the committed blocks; tt / ss_cold / ss_hot / ff_hot):
 The window's rows are from its bench with the timers trimmed against CLK (`bash
 benches/run_block.sh window CORNER`, working tree of 2026-12-21, the logic top with the trim
 search in d_cosim, schematic); at the six crossings too every window opened, T_q stayed within
--0.6 to +2.7 % and tau within -7.7 to +9.5 % of its law (review table, X1). The other ss and
-ff columns of these block benches were run with nominal resistors and capacitors, where the
+-0.6 to +2.7 % and tau within -7.7 to +9.5 % of its law (review table, X1). The other ss and ff
+columns of these block benches were run with nominal resistors and capacitors, where the
 sign-off's corners take them high (ss) and low (ff); the runner now takes the sign-off's
-(failure log, 68). At the crossings the comparator's
-ramp delay is 47 ns at sf (not mended). The zcd rows come from the second round of the comparator (its delay and current are
-unchanged by the third round's half-unit trim cell at tt: 6.5 / 5.9 ns, 5.4 uA; the other
-corners of the third round's delay were not run). Misses against the plan's block budgets:
-the comparator's step delay (5.3 to 8.5 ns against 3 ns) and the pins' excursions at the
-window edges. The window's tau, held by the trim, no longer follows 1/vBAT: within -7.7 to
+(failure log, 68). At the crossings the comparator's ramp delay is 47 ns at sf (not mended). The
+zcd rows come from the second round of the comparator (its delay and current are unchanged by
+the third round's half-unit trim cell at tt: 6.5 / 5.9 ns, 5.4 uA; the other corners of the
+third round's delay were not run). Misses against the plan's block budgets: the comparator's
+step delay (5.3 to 8.5 ns against 3 ns) and the pins' excursions at the window edges. The drawn
+comparator, extracted, is slower again (copies of the delay bench on its extracted netlist at
+tt, 2026-12-21): 29.6 / 23.9 ns at the 20 mV step and 77.8 / 65.9 ns on 40 uV/ns, over both
+budgets, from its wiring capacitance (failure log 94); the receiver's T_q is set for it (163 ns;
+failure log 92). The window's tau, held by the trim, no longer follows 1/vBAT: within -7.7 to
 +9.5 % of the law at 1.62 and 1.98 V.
 
 **Bench run times** (one core a run, this machine; from the clean-clone sign-off run of
-a6a3176 unless named): system bench 23.6 to 26.4 CPU-minutes a corner (four corners at once beside the
-offset bench; the design review's aim is 20: not met, failure log 43 to 45 and 75 to 77; with
-the package, the review run, 42 to 46); offset bench about 0.35 CPU-minutes a sample, 80
-samples; bridge bench about a minute a corner, and again under its planted fault; the drawn
-comparator's configuration about 6 minutes with its DRC, LVS and 20 extracted samples; flow
-bench about 3 minutes; logic bench seconds; sr_switch, ground_pair, diode_leak about 10 s;
-zcd benches 80 to 140 s; window bench about 4 minutes. CI wall time: 31 minutes (`.ci/run`
-on a clean clone of a6a3176; 29.8 minutes on 124dca0; the plan aims at 30, the design review
-allows 45).
+da7f16c unless named): system bench 23.7 to 25.8 CPU-minutes a corner with the drawn comparator
+extracted (read from the four runs' CPU time while they ran, four at once beside the offset
+bench; 23.6 to 26.4 with the comparator's schematic in the run of a6a3176). The design review's
+aim is 20: not met. ngspice holds its step tolerance at 1 in any deck with XSPICE devices, the
+points are then the truncation error of ordinary gate edges, and every looser setting tried
+stepped over S_R's closing and moved the reverse charge (failure log 43 to 45, 75 to 77 and 95
+to 101); the CPU time of one and the same run moves by up to a half with the machine's load. With
+the package, the review run (schematic comparator), 42 to 46 CPU-minutes a corner. Offset bench
+about 0.37 CPU-minutes a sample with the comparator extracted, 80 samples; bridge bench about a
+minute a corner, and again under its planted fault; the drawn comparator's configuration about
+3 minutes with its DRC, LVS and 20 extracted samples; flow bench about 3 minutes; logic bench
+seconds; sr_switch, ground_pair, diode_leak about 10 s; zcd benches 80 to 140 s; window bench
+about 3 minutes. CI wall time: 30.9 minutes (`.ci/run` on a clean clone of da7f16c; 31 on
+a6a3176 with the comparator's schematic; the plan aims at 30, the design review allows 45).
 
 ## Pins
 
@@ -180,8 +204,8 @@ allows 45).
 
 On a fresh machine, from the project's root:
 
-- `make sim`: the main job, the system bench at the typical corner (about 27 minutes of one
-  core); prints every figure of the run.
+- `make sim`: the main job, the system bench at the typical corner with the drawn comparator
+  extracted (about 26 minutes of one core); prints every figure of the run.
 - `make test`: what CI runs: the measurement code's unit tests, then `signoff run` on the
   configuration `signoff/broadcoil.toml` (every row at every corner, mismatch samples, the
   logic bench, the flow and the planted faults) and, side by side, on the drawn comparator's
