@@ -165,17 +165,20 @@ XIZ4 zs1b zs2 VCTL VSS bc_inv
 * The pulse starts two delay stages after zs2, so ZS0, which the logic samples at EPG's rising
 * edge, has settled about 2.1 ns before it (tt). Taken from zs2 itself the margin was five
 * gate delays, 0.29 to 0.32 ns at tt: less than the standard cells' setup time at the slow
-* corner (up to 0.35 ns for the reset flip-flop at ss, -40 C, 1.60 V), and a run at ngspice's
-* analog step tolerance (trtol 7) switched ZS0 and EPG within one 0.22 ns step, so the logic
+* corner (up to 0.35 ns for the reset flip-flop at ss, -40 C, 1.60 V), and a run with the step
+* tolerance loosened (set xtrtol=7) switched ZS0 and EPG within one 0.22 ns step, so the logic
 * read every edge as the other side, judged every period short and opened no window (failure
 * log). A delay stage's slow edge is resolved by the step control, where a chain of fast gates
 * can be stepped over.
 XD1 zs2 d1 VCTL VSS window_dly
 XD2 d1 d2 VCTL VSS window_dly
 XD3 d2 d3 VCTL VSS window_dly
+* six stages: the pulse starts at d2 and still spans four stages (d2 to zsd) as it spanned
+* zs2 to zsd before, so its width stays about 4 ns
 XD4 d3 d4 VCTL VSS window_dly
 XD5 d4 d5 VCTL VSS window_dly
 XD6 d5 zsd VCTL VSS window_dly
+* d2's complement for the XOR's second NAND: minimum inverter, one gate load
 XFB d2 d2b VCTL VSS bc_inv
 XID zsd zsdb VCTL VSS bc_inv
 XX1 d2 zsdb x1 VCTL VSS bc_nand2

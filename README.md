@@ -152,22 +152,28 @@ on 2026-12-20 on the committed blocks; tt / ss_cold / ss_hot / ff_hot):
 | | current from VCTL running (uA) | 3.8 | 3.3 | 3.5 | 6.4 | <= 10 |
 | bias | each output (uA) | 0.93 | 0.92 | 0.93 | 0.95 | |
 
-The window's rows are from its bench with the timers trimmed against CLK (`bash
-benches/run_block.sh window CORNER`, working tree of 2026-12-21, the logic top with the trim
-search in d_cosim, schematic); at the six crossings too every window opened, T_q stayed within
--0.6 to +2.7 % and tau within -7.7 to +9.5 % of its law (review table, X1). The other ss and ff
-columns of these block benches were run with nominal resistors and capacitors, where the
-sign-off's corners take them high (ss) and low (ff); the runner now takes the sign-off's
-(failure log, 68). At the crossings the comparator's ramp delay is 47 ns at sf (not mended). The
-zcd rows come from the second round of the comparator (its delay and current are unchanged by
-the third round's half-unit trim cell at tt: 6.5 / 5.9 ns, 5.4 uA; the other corners of the
-third round's delay were not run). Misses against the plan's block budgets: the comparator's
-step delay (5.3 to 8.5 ns against 3 ns) and the pins' excursions at the window edges. The drawn
-comparator, extracted, is slower again (copies of the delay bench on its extracted netlist at
-tt, 2026-12-21): 29.6 / 23.9 ns at the 20 mV step and 77.8 / 65.9 ns on 40 uV/ns, over both
-budgets, from its wiring capacitance (failure log 94); the receiver's T_q is set for it (163 ns;
-failure log 92). The window's tau, held by the trim, no longer follows 1/vBAT: within -7.7 to
-+9.5 % of the law at 1.62 and 1.98 V.
+After the edge pulse was moved 2 ns later (commit da7f16c) the window bench ran again at the
+four corners on commit 8d5662e (`bash benches/run_block.sh window CORNER`, schematic): trim code
+12 / 9 / 9 / 16, T_q 200.3 / 209.8 / 203.3 / 200.5 ns, tau 31.5 / 34.1 / 32.4 / 31.4 ns (+0.8 /
+-1.8 / -6.8 / +10.5 % off its law), P8B and TMO tripping at 816 to 827 and 1210 to 1233 ns, five
+windows in each run and no arming error (the crossings were not run again); the table keeps
+the earlier runs. The window's rows are
+from its bench with the timers trimmed against CLK (`bash benches/run_block.sh window CORNER`,
+working tree of 2026-12-21, the logic top with the trim search in d_cosim, schematic); at the
+six crossings too every window opened, T_q stayed within -0.6 to +2.7 % and tau within -7.7 to
++9.5 % of its law (review table, X1). The other ss and ff columns of these block benches were
+run with nominal resistors and capacitors, where the sign-off's corners take them high (ss) and
+low (ff); the runner now takes the sign-off's (failure log, 68). At the crossings the
+comparator's ramp delay is 47 ns at sf (not mended). The zcd rows come from the second round of
+the comparator (its delay and current are unchanged by the third round's half-unit trim cell at
+tt: 6.5 / 5.9 ns, 5.4 uA; the other corners of the third round's delay were not run). Misses
+against the plan's block budgets: the comparator's step delay (5.3 to 8.5 ns against 3 ns) and
+the pins' excursions at the window edges. The drawn comparator, extracted, is slower again
+(copies of the delay bench on its extracted netlist at tt, 2026-12-21): 29.6 / 23.9 ns at the 20
+mV step and 77.8 / 65.9 ns on 40 uV/ns, over both budgets, from its wiring capacitance (failure
+log 94); the receiver's T_q is set for it (163 ns; failure log 92). The window's tau, held by
+the trim, no longer follows 1/vBAT: within -7.7 to +9.5 % of the law at 1.62 and 1.98 V in
+the trim runs, -6.8 to +10.5 % in the runs on 8d5662e (within the plan's +-20 %).
 
 **Bench run times** (one core a run, this machine; from the clean-clone sign-off run of
 da7f16c unless named): system bench 23.7 to 25.8 CPU-minutes a corner with the drawn comparator
