@@ -26,13 +26,22 @@ Broadcoil system bench: the whole receiver from a dead tank, 50 us
 .param t_glitch=12.52e-6
 .param trig=0
 .param t_arm=30e-6
+* Bench values off nominal: rser, the coil's series resistance; clk_duty, CLK's high time as a
+* share of its period; the carrier removed from t_emf_off to t_emf_on (beyond the run: never;
+* whole microseconds, where the EMF crosses zero).
+.param rser=3.14
+.param clk_duty=0.5
+.param t_emf_off=1
+.param t_emf_on=1
 
 * ---- tank: a floating loop LA - L_R - R_SER - EMF - C_R - LB ----
 Lr la n0 10u
 * ammeter of the tank current (into LA is negative)
 Vil n0 n1 0
-Rser n1 n2 3.14
-Vemf n2 n3 sin(0 {emf} 1meg 0 0 0)
+Rser n1 n2 {rser}
+Vemf n2 n2c sin(0 {emf} 1meg 0 0 0)
+* carrier removed: cancels the EMF from t_emf_off to t_emf_on (0 V outside)
+Bemfoff n2c n3 V = -{emf}*sin(2*pi*1e6*time)*(time > {t_emf_off})*(time < {t_emf_on})
 Cr n3 lb 2.53n
 * DC reference for the floating loop only (1 Gohm, no load at 1 MHz).
 Rfl n3 0 1g
@@ -51,7 +60,7 @@ Vss0 vss_chip 0 0
 * ---- bias, clock, enable, strap ----
 Iref 0 ibias 1u
 Rref ibias 0 10meg
-Vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+Vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n {clk_duty*1u-2n} 1u)
 Rclk clk_src clk 50
 Ven en_pwl 0 pwl(0 0 1u 0 1.002u {vdd} {t_off} {vdd} {t_off+2n} 0 {t_off+5u} 0 {t_off+5.002u} {vdd})
 * EN off on an event (review variant trig): after t_arm, the first rising edge of zcd_s
