@@ -15,6 +15,8 @@ Broadcoil window timer with its bias block: timer trim against CLK, hold-off, di
 * (window_ctl_tb).
 .param vdd=1.8
 .temp 27
+* CLK's high time as a share of its period
+.param clk_duty=0.5
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/gates.spice
 .include ../ip/bias.spice
@@ -69,8 +71,8 @@ XZ zs_in zs vdrv 0 bc_inv
 * unknown power-up state), falls at 38.718 us
 VL enl_in 0 PWL(0 {vdd} 1500n {vdd} 1502n 0 38718n 0 38720n {vdd})
 XENL enl_in enl vdrv 0 bc_inv
-* CLK: 1 MHz, 50 ohm, 2 ns edges, crossing mid-rail rising at 1, 2, 3 ... us
-VCK clk_s 0 PULSE(0 {vdd} 999n 2n 2n 498n 1u)
+* CLK: 1 MHz, 50 ohm, 2 ns edges, crossing mid-rail rising at 1, 2, 3 ... us, high for clk_duty
+VCK clk_s 0 PULSE(0 {vdd} 999n 2n 2n {clk_duty*1u-2n} 1u)
 RCK clk_s clk 50
 * the comparator inputs of the search, tied: zcd_s reads 1 (code 31), zcd_a and zcd_b 0 (0)
 VCH cmph 0 {vdd}
@@ -148,7 +150,7 @@ let i_vctl_idle_ua = -ivw0*1e6
 print i_vctl_idle_ua
 
 * ---- the trim search: DONE (RUN) at the 12th rising CLK edge after EN, the code, and the
-* calibration ramp's crossing in the last low half of CLK before DONE (500 ns: on time) ----
+* calibration ramp's crossing in each CLK period before a decision (1000 ns: on time) ----
 meas tran tenr when v(enl)=$&vh rise=1
 meas tran tdone when v(run)=$&vh rise=1
 let t_done_after_en_us = (tdone - tenr)*1e6
@@ -159,18 +161,18 @@ meas tran w1 find v(tw1) at=14u
 meas tran w0 find v(tw0) at=14u
 let t_w_code = 16*(w4 gt vh) + 8*(w3 gt vh) + 4*(w2 gt vh) + 2*(w1 gt vh) + (w0 gt vh)
 print t_done_after_en_us t_w_code
-* the ramp's crossing after the falling CLK edge in the low half before each of the five
+* the ramp's crossing after the rising CLK edge that starts the period before each of the five
 * decisions (MSB first; -1: no crossing, the trial code was slow)
 let kd = 4
 while kd >= 0
-  let tcl = tdone - kd*1u - 600n
+  let tcl = tdone - kd*1u - 1.1u
   let tch = tdone - kd*1u
-  meas tran tckf when v(clk)=$&vh fall=1 from=$&tcl
+  meas tran tckr when v(clk)=$&vh rise=1 from=$&tcl
   let tcx = -1
-  meas tran tcx when v(tf)=$&vh rise=1 from=$&tckf to=$&tch
+  meas tran tcx when v(tf)=$&vh rise=1 from=$&tckr to=$&tch
   let cal_ramp_ns = -1
   if tcx > 0
-    let cal_ramp_ns = (tcx - tckf)*1e9
+    let cal_ramp_ns = (tcx - tckr)*1e9
   end
   let bit = kd
   echo cal ramp before decision of bit $&bit: cal_ramp_ns = $&cal_ramp_ns

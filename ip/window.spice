@@ -20,14 +20,13 @@
 * T_W[4:0] (unit: pfet W=0.5 L=4; every mirror device here is made of that unit), so the code
 * scales every timer current at once, by 1.30 to 0.77 from code 12 (tt), 1.4 to 2.5 % a
 * code. During calibration (CAL high) a calibration ramp built like the T_q timer (same
-* mirror copy, same MIM, same threshold inverter) charges while CLK is low and is reset while
-* CLK is high; TF, its output, is read by the logic at each rising CLK edge, before the reset
-* reaches the ramp several gates later. The search in the logic (cal_sar) sets T_W so that
-* this ramp crosses its threshold at the end of the 500 ns low half of CLK; every timer is
-* then a fixed ratio of capacitances and copy sizes times that half period, so it holds its
-* time over process, passives, VCTL and temperature, within a code step. The code is held in
-* service and searched again at every recalibration. CLK's duty cycle enters directly: 1 %
-* of duty error is 2 % on every timer.
+* mirror copy, same MIM, same threshold inverter) charges from one rising CLK edge to the
+* next, after a short reset; TF, its output, is read by the logic at each rising CLK edge,
+* before the reset reaches the ramp. The search in the logic (cal_sar) sets T_W so that this
+* ramp crosses its threshold at the end of the 1000 ns period; every timer is then a fixed
+* ratio of capacitances and copy sizes times the period, so it holds its time over process,
+* passives, VCTL and temperature, within a code step, at any duty cycle of CLK. The code is
+* held in service and searched again at every recalibration.
 * tau therefore no longer follows 1/vBAT: it stays near 31 ns at every corner, against the
 * law's 34.7 ns at 1.62 V and 28.4 ns at 1.98 V, so about 10 % off the law at the supply's ends.
 * The capacitors are sized as ratios to the calibration ramp's, fitted from tt runs (each
@@ -38,7 +37,7 @@
 * Ports: ZS, RUN inputs (0/VCTL); ARML_A, ARML_B from the logic (0/VCTL); OPEN, CUT, ARM_A,
 * ARM_B outputs (0/VCTL); EPG, ZS0, P8B, TMO, TEND to the logic (0/VCTL); CLK (1 MHz), CAL
 * and the trim code TW4..TW0 from the logic (0/VCTL); TF to the logic (0/VCTL: the
-* calibration ramp passed within CLK low); IB bias input (sinks about 1 uA from this block);
+* calibration ramp passed within the CLK period); IB bias input (sinks about 1 uA from this block);
 * VCTL supply; VSS ground.
 
 * Timer: while ENB=0 the mirror pfet MS (gate PG) charges C, while ENB=1 C is held at VSS.
@@ -143,12 +142,21 @@ XMD1 TW1 IB VCTL VSS window_trim_half
 XMD0 TW0 IB VCTL VSS window_trim_quarter
 
 * ---- calibration ramp: as the T_q timer (6 units, MIM, L=1 threshold inverter) ----
-* charges while CLK is low and CAL high, reset while CLK is high; held reset (no current) out
-* of calibration. 300 fF puts the code at tt at 12, so that the corners' codes (4 to 29
-* seen) stay inside the range; every other capacitor is sized against it.
-XCK1 CLK clkb VCTL VSS bc_inv
-XCKE clkb CAL crb VCTL VSS bc_nand2
-XCR crb IB tfr VCTL VSS window_timer cff=300 u=6
+* Charges over a whole CLK period, rising edge to rising edge, so CLK's duty cycle does not
+* enter: reset for a short pulse after each rising edge, held reset (no current) out of
+* calibration. TF is read at the next rising edge, two gates before the reset reaches the ramp.
+* reset pulse crp low = CLK and not CLK delayed: five delay stages, about 5 ns, for W=1 to
+* empty the ramp from VCTL
+XCD1 CLK ckd1 VCTL VSS window_dly
+XCD2 ckd1 ckd2 VCTL VSS window_dly
+XCD3 ckd2 ckd3 VCTL VSS window_dly
+XCD4 ckd3 ckd4 VCTL VSS window_dly
+XCD5 ckd4 ckd5b VCTL VSS window_dly
+XCKP CLK ckd5b crp VCTL VSS bc_nand2
+XCKE crp CAL crb VCTL VSS bc_nand2
+* 596 fF puts the code at tt at 12, so that the corners' codes stay inside the range; every
+* other capacitor is sized against it
+XCR crb IB tfr VCTL VSS window_timer cff=596 u=6
 XCF1 tfr tfb VCTL VSS bc_inv
 XCF2 tfb TF VCTL VSS bc_inv
 

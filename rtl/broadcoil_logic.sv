@@ -14,7 +14,7 @@ module broadcoil_logic (
     input  logic       CLK,
     input  logic       EN,
     input  logic [2:0] CMP,    // comparator outputs: [0] zcd_s, [1] zcd_a, [2] zcd_b
-    input  logic       TF,     // window: calibration ramp passed within CLK low (timers fast)
+    input  logic       TF,     // window: calibration ramp passed within the CLK period (timers fast)
     input  logic       EPG,    // window: edge pulse of zcd_s outside the blanking
     input  logic       ZS0,    // window: zcd_s level
     input  logic       P8B,    // window: 800 ns ramp not passed yet

@@ -10,10 +10,10 @@
 // The fourth search trims the one mirror that sets every timer current of the window block
 // (T_W: units switched into the diode that takes IB, so a higher code gives less current and
 // longer times). While CAL is high the window block charges a calibration ramp, built like its
-// timers, during each low half of CLK and resets it while CLK is high; TF high at a rising
-// edge of CLK means the ramp passed its threshold within the 500 ns half period (timers too
-// fast). A trial bit is kept while TF reads 1, so the search ends on the largest code whose
-// ramp is still fast, within one code step (about 2 %) of the half period.
+// timers, over each whole CLK period, from a short reset after one rising edge to the next;
+// TF high at a rising edge of CLK means the ramp passed its threshold within the period
+// (timers too fast). A trial bit is kept while TF reads 1, so the search ends on the largest
+// code whose ramp is still fast, within one code step (about 2 %) of the period.
 //
 // EN low clears everything at once (DONE, CAL, codes, search state), asynchronously; only the
 // release is synchronised to CLK, by two flip-flops. A low pulse on EN of any length that the
@@ -38,7 +38,7 @@ module cal_sar #(
     input  logic       CLK,
     input  logic       EN,
     input  logic [2:0] CMP,   // comparator outputs: [0] zcd_s, [1] zcd_a, [2] zcd_b
-    input  logic       TF,    // window's calibration ramp passed within CLK low: timers fast
+    input  logic       TF,    // window's calibration ramp passed within the period: timers fast
     output logic [4:0] T_S,   // trim code of zcd_s
     output logic [4:0] T_A,   // trim code of zcd_a
     output logic [4:0] T_B,   // trim code of zcd_b
