@@ -8,7 +8,8 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
-db = pytest.importorskip("klayout.db")
+# A check that cannot run fails: without klayout.db these tests error at collection.
+import klayout.db as db  # noqa: E402
 import zcd  # noqa: E402
 
 SPICE = [os.path.join(ROOT, "ip", "zcd.spice"), os.path.join(ROOT, "ip", "gates.spice")]
