@@ -105,3 +105,24 @@ include benches/zcd.mk
 include layout/layout.mk
 
 .PHONY: review-n1 review-en-vcpeak review-en-ipeak review-glitch review-no-emf review-zcd-s-offset review-package
+
+# ---- CLK's duty cycle: the window's timers are trimmed over whole CLK periods ------------------
+# The window bench at CORNER with CLK high for 30 and 70 % of its period, each on a copy of the
+# bench with clk_duty set (build/review/window-duty-0.3 and -0.7); 50 % is `make bench B=window`.
+WDUTY := build/review/window-duty
+review-window-duty: rtl
+	set -e; for d in 0.3 0.7; do \
+	  t=$(WDUTY)-$$d; rm -rf $$t; mkdir -p $$t/build; \
+	  cp -r ip benches $$t/; cp -r build/rtl $$t/build/; \
+	  sed -i "s/^\.param clk_duty=.*/.param clk_duty=$$d/" $$t/benches/window.sp; \
+	  grep -q "^\.param clk_duty=$$d$$" $$t/benches/window.sp; \
+	  echo "== window bench, $(CORNER), clk_duty $$d"; \
+	  (cd $$t && bash benches/run_block.sh window $(CORNER)); \
+	done
+
+# The system bench at tt with CLK high for 30 and 70 % of its period (about 25 CPU-minutes each).
+review-duty: rtl layout
+	$(REVIEW_SIM) --at clk_duty=0.3 --out build/review/duty30
+	$(REVIEW_SIM) --at clk_duty=0.7 --out build/review/duty70
+
+.PHONY: review-window-duty review-duty
