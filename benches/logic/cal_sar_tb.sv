@@ -6,14 +6,16 @@
 // still reads 1 (0 if none), which leaves a residual trip point within one LSB below zero.
 //
 // Ramp model (ip/window.spice): the trimmed diode is 10 units plus T_W quarter units, so the
-// ramp's crossing time is speed x 500 ns x (40 + T_W) / 52 (speed 1: on time at code 12).
-// While CAL is high the ramp starts at each falling CLK edge with the code of that moment, TF
-// rises when it crosses (if before the next rising edge) and falls 2 ns after the rising edge
-// (the reset). The search must end on the largest code whose ramp is still fast (crosses
-// before the rising edge), 0 if none is, 31 if all are.
+// ramp's charging time to its threshold is speed x 995 ns x (40 + T_W) / 52 (speed 1: on time
+// at code 12). While CAL is high the ramp starts 5 ns after each rising CLK edge (its reset
+// pulse) with the code of that moment, TF rises when it crosses (if before the next rising
+// edge) and falls 2 ns after the rising edge (the reset). The search must end on the largest
+// code whose ramp is still fast (crosses before the next rising edge), 0 if none is, 31 if all
+// are, whatever CLK's high time.
 //
 // Cases: 60 random offset triples and ramp speeds (fixed seed; speeds from 0.6 to 1.45, so
-// some beyond either end of the trim range) from EN low; the two ends of the trim range on
+// some beyond either end of the trim range) from EN low; 10 more each with CLK high for 30 %
+// and for 70 % of its period; the two ends of the trim range on
 // their own (a ramp too fast at every code, and one too slow at every code); an EN low pulse
 // shorter than one clock during the search, with the comparators and the ramp giving false
 // readings while they restart; the code held after DONE while the ramp's speed moves; the
@@ -34,7 +36,11 @@ module cal_sar_tb;
     cal_sar dut (.CLK(clk), .EN(en), .CMP(cmp), .TF(tf), .T_S(t_s), .T_A(t_a), .T_B(t_b),
                  .T_W(t_w), .CAL(cal), .DONE(done));
 
-    always #500 clk = ~clk;  // 1 MHz
+    real clk_high_ns = 500.0;  // CLK's high time in its 1000 ns period
+    always begin               // 1 MHz, first rising edge at 500 ns
+        #(1000.0 - clk_high_ns) clk = 1'b1;
+        #(clk_high_ns) clk = 1'b0;
+    end
 
     real vos [3];            // offsets in LSB
     logic garble = 1'b0;     // comparators restarting: readings are false
@@ -54,11 +60,13 @@ module cal_sar_tb;
 
     // ---- ramp model ----
     real speed = 1.0;        // untrimmed timer speed factor: crossing time x speed
-    localparam real READ_NS = 499.5;  // a crossing later than this after the falling edge
-                                      // is not read at the rising edge (setup)
+    localparam real RESET_NS = 5.0;   // the ramp's reset pulse after the rising edge
+    localparam real READ_NS = 999.5;  // a crossing later than this after the rising edge
+                                      // is not read at the next one (setup)
 
+    // crossing time after the rising edge that starts the ramp
     function automatic real cross_ns(input real spd, input logic [4:0] code);
-        return spd * 500.0 * (40.0 + $itor(code)) / 52.0;
+        return RESET_NS + spd * 995.0 * (40.0 + $itor(code)) / 52.0;
     endfunction
 
     function automatic logic [4:0] expected_w(input real spd);
@@ -68,12 +76,13 @@ module cal_sar_tb;
         return best;
     endfunction
 
-    always @(negedge clk) begin : ramp
+    always @(posedge clk) begin : ramp
         real tc;
+        #1;                                     // the code set at this edge
         if (cal === 1'b1) begin
             tc = cross_ns(speed, t_w);
-            if (garble) tf <= #100 1'b1;        // restarting: a false reading
-            else if (tc < READ_NS) tf <= #(tc) 1'b1;
+            if (garble) tf <= #99 1'b1;         // restarting: a false reading
+            else if (tc < READ_NS) tf <= #(tc - 1.0) 1'b1;
         end
     end
     always @(posedge clk) tf <= #2 1'b0;
@@ -148,6 +157,22 @@ module cal_sar_tb;
             if (cal !== 1'b1) fail("CAL low during the search");
             check_search($sformatf("random case %0d", k), t_en);
         end
+
+        // CLK high for 30 % and for 70 % of its period: the same codes.
+        for (int d = 0; d < 2; d++) begin
+            clk_high_ns = d == 0 ? 300.0 : 700.0;
+            for (int k = 0; k < 10; k++) begin
+                for (int j = 0; j < 3; j++) vos[j] = ($itor($urandom(seed) % 3601) - 1800.0) / 100.0;
+                speed = 0.6 + $itor($urandom(seed) % 8501) / 10000.0;
+                seed = seed + 7;
+                en = 1'b0;
+                #(1300 + (k % 7) * 130);
+                en = 1'b1;
+                t_en = $time;
+                check_search($sformatf("CLK high %0.0f ns, case %0d", clk_high_ns, k), t_en);
+            end
+        end
+        clk_high_ns = 500.0;
 
         // The two ends of the trim range: a ramp too fast at every code ends on 31, one too
         // slow at every code on 0.
