@@ -122,7 +122,7 @@ XLAB arm_b lb1 vdrv 0 bc_inv
 
 .control
 set num_threads=1
-save v(zs) v(enl) v(run) v(open) v(cut) v(arm_a) v(arm_b) v(hd) v(vdrv) v(clk) v(cal) v(tf) v(p8b) v(tmo)
+save v(zs) v(enl) v(run) v(open) v(cut) v(arm_a) v(arm_b) v(hd) v(vdrv) v(clk) v(cal) v(tf) v(p8b) v(tmo) v(zs0) v(epg)
 + v(tw4) v(tw3) v(tw2) v(tw1) v(tw0) i(VW) i(VB) i(VAS) i(VAA) i(VAB) i(VAW)
 tran 1n 39.1u 0 5n
 meas tran vsup avg v(vdrv) from=0.5u to=0.9u
@@ -337,6 +337,23 @@ meas tran ttmo when v(tmo)=$&vh rise=1 from=$&tzlast to=33.9u
 let p8b_trip_ns = (tp8 - tzlast)*1e9
 let tmo_trip_ns = (ttmo - tzlast)*1e9
 print p8b_trip_ns tmo_trip_ns
+
+* ---- the logic's inputs against EPG (the flow's constraints): ZS0 settles before EPG rises,
+* at a rising (30.0 us) and a falling (30.5 us) ZS edge; P8B rises after the EPG of the rising
+* edge at 30.0 us (ramps reset, 800 ns passed before it); TMO falls after the EPG of the rising
+* edge at 34.0 us (1200 ns passed before it) ----
+meas tran tzr when v(zs0)=$&vh rise=1 from=29.9u
+meas tran ter when v(epg)=$&vh rise=1 from=29.9u
+meas tran tzf when v(zs0)=$&vh fall=1 from=30.4u
+meas tran tef when v(epg)=$&vh rise=1 from=30.4u
+meas tran tp8r when v(p8b)=$&vh rise=1 from=29.9u
+meas tran tet when v(epg)=$&vh rise=1 from=33.9u
+meas tran ttmf when v(tmo)=$&vh fall=1 from=33.9u
+let zs0_setup_rise_ns = (ter - tzr)*1e9
+let zs0_setup_fall_ns = (tef - tzf)*1e9
+let p8b_rise_after_epg_ns = (tp8r - ter)*1e9
+let tmo_fall_after_epg_ns = (ttmf - tet)*1e9
+print zs0_setup_rise_ns zs0_setup_fall_ns p8b_rise_after_epg_ns tmo_fall_after_epg_ns
 
 * ---- supply current over two whole 3-edge patterns from the first window ----
 let tfrom = tze1
