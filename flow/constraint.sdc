@@ -18,17 +18,27 @@ set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks epg]
 # asynchronous (it clears the reset synchroniser at once) and is given the same budget for its
 # release.
 set_input_delay  [expr $clk_period * 0.2] -clock clk [get_ports {CMP[*] EN}]
-# TF, the window's calibration ramp: rises when the ramp crosses, inside the low half of CLK,
-# and falls a few gates after the rising edge that reads it (the ramp's reset), hence 1 ns of
-# hold budget.
+# TF, the window's calibration ramp: rises when the ramp crosses, late in the CLK period, and
+# falls a few gates after the rising edge that reads it (the ramp's reset), hence 1 ns of hold
+# budget.
 set_input_delay -max [expr $clk_period * 0.2] -clock clk [get_ports TF]
 set_input_delay -min 1.0 -clock clk [get_ports TF]
 
-# window_ctl. ZS0 settles 3 ns before the EPG edge that samples it (the edge pulse's delay);
-# P8B changes either long before an edge or a few gates after it (the ramp's reset follows the
-# pulse), hence 2 ns of setup budget and 0.5 ns of hold.
-set_input_delay -max [expr $epg_period - 3.0] -clock epg [get_ports {ZS0 P8B}]
-set_input_delay -min 0.5 -clock epg [get_ports {ZS0 P8B}]
+# window_ctl. ZS0 settles before the EPG edge that samples it by the edge pulse's delay, whose
+# stages run on VCTL beside the logic, so each timing corner takes the least margin measured
+# at its analog corners (system bench): fast 1.65 ns (ff_hot), slow 3.19 ns (ss_cold; 3.37 at
+# ss_hot). The flow's own repair, which times both corners at once, takes 1.65 ns. P8B
+# changes long before an edge, or rises after the EPG edge that resets the period ramps:
+# 1.02 ns after it at ff_hot, the fastest corner (window bench), hence 1.0 ns of hold budget;
+# it is given ZS0's setup budget.
+if {[info exists ::env(ZS0_SETUP_NS)]} {
+    set zs0_setup $::env(ZS0_SETUP_NS)
+} else {
+    set zs0_setup 1.65
+}
+set_input_delay -max [expr $epg_period - $zs0_setup] -clock epg [get_ports {ZS0 P8B}]
+set_input_delay -min 0.5 -clock epg [get_ports ZS0]
+set_input_delay -min 1.0 -clock epg [get_ports P8B]
 # TMO falls about 1 ns after the rising-edge pulse that resets the ramps; TEND falls a few ns
 # after the armed side has cleared, hundreds of ns before the next edge.
 set_input_delay -max [expr $epg_period * 0.5] -clock epg [get_ports {TMO TEND}]
