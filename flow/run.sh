@@ -49,20 +49,14 @@ ant=$(openroad -no_init -exit antenna.tcl 2>&1 | grep -Eo 'antenna_violations [0
 slack() {
     ZS0_SETUP_NS="$3" CORNER_LIB="$lib/$1" sta -no_init -exit sta_corner.tcl > "sta_$2.log" 2>&1 \
         || { cat "sta_$2.log"; exit 1; }
-    local s h
-    s=$(awk '/^worst slack max/ {print $4}' "sta_$2.log")
-    h=$(awk '/^worst slack min/ {print $4}' "sta_$2.log")
-    [ -n "$s" ] && [ -n "$h" ] || { echo "error: no slack in sta_$2.log"; exit 1; }
-    echo "setup_$2_ns = $s"
-    echo "hold_$2_ns = $h"
-    awk -v a="$s" -v b="$h" 'BEGIN { print (a < b ? a : b) }'
+    "$root/flow/figures.sh" slack "sta_$2.log"
 }
 # the corners of flow/config.mk: slow ss -40 C 1.44 V (below VCTL's 1.52 V low in the package)
 # with ZS0's setup margin of the ss corners, fast ff 100 C 1.95 V with ff_hot's
 # (flow/constraint.sdc); the slow corner with ff_hot's margin too, as a figure
-slow=$(slack sky130_fd_sc_hd__ss_n40C_1v44.lib slow 3.19 | tail -1)
-fast=$(slack sky130_fd_sc_hd__ff_100C_1v95.lib fast 1.65 | tail -1)
-slow_ff=$(slack sky130_fd_sc_hd__ss_n40C_1v44.lib slow_zs0_1p65 1.65 | tail -1)
+slow=$(slack sky130_fd_sc_hd__ss_n40C_1v44.lib slow 3.19)
+fast=$(slack sky130_fd_sc_hd__ff_100C_1v95.lib fast 1.65)
+slow_ff=$(slack sky130_fd_sc_hd__ss_n40C_1v44.lib slow_zs0_1p65 1.65)
 echo "violations = $((drc + ant))"
 echo "slack_slow_ns = $slow"
 echo "slack_fast_ns = $fast"
@@ -90,7 +84,4 @@ set_power_activity -input_ports {CMP[1] CMP[2]} -activity 0.6667 -clock clk
 report_power -digits 6
 TCL
 sta -no_init -exit power.tcl > power.log 2>&1 || { cat power.log; exit 1; }
-pw=$(awk '$1 == "Total" && NF >= 5 {print $5; exit}' power.log)
-[ -n "$pw" ] || { cat power.log; echo "error: no total in the power report"; exit 1; }
-# P_O' = vEMF^2 / (8 R_SER) = 896 uW (specification)
-awk -v p="$pw" 'BEGIN { printf "logic_power_uw = %.3f\nlogic_current_ua = %.3f\nlogic_power_pct_po = %.3f\n", p*1e6, p*1e6/1.8, p*1e6/896*100 }'
+"$root/flow/figures.sh" power power.log
