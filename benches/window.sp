@@ -1,9 +1,10 @@
 Broadcoil window timer with its bias block: timer trim against CLK, hold-off, divide by 3, T_q, tau, arming, blanking, period check
 * The logic top (rtl/broadcoil_logic.sv: cal_sar and the window's state logic) runs through
 * one d_cosim instance. CLK: 1 MHz through 50 ohm, 2 ns edges, rising at every whole us, high
-* for clk_duty of its period (`make review-window-duty`: 30 and 70 %). The logic's EN rises at 1.5 us; the search (three comparator codes on tied inputs, and the
-* window's timer trim on its calibration ramp) raises DONE on the 12th rising CLK edge, at
-* 13 us, and DONE is the window's RUN.
+* for clk_duty of its period (`make review-window-duty`: 30 and 70 %). The logic's EN rises at
+* 1.5 us; the search (three comparator codes on tied inputs, and the window's timer trim on its
+* calibration ramp) raises DONE on the 12th rising CLK edge, at 13 us, and DONE is the window's
+* RUN.
 * ZS: 1 MHz square wave through a bench inverter; 5 ns glitches 216 ns after the edge at
 * 20.3 us (inside the window) and 250 ns after the edge at 21.8 us (after the window, inside
 * the 50 ns blanking) test the blanking; the period that starts at 24.3 us lasts 700 ns (high

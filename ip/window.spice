@@ -37,8 +37,8 @@
 * Ports: ZS, RUN inputs (0/VCTL); ARML_A, ARML_B from the logic (0/VCTL); OPEN, CUT, ARM_A,
 * ARM_B outputs (0/VCTL); EPG, ZS0, P8B, TMO, TEND to the logic (0/VCTL); CLK (1 MHz), CAL
 * and the trim code TW4..TW0 from the logic (0/VCTL); TF to the logic (0/VCTL: the
-* calibration ramp passed within the CLK period); IB bias input (sinks about 1 uA from this block);
-* VCTL supply; VSS ground.
+* calibration ramp passed within the CLK period); IB bias input (sinks about 1 uA from this
+* block); VCTL supply; VSS ground.
 
 * Timer: while ENB=0 the mirror pfet MS (gate PG) charges C, while ENB=1 C is held at VSS.
 * OUT rises when C crosses the first inverter's threshold. cff is C in fF.
