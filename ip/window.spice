@@ -145,8 +145,8 @@ XMD0 TW0 IB VCTL VSS window_trim_quarter
 * Charges over a whole CLK period, rising edge to rising edge, so CLK's duty cycle does not
 * enter: reset for a short pulse after each rising edge, held reset (no current) out of
 * calibration. TF is read at the next rising edge, two gates before the reset reaches the ramp.
-* reset pulse crp low = CLK and not CLK delayed: five delay stages, about 5 ns, for W=1 to
-* empty the ramp from VCTL
+* reset pulse crp low = CLK and not CLK delayed: five delay stages, 4.6 ns at tt (3.6 to
+* 6.3 ns over the corners), in which the W=1 reset empties the ramp to 2 mV or less
 XCD1 CLK ckd1 VCTL VSS window_dly
 XCD2 ckd1 ckd2 VCTL VSS window_dly
 XCD3 ckd2 ckd3 VCTL VSS window_dly
