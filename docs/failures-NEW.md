@@ -38,15 +38,15 @@
    from the window bench (P8B rises 1.02 ns after EPG at ff_hot); port buffers as before. Flow
    bench: violations 0, slack_slow 0.2355 ns, slack_fast 0.135 ns; the slow corner with 1.65 ns
    stays printed, slack_slow_zs0_1p65_ns -0.2136 ns.
-5. **In the receiver the trim lands one code lower than before at tt and ss_hot** (system bench
-   at 50 %, on a2636b4 to ce39c02 against a copy of 11ff92b run here, T_q taken from the zcd_s
-   edge to OPEN): tt T_q 163.85 against 166.92 ns, tau 31.47 against 32.05 ns (both 1.8 %, about
-   one code step), windows centred -3.68 against -0.46 ns from the free current peak, efficiency
-   76.10 against 75.97 %; ss_hot T_q 167.27 against 170.46 ns, centre -4.63 against -1.27 ns,
-   efficiency 73.96 against 74.24 %; ss_cold unchanged (T_q 173.46 against 173.48 ns, efficiency
-   75.29 against 75.32 %). Reverse charge within 0.01 points at each. The window bench finds the
-   same code with either ramp at tt and ss_hot; why the half-period ramp took one code more in
-   the receiver is not traced (the system deck does not save T_W). Kept: every row met; at
+5. **In the receiver the timers run about one code step shorter than before at tt and ss_hot**
+   (system bench at 50 %, on a2636b4 to ce39c02 against a copy of 11ff92b run here, T_q taken
+   from the zcd_s edge to OPEN): tt T_q 163.85 against 166.92 ns, tau 31.47 against 32.05 ns
+   (both 1.8 %, about one code step), windows centred -3.68 against -0.46 ns from the free
+   current peak, efficiency 76.10 against 75.97 %; ss_hot T_q 167.27 against 170.46 ns, centre
+   -4.63 against -1.27 ns, efficiency 73.96 against 74.24 %; ss_cold unchanged (T_q 173.46
+   against 173.48 ns, efficiency 75.29 against 75.32 %). Reverse charge within 0.01 points at
+   each. The window bench finds the same code with either ramp at tt and ss_hot; why the
+   receiver differs is not traced (the system deck does not save T_W). Kept: every row met; at
    ff_hot the windows come -19.5 ns (mean) against -16.4 ns in the last sign-off, efficiency
    71.07 against 70.9 %.
 6. **The layout tests skipped without klayout.db** (`pytest.importorskip`): a check that could
