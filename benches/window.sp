@@ -78,7 +78,8 @@ VCH cmph 0 {vdd}
 VN1 n1_in 0 {vdd}
 XN1 n1_in n1 vdrv 0 bc_inv
 
-XW zs run open cut arml_a arml_b arm_a arm_b epg zs0 p8b tmo tend
+* ZA, ZB at VCTL: the current floor always passes here
+XW zs run open cut arml_a arml_b arm_a arm_b epg zs0 p8b tmo tend vctlw vctlw zca zcb
 + clk cal tw4 tw3 tw2 tw1 tw0 tf ib_wx vctlw 0 window
 
 * The logic top, rtl/broadcoil_logic.sv, through one d_cosim instance (Icarus; `make rtl`

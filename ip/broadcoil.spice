@@ -54,12 +54,15 @@ xbias IBIAS EN ib_s ib_a ib_b ib_w VCTL VSS bias
 * ---- comparators ---------------------------------------------------------------------------
 * zcd_s across S_R: high while the current flows LA -> LB; its edges are the vC peaks.
 xzs la_s lb_s zs EN cal TRIM_S4 TRIM_S3 TRIM_S2 TRIM_S1 TRIM_S0 ib_s VCTL VSS zcd
-* zcd_a: high when LB is below VSS (current leaves through the ground nfet of LB): pfet A may conduct.
+* zcd_a: across S_R, high while the current flows LA -> LB; its trip two codes up in service
+* (the logic), so it reads 1 at the end of T_q only above the window's current floor, and
+* pfet A may conduct. Across S_R, not one pin against VSS: a pin alone also carries the pins'
+* common mode (failure log).
 * All three comparators are enabled by EN together, so their trim DACs settle from EN on before
 * the search's first decision (the offset bench enables its comparator the same way).
-xza VSS lb_s za EN cal TRIM_A4 TRIM_A3 TRIM_A2 TRIM_A1 TRIM_A0 ib_a VCTL VSS zcd
+xza la_s lb_s za EN cal TRIM_A4 TRIM_A3 TRIM_A2 TRIM_A1 TRIM_A0 ib_a VCTL VSS zcd
 * zcd_b: the mirror, for pfet B.
-xzb VSS la_s zb EN cal TRIM_B4 TRIM_B3 TRIM_B2 TRIM_B1 TRIM_B0 ib_b VCTL VSS zcd
+xzb lb_s la_s zb EN cal TRIM_B4 TRIM_B3 TRIM_B2 TRIM_B1 TRIM_B0 ib_b VCTL VSS zcd
 
 * ---- window timer -------------------------------------------------------------------------
 * its state logic is in the logic top above (EPG, ZS0, P8B, TMO, TEND in; ARML_A, ARML_B out);
@@ -69,7 +72,7 @@ xzb VSS la_s zb EN cal TRIM_B4 TRIM_B3 TRIM_B2 TRIM_B1 TRIM_B0 ib_b VCTL VSS zcd
 * windows' centre 36 ns after the free current peak at tt with T_q = 200 ns (efficiency 73.8
 * against 76.2 %); 165 ns centred them at tt (-0.1 ns, 76.0 %; failure log). 163 ns: the same
 * opening, after the edge pulse was moved 2 ns later (the window block's own default 198).
-xwin zs CAL_DONE open cut arml_a arml_b arm_a arm_b epg zs0 p8b tmo tend
+xwin zs CAL_DONE open cut arml_a arml_b arm_a arm_b epg zs0 p8b tmo tend za zb zca zcb
 + clk_i cal tw4 tw3 tw2 tw1 tw0 tf ib_w VCTL VSS window tq_ns=163
 
 * ---- S_R: latch, driver, switch ------------------------------------------------------------
@@ -80,8 +83,9 @@ xsw la_p lb_p g m VSS sr_switch
 * ---- bridge ---------------------------------------------------------------------------------
 xgp la_p lb_p VSS ground_pair
 xcl la_p lb_p g VSS cm_clamp
-xda la_p VBAT arm_a za goff cut pga VCTL VSS active_diode
-xdb lb_p VBAT arm_b zb goff cut pgb VCTL VSS active_diode
+* ZC of each diode: its comparator through the window's floor gates
+xda la_p VBAT arm_a zca goff cut pga VCTL VSS active_diode
+xdb lb_p VBAT arm_b zcb goff cut pgb VCTL VSS active_diode
 
 * ---- pads' ESD on the coil pins (ip/esd.spice) -----------------------------------------------
 * In the netlist at the strap's inner end: at the pad the diodes' capacitance and the 20 mohm

@@ -38,8 +38,8 @@
 * Ports: ZS, RUN inputs (0/VCTL); ARML_A, ARML_B from the logic (0/VCTL); OPEN, CUT, ARM_A,
 * ARM_B outputs (0/VCTL); EPG, ZS0, P8B, TMO, TEND to the logic (0/VCTL); CLK (1 MHz), CAL
 * and the trim code TW4..TW0 from the logic (0/VCTL); TF to the logic (0/VCTL: the
-* calibration ramp passed within CLK low); IB bias input (sinks about 1 uA from this block);
-* VCTL supply; VSS ground.
+* calibration ramp passed within CLK low); ZA, ZB the diodes' comparators (0/VCTL); ZCA, ZCB
+* outputs, each side's zero-current sense qualified by its arm, to the diodes; IB bias input (sinks about 1 uA from this block); VCTL supply; VSS ground.
 
 * Timer: while ENB=0 the mirror pfet MS (gate PG) charges C, while ENB=1 C is held at VSS.
 * OUT rises when C crosses the first inverter's threshold. cff is C in fF.
@@ -127,7 +127,7 @@ XMU4 d PG m3 VDD sky130_fd_pr__pfet_01v8 L=4 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=
 XMT d T PG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends window_trim_quarter
 
-.subckt window ZS RUN OPEN CUT ARML_A ARML_B ARM_A ARM_B EPG ZS0 P8B TMO TEND
+.subckt window ZS RUN OPEN CUT ARML_A ARML_B ARM_A ARM_B EPG ZS0 P8B TMO TEND ZA ZB ZCA ZCB
 + CLK CAL TW4 TW3 TW2 TW1 TW0 TF IB VCTL VSS
 + tq_ns=198 tau_ns=31
 
@@ -234,9 +234,29 @@ XTDI td tdb VCTL VSS bc_inv
 * While a side stays armed CUT stays high (td holds the NAND3 below), so the diode stays off.
 XTE tdb blkb TEND VCTL VSS bc_nor2
 
+* ---- current floor: no window unless the armed side's comparator reads the current's ----
+* direction when T_q ends: zcd_a and zcd_b sense across S_R (i R_on, 4.8 mV at 23 mA) with
+* their trip two codes up in service (2.6 mV at tt: 12 mA static, 9 to 16 mA over a residual
+* offset of +-0.7 mV), against the 5.7 mA that a window takes; higher in time, as the
+* comparator is slow near its trip (floor bench, tt: 11.8 mA refused, 21 mA opened).
+* ok = (ARM_A and ZA) or (ARM_B and ZB).
+* Minimum gates: they settle an enable long before tq rises and are off the edge path.
+XFLA ARM_A ZA fa VCTL VSS bc_nand2
+XFLB ARM_B ZB fb VCTL VSS bc_nand2
+XFOK fa fb ok VCTL VSS bc_nand2
+XFOI ok nok VCTL VSS bc_inv
+* ZCA, ZCB: the diodes take their zero-current sense through the floor's own gates, one
+* diode's enable NAND and its wire each (as ARM_A, ARM_B)
+XFZA fa ZCA VCTL VSS bc_inv wn=0.84 wp=1.68
+XFZB fb ZCB VCTL VSS bc_inv wn=0.84 wp=1.68
+* en_w = RUN and ok. No memory: a window refused at tq may still open while tau runs if ok
+* rises, and it then ends with tau, shorter, at a current above the floor. A NOR latch that
+* held the refusal took its other state in a cut time step before tq rose (floor bench, tt).
+XFEN runb nok en_w VCTL VSS bc_nor2
+
 * ---- outputs: CUT straight from the NAND3, so CUT rises before OPEN falls ----
 * NAND3 at 2x: drives CUT (latch SET, two diode drivers) and the OPEN inverter
-XCUT tq tdb runi CUT VCTL VSS bc_nand3 wn=2.52 wp=1.68
+XCUT tq tdb en_w CUT VCTL VSS bc_nand3 wn=2.52 wp=1.68
 XOPN CUT OPEN VCTL VSS bc_inv wn=0.84 wp=1.68
 XOPI CUT openi VCTL VSS bc_inv
 

@@ -5,7 +5,8 @@
 // - cal_sar: the start-up search of the three comparators' trim codes and of the window's
 //   timer-current trim, clocked by CLK;
 // - window_ctl: the window block's state logic (hold-off, divide by N, side select, period
-//   check), clocked by the edge pulse EPG of zcd_s; RUN is cal_sar's DONE.
+//   check), clocked by the edge pulse EPG of zcd_s; RUN is cal_sar's DONE;
+// - the window's current floor: zcd_a's and zcd_b's codes raised in service.
 //
 // Ports are listed in the order the d_cosim instance's vectors follow (MSB first).
 `timescale 1ns / 1ps
@@ -31,8 +32,26 @@ module broadcoil_logic (
     output logic       ARM_B,
     output logic       HD
 );
-    cal_sar u_cal (.CLK(CLK), .EN(EN), .CMP(CMP), .TF(TF), .T_S(T_S), .T_A(T_A), .T_B(T_B),
-                   .T_W(T_W), .CAL(CAL), .DONE(DONE));
+    logic [4:0] t_a_cal, t_b_cal;
+
+    cal_sar u_cal (.CLK(CLK), .EN(EN), .CMP(CMP), .TF(TF), .T_S(T_S), .T_A(t_a_cal),
+                   .T_B(t_b_cal), .T_W(T_W), .CAL(CAL), .DONE(DONE));
+
+    // Current floor of the window: in service zcd_a and zcd_b (across S_R) trip FLOOR codes
+    // above their calibrated point, 2.6 mV at tt, so that the armed side's comparator reads
+    // the current's direction at the end of T_q only above about 12 mA (9 to 16 mA over a
+    // residual offset of +-0.7 mV; a window takes 5.7 mA); the window block refuses the window
+    // otherwise. A code of 31 stays at 31.
+    localparam logic [4:0] FLOOR = 5'd2;
+
+    function automatic logic [4:0] raise(input logic [4:0] code);
+        logic [5:0] sum;
+        sum = {1'b0, code} + {1'b0, FLOOR};
+        return sum[5] ? 5'd31 : sum[4:0];
+    endfunction
+
+    assign T_A = DONE ? raise(t_a_cal) : t_a_cal;
+    assign T_B = DONE ? raise(t_b_cal) : t_b_cal;
 
     window_ctl u_win (.EPG(EPG), .ZS0(ZS0), .P8B(P8B), .TMO(TMO), .TEND(TEND), .RUN(DONE),
                       .N1(N1), .ARM_A(ARM_A), .ARM_B(ARM_B), .HD(HD));
