@@ -33,6 +33,9 @@ Broadcoil system bench: the whole receiver from a dead tank, 50 us
 .param clk_duty=0.5
 .param t_emf_off=1
 .param t_emf_on=1
+* Run length: 50 us for the rows; longer for a carrier gap
+.param t_stop=50u
+.csparam t_stop={t_stop}
 
 * ---- tank: a floating loop LA - L_R - R_SER - EMF - C_R - LB ----
 Lr la n0 10u
@@ -111,7 +114,7 @@ xdut la lb vbat_chip vctl_chip vss_chip ibias clk en n1s cal_done
 .options method=gear reltol=1e-3 bypass=1
 .control
 set num_threads=1
-tran 1n 50u 0 5n
+tran 1n $&t_stop 0 5n
 write system.raw
 .endc
 .end

@@ -349,11 +349,115 @@ def numerics(run):
             ("step_swing_v_max", step_swing(t, run.v(*SWING_NODES), run.t_en))]
 
 
+def window_charges(t, i_in, i_ctl, i_tank, opens, closes, cycle=CYCLE, span=(20e-9, 100e-9)):
+    """Charge account of each window whose switching cycle lies whole in the record.
+
+    i_in: current from the chip into VBAT (positive: delivered); i_ctl: current drawn from
+    VCTL; i_tank: tank current. Each window's cycle is [t_open - cycle/2, t_open + cycle/2).
+    q_in and q_out: charge delivered into VBAT and taken out of it over the cycle; rev_pct:
+    q_out over q_in (infinite with nothing delivered); q_ctl: the VCTL charge from span[0]
+    before the opening to span[1] after the closing, above the median VCTL current of the
+    whole record (the drive that the window adds); q_gain = q_in - q_out - q_ctl, what the
+    window leaves in the battery; i_open: |i_tank| at the opening. Returns a list of dicts.
+    """
+    t, i_in = m._check(t, i_in)
+    _, i_ctl = m._check(t, i_ctl)
+    _, i_tank = m._check(t, i_tank)
+    opens = np.asarray(opens, dtype=float)
+    closes = np.asarray(closes, dtype=float)
+    if opens.size == 0:
+        raise m.MeasureError("no window to account")
+    idle = float(np.median(i_ctl))
+    fwd = np.clip(i_in, 0.0, None)
+    rev = np.clip(-i_in, 0.0, None)
+    out = []
+    for tw in opens:
+        t0, t1 = tw - cycle / 2, tw + cycle / 2
+        if t0 < t[0] or t1 > t[-1]:
+            continue
+        later = closes[closes > tw]
+        if later.size == 0 or later[0] > t1:
+            raise m.MeasureError(f"the window opened at {tw:.4g} s does not close in its cycle")
+        a, b = tw - span[0], later[0] + span[1]
+        q_in = m.integral(t, fwd, t0, t1)
+        q_out = m.integral(t, rev, t0, t1)
+        q_ctl = m.integral(t, i_ctl, a, b) - idle * (b - a)
+        out.append({"t_open": float(tw), "i_open": float(abs(np.interp(tw, t, i_tank))),
+                    "q_in": q_in, "q_out": q_out,
+                    "rev_pct": 100.0 * q_out / q_in if q_in > 0 else float("inf"),
+                    "q_ctl": q_ctl, "q_gain": q_in - q_out - q_ctl})
+    if not out:
+        raise m.MeasureError("no window with its whole cycle in the record")
+    return out
+
+
+def gap_windows(opens, t_off, t_on):
+    """Windows before a carrier gap [t_off, t_on), inside it and after it, and the delay from
+    the carrier's return to the first window after it (None if none came)."""
+    opens = np.asarray(opens, dtype=float)
+    if not t_on > t_off:
+        raise m.MeasureError("the carrier gap must end after it starts")
+    after = opens[opens >= t_on]
+    return (int(np.count_nonzero(opens < t_off)),
+            int(np.count_nonzero((opens >= t_off) & (opens < t_on))), int(after.size),
+            float(after[0] - t_on) if after.size else None)
+
+
+def env_param(name, default):
+    """A bench parameter that signoff passes in the environment, as a number."""
+    text = os.environ.get(name)
+    if text is None:
+        return float(default)
+    try:
+        value = float(text)
+    except ValueError:
+        raise m.MeasureError(f"{name} is not a number: {text!r}") from None
+    if not np.isfinite(value):
+        raise m.MeasureError(f"{name} is not finite")
+    return value
+
+
+def low_current(run):
+    """Windows at small tank current (design review of the closed corners, G3): each window's
+    charge account (a table in the log), the worst, windows that left less in the battery than
+    they took, windows around a carrier gap (bench parameters t_emf_off and t_emf_on), net
+    battery power from the first window on, and the power against P_O' at the run's own EMF
+    (bench parameter emf)."""
+    t, vdd = run.t, run.vdd
+    opens, closes = run.windows()
+    i_pin, i_ctl, i_tank, i_bat = run.v("i(vibat)", "i(victl)", "i(vil)", "i(vbat)")
+    rows = window_charges(t, -i_pin, i_ctl, i_tank, opens, closes)
+    for k, w in enumerate(rows):
+        print(f"window {k:2d} at {1e6 * w['t_open']:8.3f} us: i_open {1e3 * w['i_open']:6.2f} mA"
+              f"  in {1e12 * w['q_in']:7.1f} pC  out {1e12 * w['q_out']:6.2f} pC"
+              f"  reverse {w['rev_pct']:6.2f} %  drive {1e12 * w['q_ctl']:5.1f} pC"
+              f"  gain {1e12 * w['q_gain']:7.1f} pC")
+    emf = env_param("SIGNOFF_EMF", V_EMF)
+    t_off = env_param("SIGNOFF_T_EMF_OFF", 1.0)
+    t_on = env_param("SIGNOFF_T_EMF_ON", 1.0)
+    p_all = vdd * m.mean(t, i_bat, opens[0], t[-1])
+    out = [("lc_windows", float(len(rows))),
+           ("lc_i_open_min_ma", 1e3 * min(w["i_open"] for w in rows)),
+           ("lc_rev_pct_max", max(w["rev_pct"] for w in rows)),
+           ("lc_q_gain_min_pc", 1e12 * min(w["q_gain"] for w in rows)),
+           ("lc_windows_losing", float(sum(w["q_gain"] <= 0 for w in rows))),
+           ("lc_p_bat_from_first_window_uw", 1e6 * p_all)]
+    if emf > 0:
+        p_set = vdd * m.mean(t, i_bat, t[-1] - 4 * PATTERN, t[-1])
+        out.append(("lc_eff_own_emf_pct", m.efficiency_pct(p_set, m.p_o_prime(emf, R_SER))))
+    if t_on > t_off and t_off < t[-1]:
+        before, during, after, resume = gap_windows(opens, t_off, t_on)
+        out += [("lc_windows_before_gap", float(before)), ("lc_windows_in_gap", float(during)),
+                ("lc_windows_after_gap", float(after)),
+                ("lc_resume_us", 1e6 * resume if resume is not None else -1.0)]
+    return out
+
+
 # Groups whose figures are rows of the specification: one that cannot be measured makes the
 # run fail. The others are review figures: their errors are printed, and the rows stand.
 ROW_GROUPS = [calibration, power, control_current, reverse]
 GROUPS = ROW_GROUPS + [pacing, review, ratings, common_mode, junction, enable, supply, idle,
-                       numerics]
+                       numerics, low_current]
 
 
 def main(argv):

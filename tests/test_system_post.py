@@ -74,3 +74,94 @@ def test_numerics_needs_its_vectors():
     run = post.Run(vec, 1.8)
     with pytest.raises(post.m.MeasureError):
         post.numerics(run)
+
+
+# ---- windows at small tank current -----------------------------------------------------------
+
+def _window_record(q_in_pc, q_out_pc, q_ctl_pc, i_open_ma, t_first=1e-6, cycle=1.5e-6):
+    """Windows every `cycle` from t_first: a 30 ns delivery pulse carrying q_in, then a 10 ns
+    reverse pulse carrying q_out; VCTL draws 10 uA idle plus a 20 ns pulse of q_ctl; the tank
+    current at each opening is i_open. OPEN is high for the 30 ns."""
+    n = len(q_in_pc)
+    t = np.linspace(0.0, t_first + n * cycle, int((t_first + n * cycle) / 0.1e-9) + 1)
+    i_in = np.zeros_like(t)
+    i_ctl = np.full_like(t, 10e-6)
+    i_tank = np.zeros_like(t)
+    opn = np.zeros_like(t)
+    for k in range(n):
+        tw = t_first + k * cycle
+        on = (t >= tw) & (t < tw + 30e-9)
+        back = (t >= tw + 30e-9) & (t < tw + 40e-9)
+        drive = (t >= tw + 40e-9) & (t < tw + 60e-9)
+        i_in[on] = q_in_pc[k] * 1e-12 / 30e-9
+        i_in[back] = -q_out_pc[k] * 1e-12 / 10e-9
+        i_ctl[drive] += q_ctl_pc[k] * 1e-12 / 20e-9
+        i_tank[(t >= tw - 100e-9) & (t < tw + 100e-9)] = -i_open_ma[k] * 1e-3
+        opn[on] = 1.8
+    opens = post.m.crossings(t, opn, 0.9, "rise")
+    closes = post.m.crossings(t, opn, 0.9, "fall")
+    return t, i_in, i_ctl, i_tank, opens, closes
+
+
+def test_window_charges_known_account():
+    t, i_in, i_ctl, i_tank, opens, closes = _window_record(
+        [600.0, 100.0], [6.0, 30.0], [35.0, 35.0], [23.0, 8.0])
+    rows = post.window_charges(t, i_in, i_ctl, i_tank, opens, closes)
+    assert len(rows) == 2
+    assert 1e12 * rows[0]["q_in"] == pytest.approx(600.0, rel=1e-2)
+    assert 1e12 * rows[0]["q_out"] == pytest.approx(6.0, rel=2e-2)
+    assert rows[0]["rev_pct"] == pytest.approx(1.0, rel=3e-2)
+    assert rows[1]["rev_pct"] == pytest.approx(30.0, rel=3e-2)
+    assert 1e12 * rows[0]["q_ctl"] == pytest.approx(35.0, rel=2e-2)
+    assert 1e12 * rows[1]["q_gain"] == pytest.approx(100.0 - 30.0 - 35.0, abs=1.5)
+    assert 1e3 * rows[0]["i_open"] == pytest.approx(23.0)
+    assert 1e3 * rows[1]["i_open"] == pytest.approx(8.0)
+
+
+def test_window_charges_worst_in_both_orders():
+    for order in ([0, 1], [1, 0]):
+        q_in = np.array([600.0, 40.0])[order]
+        q_out = np.array([6.0, 30.0])[order]
+        i_open = np.array([23.0, 3.0])[order]
+        rows = post.window_charges(*_window_record(q_in, q_out, [35.0, 35.0], i_open))
+        assert max(r["rev_pct"] for r in rows) == pytest.approx(75.0, rel=3e-2)
+        assert 1e12 * min(r["q_gain"] for r in rows) == pytest.approx(40.0 - 30.0 - 35.0, abs=1.5)
+        assert 1e3 * min(r["i_open"] for r in rows) == pytest.approx(3.0)
+
+
+def test_window_charges_refuses_bad_input():
+    t, i_in, i_ctl, i_tank, opens, closes = _window_record([600.0], [6.0], [35.0], [23.0])
+    with pytest.raises(post.m.MeasureError):           # no window
+        post.window_charges(t, i_in, i_ctl, i_tank, [], closes)
+    with pytest.raises(post.m.MeasureError):           # a window that never closes
+        post.window_charges(t, i_in, i_ctl, i_tank, opens, [])
+    with pytest.raises(post.m.MeasureError):           # records of unequal length
+        post.window_charges(t, i_in[:-5], i_ctl, i_tank, opens, closes)
+    bad = i_in.copy()
+    bad[100] = np.nan
+    with pytest.raises(post.m.MeasureError):           # garbled values
+        post.window_charges(t, bad, i_ctl, i_tank, opens, closes)
+    with pytest.raises(post.m.MeasureError):           # no whole cycle in the record
+        post.window_charges(t, i_in, i_ctl, i_tank, opens + 1.0e-6, closes + 1.0e-6)
+
+
+def test_gap_windows_counts_and_resume():
+    opens = np.array([20e-6, 23e-6, 26e-6, 41.5e-6, 43e-6])
+    assert post.gap_windows(opens, 25e-6, 35e-6) == (2, 1, 2, pytest.approx(6.5e-6))
+    assert post.gap_windows(opens[:3], 25e-6, 35e-6) == (2, 1, 0, None)
+    with pytest.raises(post.m.MeasureError):
+        post.gap_windows(opens, 35e-6, 25e-6)
+
+
+def test_low_current_needs_its_vectors(monkeypatch):
+    t = np.linspace(0.0, 5e-6, 5001)
+    opn = np.where((t > 3e-6) & (t < 3.03e-6), 1.8, 0.0)
+    vec = {"time": t, "v(en)": np.where(t > 1e-6, 1.8, 0.0), "v(xdut.open)": opn}
+    run = post.Run(vec, 1.8)
+    with pytest.raises(post.m.MeasureError):
+        post.low_current(run)
+    monkeypatch.setenv("SIGNOFF_EMF", "eighty")
+    with pytest.raises(post.m.MeasureError):
+        post.env_param("SIGNOFF_EMF", 0.15)
+    monkeypatch.setenv("SIGNOFF_EMF", "0.08")
+    assert post.env_param("SIGNOFF_EMF", 0.15) == pytest.approx(0.08)
