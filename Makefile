@@ -105,3 +105,22 @@ include benches/zcd.mk
 include layout/layout.mk
 
 .PHONY: review-n1 review-en-vcpeak review-en-ipeak review-glitch review-no-emf review-zcd-s-offset review-package
+
+# ---- the window's current floor (design review of the closed corners, G3) ------------------
+# The floor bench (row floor_reverse_charge) at CORNER: a decaying tank with no carrier.
+floor: rtl layout
+	$(SIGNOFF) sim $(CONFIG) floor --corner $(CORNER) --out build/floor/$(CORNER)
+
+# The system bench at tt with the carrier removed from 25 to 45 us (run to 80 us), and at EMF
+# 50, 80 and 100 mV; the post-processor prints each window's charge account and the lc_* figures.
+review-carrier-gap: rtl layout
+	$(REVIEW_SIM) --at t_emf_off=25e-6 --at t_emf_on=45e-6 --at t_stop=80e-6 --out build/review/carrier_gap
+review-emf50: rtl layout
+	$(REVIEW_SIM) --at emf=0.05 --out build/review/emf50
+review-emf80: rtl layout
+	$(REVIEW_SIM) --at emf=0.08 --out build/review/emf80
+review-emf100: rtl layout
+	$(REVIEW_SIM) --at emf=0.1 --out build/review/emf100
+review-low-current: review-carrier-gap review-emf50 review-emf80 review-emf100
+
+.PHONY: floor review-carrier-gap review-emf50 review-emf80 review-emf100 review-low-current
