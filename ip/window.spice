@@ -39,7 +39,8 @@
 * ARM_B outputs (0/VCTL); EPG, ZS0, P8B, TMO, TEND to the logic (0/VCTL); CLK (1 MHz), CAL
 * and the trim code TW4..TW0 from the logic (0/VCTL); TF to the logic (0/VCTL: the
 * calibration ramp passed within CLK low); ZA, ZB the diodes' comparators (0/VCTL); ZCA, ZCB
-* outputs, each side's zero-current sense qualified by its arm, to the diodes; IB bias input (sinks about 1 uA from this block); VCTL supply; VSS ground.
+* to the diodes (0/VCTL: each side's comparator and arm); IB bias input (sinks about 1 uA
+* from this block); VCTL supply; VSS ground.
 
 * Timer: while ENB=0 the mirror pfet MS (gate PG) charges C, while ENB=1 C is held at VSS.
 * OUT rises when C crosses the first inverter's threshold. cff is C in fF.
@@ -249,9 +250,9 @@ XFOI ok nok VCTL VSS bc_inv
 * diode's enable NAND and its wire each (as ARM_A, ARM_B)
 XFZA fa ZCA VCTL VSS bc_inv wn=0.84 wp=1.68
 XFZB fb ZCB VCTL VSS bc_inv wn=0.84 wp=1.68
-* en_w = RUN and ok. No memory: a window refused at tq may still open while tau runs if ok
-* rises, and it then ends with tau, shorter, at a current above the floor. A NOR latch that
-* held the refusal took its other state in a cut time step before tq rose (floor bench, tt).
+* en_w = RUN and ok, with no memory (a latch here took its other state: failure log): a window
+* refused at tq may still open while tau runs if ok rises; it then ends with tau, shorter, at a
+* current above the floor.
 XFEN runb nok en_w VCTL VSS bc_nor2
 
 * ---- outputs: CUT straight from the NAND3, so CUT rises before OPEN falls ----
