@@ -424,17 +424,22 @@ def low_current(run):
     battery power from the first window on, and the power against P_O' at the run's own EMF
     (bench parameter emf)."""
     t, vdd = run.t, run.vdd
-    opens, closes = run.windows()
     i_pin, i_ctl, i_tank, i_bat = run.v("i(vibat)", "i(victl)", "i(vil)", "i(vbat)")
+    emf = env_param("SIGNOFF_EMF", V_EMF)
+    t_off = env_param("SIGNOFF_T_EMF_OFF", 1.0)
+    t_on = env_param("SIGNOFF_T_EMF_ON", 1.0)
+    opn, = run.v("v(xdut.open)")
+    if m.crossings(t, opn, vdd / 2, "rise").size == 0:
+        # no window in the whole run: the battery only feeds the receiver's own current
+        return [("lc_windows", 0.0),
+                ("lc_p_bat_after_enable_uw", 1e6 * vdd * m.mean(t, i_bat, run.t_en, t[-1]))]
+    opens, closes = run.windows()
     rows = window_charges(t, -i_pin, i_ctl, i_tank, opens, closes)
     for k, w in enumerate(rows):
         print(f"window {k:2d} at {1e6 * w['t_open']:8.3f} us: i_open {1e3 * w['i_open']:6.2f} mA"
               f"  in {1e12 * w['q_in']:7.1f} pC  out {1e12 * w['q_out']:6.2f} pC"
               f"  reverse {w['rev_pct']:6.2f} %  drive {1e12 * w['q_ctl']:5.1f} pC"
               f"  gain {1e12 * w['q_gain']:7.1f} pC")
-    emf = env_param("SIGNOFF_EMF", V_EMF)
-    t_off = env_param("SIGNOFF_T_EMF_OFF", 1.0)
-    t_on = env_param("SIGNOFF_T_EMF_ON", 1.0)
     p_all = vdd * m.mean(t, i_bat, opens[0], t[-1])
     out = [("lc_windows", float(len(rows))),
            ("lc_i_open_min_ma", 1e3 * min(w["i_open"] for w in rows)),

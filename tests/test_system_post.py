@@ -165,3 +165,13 @@ def test_low_current_needs_its_vectors(monkeypatch):
         post.env_param("SIGNOFF_EMF", 0.15)
     monkeypatch.setenv("SIGNOFF_EMF", "0.08")
     assert post.env_param("SIGNOFF_EMF", 0.15) == pytest.approx(0.08)
+
+
+def test_low_current_with_no_window():
+    t = np.linspace(0.0, 5e-6, 5001)
+    vec = {"time": t, "v(en)": np.where(t > 1e-6, 1.8, 0.0), "v(xdut.open)": np.zeros_like(t),
+           "i(vibat)": np.zeros_like(t), "i(victl)": np.full_like(t, 40e-6),
+           "i(vil)": np.zeros_like(t), "i(vbat)": np.full_like(t, -40e-6)}
+    out = dict(post.low_current(post.Run(vec, 1.8)))
+    assert out["lc_windows"] == 0.0
+    assert out["lc_p_bat_after_enable_uw"] == pytest.approx(-72.0)
