@@ -250,10 +250,21 @@ XFOI ok nok VCTL VSS bc_inv
 * diode's enable NAND and its wire each (as ARM_A, ARM_B)
 XFZA fa ZCA VCTL VSS bc_inv wn=0.84 wp=1.68
 XFZB fb ZCB VCTL VSS bc_inv wn=0.84 wp=1.68
-* en_w = RUN and ok, with no memory (a latch here took its other state: failure log): a window
-* refused at tq may still open while tau runs if ok rises; it then ends with tau, shorter, at a
-* current above the floor.
-XFEN runb nok en_w VCTL VSS bc_nor2
+* held: high from the arm until tq is high with ok low; then low until the arm clears, so a
+* window refused when T_q ends stays refused. A dynamic node that is only ever pulled down
+* while armed: no feedback, so no other state to fall into (a latch here took its other state
+* in one time step with its inputs steady, and an enable with no memory let a refused window
+* open late and short: failure log).
+* precharge pfet 0.42 um: about 15 fF back to VCTL within the idle time between arms
+XFHP held go VCTL VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pull-down nok over tq, 0.42 um each: empties held in about 0.3 ns
+XFHN1 held nok fh1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFHN2 fh1 tq VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* gate capacitor about 10 fF: holds held within 0.2 V against charge sharing and leakage
+XFHC VSS held VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFHI held heldb VCTL VSS bc_inv
+* en_w = RUN and ok and held
+XFEN runb nok heldb en_w VCTL VSS bc_nor3
 
 * ---- outputs: CUT straight from the NAND3, so CUT rises before OPEN falls ----
 * NAND3 at 2x: drives CUT (latch SET, two diode drivers) and the OPEN inverter
