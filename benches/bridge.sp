@@ -13,6 +13,7 @@ Bridge power path with a real coil: S_R, its driver, ground pair, clamp, two act
 .include ../ip/cm_clamp.spice
 .include ../ip/active_diode.spice
 .include ../ip/esd.spice
+.include ../ip/supply_decap.spice
 
 * Window timing (the window block's role): every third half cycle (1.5 us) a window of
 * tau = N vEMF / (8 vBAT f) with N = 3 (31 ns at 1.8 V, 35 ns at 1.62 V, 28 ns at 1.98 V)
@@ -39,7 +40,7 @@ Cr lb n2 2.53n
 * VSS inductance rings at the time step), and 10 ohm across each inductor for the package's
 * loss at GHz (skin effect): without it the 1 nH rang with the pins' pF at 2 to 5 GHz with a
 * Q near 150, and the run stopped at a window edge (time step too small). Below about
-* 1.6 GHz the inductance acts in full. On chip: the top's VCTL decap (60 MIM units, 108 pF).
+* 1.6 GHz the inductance acts in full. On chip: the top's decoupling of VBAT and VCTL (supply_decap).
 * VSS is the chip's ground pin, vss; node 0 is the board's. For a run without the package,
 * replace each inductor with a 0 V source between its outer node and the chip's pin, and
 * remove the 0.1 ohm, 10 ohm and 1 pF elements (not a parameter: 1 fH and 1 uohm in their place
@@ -60,7 +61,7 @@ Lps 0 vs2 1n
 Rds 0 vs2 10
 Rps vs2 vss 0.1
 Cps vss 0 1p
-XCdec vctl vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=60
+XDEC vbat vctl vss supply_decap
 * The coil's stray capacitance to the board, 1 pF at its EMF end.
 Cst n3 0 1p
 
@@ -96,11 +97,11 @@ Xzcb sarmb_r zc_b vctl vss bc_inv
 * Junction current of each main pfet's drain into its nwell (R6: in silicon, a forward
 * drain junction injects into the substrate), as the device model reports it; the ESD diodes'
 * currents.
-.save v(vb0) v(la) v(lb) v(g) v(m) v(vbat) v(vctl) v(vss) v(xda.pg) v(xdb.pg) v(goff) v(pga) v(pgb)
+.save v(vb1) v(vc1) v(vb0) v(la) v(lb) v(g) v(m) v(vbat) v(vctl) v(vss) v(xda.pg) v(xdb.pg) v(goff) v(pga) v(pgb)
 .save i(vbat) i(vctl) i(vil) i(vsr)
 .save @m.xda.xmp.msky130_fd_pr__pfet_01v8[ibd] @m.xdb.xmp.msky130_fd_pr__pfet_01v8[ibd]
-* The channel current of each diode's last gate-drive pfet, whose source is VBAT (design review
-* of the first cut, L4: the control current leaves out the gate drive that VBAT supplies).
+.save v(xda.sd) v(xda.sn) v(xda.nw) v(xda.g0) v(xda.a1) v(xdb.sd) v(xdb.sn) v(xdb.nw) v(xdb.g0) v(xdb.a1)
+* The channel current of each diode's last gate-drive pfet (its source is VCTL).
 .save @m.xda.xg2p.msky130_fd_pr__pfet_01v8[id] @m.xdb.xg2p.msky130_fd_pr__pfet_01v8[id]
 .save @d.xea.xdn.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xea.xdp.xd1.dsky130_fd_pr__diode_pd2nw_05v5[id]
 .save @d.xeb.xdn.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xeb.xdp.xd1.dsky130_fd_pr__diode_pd2nw_05v5[id]
@@ -133,14 +134,14 @@ let pbat_uw = vdd*ibat*1e6
 echo eff_pct = $&eff
 echo pbat_uw = $&pbat_uw
 echo i_vctl_ua = $&ictl_ua
-* The diodes' gate drive from VBAT (L4): the mean channel current of both last-stage pull-ups,
-* as a current and as a share of the current delivered into vBAT (already net in eff_pct).
+* The diodes' gate drive: the mean channel current of both last-stage pull-ups, from VCTL (a
+* part of i_vctl_ua), and as a share of the current delivered into vBAT.
 let igp = abs(@m.xda.xg2p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdb.xg2p.msky130_fd_pr__pfet_01v8[id])
 meas tran igate avg igp from=$&t1 to=$&t2
 let igate_ua = igate*1e6
 let igate_pct = igate/ibat*100
-echo i_gate_vbat_ua = $&igate_ua
-echo i_gate_vbat_share_pct = $&igate_pct
+echo i_gate_drive_ua = $&igate_ua
+echo i_gate_drive_share_pct = $&igate_pct
 * Tank current peak and pin extremes over the same patterns.
 meas tran ilmax max i(vil) from=$&t1 to=$&t2
 meas tran ilmin min i(vil) from=$&t1 to=$&t2
@@ -350,6 +351,256 @@ echo stress_cl_b_vgs_max_v = $&cl_b_vgs
 echo stress_cl_b_vgd_max_v = $&cl_b_vgd
 echo stress_cl_b_ns_above_1v95_per_window = $&cl_b_n1
 echo stress_cl_b_ns_above_2v2_per_window = $&cl_b_n2
+let sd_a_c = v(xda.sd) - vsc
+let sn_a_c = v(xda.sn) - vsc
+let nw_a_c = v(xda.nw) - vsc
+let g0_a_c = v(xda.g0) - vsc
+let a1_a_c = v(xda.a1) - vsc
+* pin-high sense pfet XS, side A (D SD, G VBAT, S pin)
+let xs_a_ds = abs(sd_a_c - la_c)
+let xs_a_gs = abs(vb_c - la_c)
+let xs_a_gd = abs(vb_c - sd_a_c)
+let xs_a_mx = xs_a_ds*(xs_a_ds ge xs_a_gs) + xs_a_gs*(xs_a_ds lt xs_a_gs)
+let xs_a_mx = xs_a_mx*(xs_a_mx ge xs_a_gd) + xs_a_gd*(xs_a_mx lt xs_a_gd)
+let xs_a_o1 = xs_a_mx gt 1.95
+let xs_a_o2 = xs_a_mx gt 2.2
+meas tran xs_a_vds max xs_a_ds from=$&t1 to=$&t2
+meas tran xs_a_vgs max xs_a_gs from=$&t1 to=$&t2
+meas tran xs_a_vgd max xs_a_gd from=$&t1 to=$&t2
+meas tran xs_a_t1 integ xs_a_o1 from=$&t1 to=$&t2
+meas tran xs_a_t2 integ xs_a_o2 from=$&t1 to=$&t2
+let xs_a_n1 = xs_a_t1/nwin*1e9
+let xs_a_n2 = xs_a_t2/nwin*1e9
+echo stress_xs_a_vds_max_v = $&xs_a_vds
+echo stress_xs_a_vgs_max_v = $&xs_a_vgs
+echo stress_xs_a_vgd_max_v = $&xs_a_vgd
+echo stress_xs_a_ns_above_1v95_per_window = $&xs_a_n1
+echo stress_xs_a_ns_above_2v2_per_window = $&xs_a_n2
+* SN limit XSN (D SD, G VCTL, S SN)
+let xsn_a_ds = abs(sd_a_c - sn_a_c)
+let xsn_a_gs = abs(vc_c - sn_a_c)
+let xsn_a_gd = abs(vc_c - sd_a_c)
+let xsn_a_mx = xsn_a_ds*(xsn_a_ds ge xsn_a_gs) + xsn_a_gs*(xsn_a_ds lt xsn_a_gs)
+let xsn_a_mx = xsn_a_mx*(xsn_a_mx ge xsn_a_gd) + xsn_a_gd*(xsn_a_mx lt xsn_a_gd)
+let xsn_a_o1 = xsn_a_mx gt 1.95
+let xsn_a_o2 = xsn_a_mx gt 2.2
+meas tran xsn_a_vds max xsn_a_ds from=$&t1 to=$&t2
+meas tran xsn_a_vgs max xsn_a_gs from=$&t1 to=$&t2
+meas tran xsn_a_vgd max xsn_a_gd from=$&t1 to=$&t2
+meas tran xsn_a_t1 integ xsn_a_o1 from=$&t1 to=$&t2
+meas tran xsn_a_t2 integ xsn_a_o2 from=$&t1 to=$&t2
+let xsn_a_n1 = xsn_a_t1/nwin*1e9
+let xsn_a_n2 = xsn_a_t2/nwin*1e9
+echo stress_xsn_a_vds_max_v = $&xsn_a_vds
+echo stress_xsn_a_vgs_max_v = $&xsn_a_vgs
+echo stress_xsn_a_vgd_max_v = $&xsn_a_vgd
+echo stress_xsn_a_ns_above_1v95_per_window = $&xsn_a_n1
+echo stress_xsn_a_ns_above_2v2_per_window = $&xsn_a_n2
+* SN load XSL (D SN, G VCTL, S VSS)
+let xsl_a_ds = abs(sn_a_c)
+let xsl_a_gs = abs(vc_c)
+let xsl_a_gd = abs(vc_c - sn_a_c)
+let xsl_a_mx = xsl_a_ds*(xsl_a_ds ge xsl_a_gs) + xsl_a_gs*(xsl_a_ds lt xsl_a_gs)
+let xsl_a_mx = xsl_a_mx*(xsl_a_mx ge xsl_a_gd) + xsl_a_gd*(xsl_a_mx lt xsl_a_gd)
+let xsl_a_o1 = xsl_a_mx gt 1.95
+let xsl_a_o2 = xsl_a_mx gt 2.2
+meas tran xsl_a_vds max xsl_a_ds from=$&t1 to=$&t2
+meas tran xsl_a_vgs max xsl_a_gs from=$&t1 to=$&t2
+meas tran xsl_a_vgd max xsl_a_gd from=$&t1 to=$&t2
+meas tran xsl_a_t1 integ xsl_a_o1 from=$&t1 to=$&t2
+meas tran xsl_a_t2 integ xsl_a_o2 from=$&t1 to=$&t2
+let xsl_a_n1 = xsl_a_t1/nwin*1e9
+let xsl_a_n2 = xsl_a_t2/nwin*1e9
+echo stress_xsl_a_vds_max_v = $&xsl_a_vds
+echo stress_xsl_a_vgs_max_v = $&xsl_a_vgs
+echo stress_xsl_a_vgd_max_v = $&xsl_a_vgd
+echo stress_xsl_a_ns_above_1v95_per_window = $&xsl_a_n1
+echo stress_xsl_a_ns_above_2v2_per_window = $&xsl_a_n2
+* pre-driver sense nfet XA1 (D G0, G SN, S A1)
+let xa1_a_ds = abs(g0_a_c - a1_a_c)
+let xa1_a_gs = abs(sn_a_c - a1_a_c)
+let xa1_a_gd = abs(sn_a_c - g0_a_c)
+let xa1_a_mx = xa1_a_ds*(xa1_a_ds ge xa1_a_gs) + xa1_a_gs*(xa1_a_ds lt xa1_a_gs)
+let xa1_a_mx = xa1_a_mx*(xa1_a_mx ge xa1_a_gd) + xa1_a_gd*(xa1_a_mx lt xa1_a_gd)
+let xa1_a_o1 = xa1_a_mx gt 1.95
+let xa1_a_o2 = xa1_a_mx gt 2.2
+meas tran xa1_a_vds max xa1_a_ds from=$&t1 to=$&t2
+meas tran xa1_a_vgs max xa1_a_gs from=$&t1 to=$&t2
+meas tran xa1_a_vgd max xa1_a_gd from=$&t1 to=$&t2
+meas tran xa1_a_t1 integ xa1_a_o1 from=$&t1 to=$&t2
+meas tran xa1_a_t2 integ xa1_a_o2 from=$&t1 to=$&t2
+let xa1_a_n1 = xa1_a_t1/nwin*1e9
+let xa1_a_n2 = xa1_a_t2/nwin*1e9
+echo stress_xa1_a_vds_max_v = $&xa1_a_vds
+echo stress_xa1_a_vgs_max_v = $&xa1_a_vgs
+echo stress_xa1_a_vgd_max_v = $&xa1_a_vgd
+echo stress_xa1_a_ns_above_1v95_per_window = $&xa1_a_n1
+echo stress_xa1_a_ns_above_2v2_per_window = $&xa1_a_n2
+* nwell selector XW1 (D NW, G VBAT, S pin)
+let xw1_a_ds = abs(nw_a_c - la_c)
+let xw1_a_gs = abs(vb_c - la_c)
+let xw1_a_gd = abs(vb_c - nw_a_c)
+let xw1_a_mx = xw1_a_ds*(xw1_a_ds ge xw1_a_gs) + xw1_a_gs*(xw1_a_ds lt xw1_a_gs)
+let xw1_a_mx = xw1_a_mx*(xw1_a_mx ge xw1_a_gd) + xw1_a_gd*(xw1_a_mx lt xw1_a_gd)
+let xw1_a_o1 = xw1_a_mx gt 1.95
+let xw1_a_o2 = xw1_a_mx gt 2.2
+meas tran xw1_a_vds max xw1_a_ds from=$&t1 to=$&t2
+meas tran xw1_a_vgs max xw1_a_gs from=$&t1 to=$&t2
+meas tran xw1_a_vgd max xw1_a_gd from=$&t1 to=$&t2
+meas tran xw1_a_t1 integ xw1_a_o1 from=$&t1 to=$&t2
+meas tran xw1_a_t2 integ xw1_a_o2 from=$&t1 to=$&t2
+let xw1_a_n1 = xw1_a_t1/nwin*1e9
+let xw1_a_n2 = xw1_a_t2/nwin*1e9
+echo stress_xw1_a_vds_max_v = $&xw1_a_vds
+echo stress_xw1_a_vgs_max_v = $&xw1_a_vgs
+echo stress_xw1_a_vgd_max_v = $&xw1_a_vgd
+echo stress_xw1_a_ns_above_1v95_per_window = $&xw1_a_n1
+echo stress_xw1_a_ns_above_2v2_per_window = $&xw1_a_n2
+* nwell selector XW2 (D NW, G pin, S VBAT)
+let xw2_a_ds = abs(nw_a_c - vb_c)
+let xw2_a_gs = abs(la_c - vb_c)
+let xw2_a_gd = abs(la_c - nw_a_c)
+let xw2_a_mx = xw2_a_ds*(xw2_a_ds ge xw2_a_gs) + xw2_a_gs*(xw2_a_ds lt xw2_a_gs)
+let xw2_a_mx = xw2_a_mx*(xw2_a_mx ge xw2_a_gd) + xw2_a_gd*(xw2_a_mx lt xw2_a_gd)
+let xw2_a_o1 = xw2_a_mx gt 1.95
+let xw2_a_o2 = xw2_a_mx gt 2.2
+meas tran xw2_a_vds max xw2_a_ds from=$&t1 to=$&t2
+meas tran xw2_a_vgs max xw2_a_gs from=$&t1 to=$&t2
+meas tran xw2_a_vgd max xw2_a_gd from=$&t1 to=$&t2
+meas tran xw2_a_t1 integ xw2_a_o1 from=$&t1 to=$&t2
+meas tran xw2_a_t2 integ xw2_a_o2 from=$&t1 to=$&t2
+let xw2_a_n1 = xw2_a_t1/nwin*1e9
+let xw2_a_n2 = xw2_a_t2/nwin*1e9
+echo stress_xw2_a_vds_max_v = $&xw2_a_vds
+echo stress_xw2_a_vgs_max_v = $&xw2_a_vgs
+echo stress_xw2_a_vgd_max_v = $&xw2_a_vgd
+echo stress_xw2_a_ns_above_1v95_per_window = $&xw2_a_n1
+echo stress_xw2_a_ns_above_2v2_per_window = $&xw2_a_n2
+let sd_b_c = v(xdb.sd) - vsc
+let sn_b_c = v(xdb.sn) - vsc
+let nw_b_c = v(xdb.nw) - vsc
+let g0_b_c = v(xdb.g0) - vsc
+let a1_b_c = v(xdb.a1) - vsc
+* pin-high sense pfet XS, side B (D SD, G VBAT, S pin)
+let xs_b_ds = abs(sd_b_c - lb_c)
+let xs_b_gs = abs(vb_c - lb_c)
+let xs_b_gd = abs(vb_c - sd_b_c)
+let xs_b_mx = xs_b_ds*(xs_b_ds ge xs_b_gs) + xs_b_gs*(xs_b_ds lt xs_b_gs)
+let xs_b_mx = xs_b_mx*(xs_b_mx ge xs_b_gd) + xs_b_gd*(xs_b_mx lt xs_b_gd)
+let xs_b_o1 = xs_b_mx gt 1.95
+let xs_b_o2 = xs_b_mx gt 2.2
+meas tran xs_b_vds max xs_b_ds from=$&t1 to=$&t2
+meas tran xs_b_vgs max xs_b_gs from=$&t1 to=$&t2
+meas tran xs_b_vgd max xs_b_gd from=$&t1 to=$&t2
+meas tran xs_b_t1 integ xs_b_o1 from=$&t1 to=$&t2
+meas tran xs_b_t2 integ xs_b_o2 from=$&t1 to=$&t2
+let xs_b_n1 = xs_b_t1/nwin*1e9
+let xs_b_n2 = xs_b_t2/nwin*1e9
+echo stress_xs_b_vds_max_v = $&xs_b_vds
+echo stress_xs_b_vgs_max_v = $&xs_b_vgs
+echo stress_xs_b_vgd_max_v = $&xs_b_vgd
+echo stress_xs_b_ns_above_1v95_per_window = $&xs_b_n1
+echo stress_xs_b_ns_above_2v2_per_window = $&xs_b_n2
+* SN limit XSN (D SD, G VCTL, S SN)
+let xsn_b_ds = abs(sd_b_c - sn_b_c)
+let xsn_b_gs = abs(vc_c - sn_b_c)
+let xsn_b_gd = abs(vc_c - sd_b_c)
+let xsn_b_mx = xsn_b_ds*(xsn_b_ds ge xsn_b_gs) + xsn_b_gs*(xsn_b_ds lt xsn_b_gs)
+let xsn_b_mx = xsn_b_mx*(xsn_b_mx ge xsn_b_gd) + xsn_b_gd*(xsn_b_mx lt xsn_b_gd)
+let xsn_b_o1 = xsn_b_mx gt 1.95
+let xsn_b_o2 = xsn_b_mx gt 2.2
+meas tran xsn_b_vds max xsn_b_ds from=$&t1 to=$&t2
+meas tran xsn_b_vgs max xsn_b_gs from=$&t1 to=$&t2
+meas tran xsn_b_vgd max xsn_b_gd from=$&t1 to=$&t2
+meas tran xsn_b_t1 integ xsn_b_o1 from=$&t1 to=$&t2
+meas tran xsn_b_t2 integ xsn_b_o2 from=$&t1 to=$&t2
+let xsn_b_n1 = xsn_b_t1/nwin*1e9
+let xsn_b_n2 = xsn_b_t2/nwin*1e9
+echo stress_xsn_b_vds_max_v = $&xsn_b_vds
+echo stress_xsn_b_vgs_max_v = $&xsn_b_vgs
+echo stress_xsn_b_vgd_max_v = $&xsn_b_vgd
+echo stress_xsn_b_ns_above_1v95_per_window = $&xsn_b_n1
+echo stress_xsn_b_ns_above_2v2_per_window = $&xsn_b_n2
+* SN load XSL (D SN, G VCTL, S VSS)
+let xsl_b_ds = abs(sn_b_c)
+let xsl_b_gs = abs(vc_c)
+let xsl_b_gd = abs(vc_c - sn_b_c)
+let xsl_b_mx = xsl_b_ds*(xsl_b_ds ge xsl_b_gs) + xsl_b_gs*(xsl_b_ds lt xsl_b_gs)
+let xsl_b_mx = xsl_b_mx*(xsl_b_mx ge xsl_b_gd) + xsl_b_gd*(xsl_b_mx lt xsl_b_gd)
+let xsl_b_o1 = xsl_b_mx gt 1.95
+let xsl_b_o2 = xsl_b_mx gt 2.2
+meas tran xsl_b_vds max xsl_b_ds from=$&t1 to=$&t2
+meas tran xsl_b_vgs max xsl_b_gs from=$&t1 to=$&t2
+meas tran xsl_b_vgd max xsl_b_gd from=$&t1 to=$&t2
+meas tran xsl_b_t1 integ xsl_b_o1 from=$&t1 to=$&t2
+meas tran xsl_b_t2 integ xsl_b_o2 from=$&t1 to=$&t2
+let xsl_b_n1 = xsl_b_t1/nwin*1e9
+let xsl_b_n2 = xsl_b_t2/nwin*1e9
+echo stress_xsl_b_vds_max_v = $&xsl_b_vds
+echo stress_xsl_b_vgs_max_v = $&xsl_b_vgs
+echo stress_xsl_b_vgd_max_v = $&xsl_b_vgd
+echo stress_xsl_b_ns_above_1v95_per_window = $&xsl_b_n1
+echo stress_xsl_b_ns_above_2v2_per_window = $&xsl_b_n2
+* pre-driver sense nfet XA1 (D G0, G SN, S A1)
+let xa1_b_ds = abs(g0_b_c - a1_b_c)
+let xa1_b_gs = abs(sn_b_c - a1_b_c)
+let xa1_b_gd = abs(sn_b_c - g0_b_c)
+let xa1_b_mx = xa1_b_ds*(xa1_b_ds ge xa1_b_gs) + xa1_b_gs*(xa1_b_ds lt xa1_b_gs)
+let xa1_b_mx = xa1_b_mx*(xa1_b_mx ge xa1_b_gd) + xa1_b_gd*(xa1_b_mx lt xa1_b_gd)
+let xa1_b_o1 = xa1_b_mx gt 1.95
+let xa1_b_o2 = xa1_b_mx gt 2.2
+meas tran xa1_b_vds max xa1_b_ds from=$&t1 to=$&t2
+meas tran xa1_b_vgs max xa1_b_gs from=$&t1 to=$&t2
+meas tran xa1_b_vgd max xa1_b_gd from=$&t1 to=$&t2
+meas tran xa1_b_t1 integ xa1_b_o1 from=$&t1 to=$&t2
+meas tran xa1_b_t2 integ xa1_b_o2 from=$&t1 to=$&t2
+let xa1_b_n1 = xa1_b_t1/nwin*1e9
+let xa1_b_n2 = xa1_b_t2/nwin*1e9
+echo stress_xa1_b_vds_max_v = $&xa1_b_vds
+echo stress_xa1_b_vgs_max_v = $&xa1_b_vgs
+echo stress_xa1_b_vgd_max_v = $&xa1_b_vgd
+echo stress_xa1_b_ns_above_1v95_per_window = $&xa1_b_n1
+echo stress_xa1_b_ns_above_2v2_per_window = $&xa1_b_n2
+* nwell selector XW1 (D NW, G VBAT, S pin)
+let xw1_b_ds = abs(nw_b_c - lb_c)
+let xw1_b_gs = abs(vb_c - lb_c)
+let xw1_b_gd = abs(vb_c - nw_b_c)
+let xw1_b_mx = xw1_b_ds*(xw1_b_ds ge xw1_b_gs) + xw1_b_gs*(xw1_b_ds lt xw1_b_gs)
+let xw1_b_mx = xw1_b_mx*(xw1_b_mx ge xw1_b_gd) + xw1_b_gd*(xw1_b_mx lt xw1_b_gd)
+let xw1_b_o1 = xw1_b_mx gt 1.95
+let xw1_b_o2 = xw1_b_mx gt 2.2
+meas tran xw1_b_vds max xw1_b_ds from=$&t1 to=$&t2
+meas tran xw1_b_vgs max xw1_b_gs from=$&t1 to=$&t2
+meas tran xw1_b_vgd max xw1_b_gd from=$&t1 to=$&t2
+meas tran xw1_b_t1 integ xw1_b_o1 from=$&t1 to=$&t2
+meas tran xw1_b_t2 integ xw1_b_o2 from=$&t1 to=$&t2
+let xw1_b_n1 = xw1_b_t1/nwin*1e9
+let xw1_b_n2 = xw1_b_t2/nwin*1e9
+echo stress_xw1_b_vds_max_v = $&xw1_b_vds
+echo stress_xw1_b_vgs_max_v = $&xw1_b_vgs
+echo stress_xw1_b_vgd_max_v = $&xw1_b_vgd
+echo stress_xw1_b_ns_above_1v95_per_window = $&xw1_b_n1
+echo stress_xw1_b_ns_above_2v2_per_window = $&xw1_b_n2
+* nwell selector XW2 (D NW, G pin, S VBAT)
+let xw2_b_ds = abs(nw_b_c - vb_c)
+let xw2_b_gs = abs(lb_c - vb_c)
+let xw2_b_gd = abs(lb_c - nw_b_c)
+let xw2_b_mx = xw2_b_ds*(xw2_b_ds ge xw2_b_gs) + xw2_b_gs*(xw2_b_ds lt xw2_b_gs)
+let xw2_b_mx = xw2_b_mx*(xw2_b_mx ge xw2_b_gd) + xw2_b_gd*(xw2_b_mx lt xw2_b_gd)
+let xw2_b_o1 = xw2_b_mx gt 1.95
+let xw2_b_o2 = xw2_b_mx gt 2.2
+meas tran xw2_b_vds max xw2_b_ds from=$&t1 to=$&t2
+meas tran xw2_b_vgs max xw2_b_gs from=$&t1 to=$&t2
+meas tran xw2_b_vgd max xw2_b_gd from=$&t1 to=$&t2
+meas tran xw2_b_t1 integ xw2_b_o1 from=$&t1 to=$&t2
+meas tran xw2_b_t2 integ xw2_b_o2 from=$&t1 to=$&t2
+let xw2_b_n1 = xw2_b_t1/nwin*1e9
+let xw2_b_n2 = xw2_b_t2/nwin*1e9
+echo stress_xw2_b_vds_max_v = $&xw2_b_vds
+echo stress_xw2_b_vgs_max_v = $&xw2_b_vgs
+echo stress_xw2_b_vgd_max_v = $&xw2_b_vgd
+echo stress_xw2_b_ns_above_1v95_per_window = $&xw2_b_n1
+echo stress_xw2_b_ns_above_2v2_per_window = $&xw2_b_n2
 * ESD diodes: the largest reverse voltage (pin to VSS diode: the pin; pin to VBAT diode:
 * VBAT - pin), their mean current over the patterns (leakage, positive = forward), and the
 * forward charge per window of the VBAT diode (pin above VBAT) and of the VSS diode (pin below VSS).
@@ -413,6 +664,16 @@ echo vbat_chip_min_v = $&vbc_min
 echo vbat_chip_max_v = $&vbc_max
 echo vss_pin_min_v = $&vss_min
 echo vss_pin_max_v = $&vss_max
+* The chip's VBAT and VCTL against the board's (after the bench's 1 ohm, against node 0): the
+* largest difference, from the package and the decoupling.
+let dvb = abs(vb_c - v(vb1))
+let dvc = abs(vc_c - v(vc1))
+meas tran dvb_max max dvb from=$&t1 to=$&t2
+meas tran dvc_max max dvc from=$&t1 to=$&t2
+let dvb_mv = dvb_max*1e3
+let dvc_mv = dvc_max*1e3
+echo vbat_chip_vs_board_mv_max = $&dvb_mv
+echo vctl_chip_vs_board_mv_max = $&dvc_mv
 * Common mode of the pins while S_R is closed: from 200 ns after the centre of a window to 200 ns before
 * the next (the vC peaks at +250, +750 and +1250 ns lie inside).
 let vcm = 0.5*(la_c + lb_c)

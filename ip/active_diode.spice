@@ -1,17 +1,13 @@
 * active_diode: pfet rectifier from a coil pin to VBAT, with its gate driver, nwell selector
 * and pin-high sense.
 * The pfet turns on (gate to VSS) only when ARM = 1, ZC = 1, GOFF = 1 (S_R's gate sensed
-* off), CUT = 0 and the pin is sensed above VBAT. The pin-high sense acts on the pre-driver
-* directly (three stages from the sense node to the gate; the first cut went through seven,
-* and the pfet came 0.1 to 0.15 ns later in the bridge bench); the pre-driver's output holds
-* the on state, so the pfet stays on while its drop holds the pin only tens of mV above VBAT.
-* The hold clears as soon as CUT rises or GOFF, ARM or ZC falls.
-* Off level of the gate: VBAT. With the gate at VBAT and the pin below VBAT + |Vtp| the
-* channel is off; above that, the channel conducts as a diode and clamps the pin near
-* VBAT + |Vtp| in the dead times (window start before the sense acts, window end before S_R
-* closes). A gate at max(PIN, VBAT) would leave the pin to fly in those dead times.
-* The nwell NW follows max(PIN, VBAT) through two small cross-coupled pfets, so the drain
-* junction of an off pfet is never forward biased by more than a selector's threshold.
+* off), CUT = 0 and the pin is sensed above VBAT; the pre-driver then holds it on until CUT
+* rises or GOFF, ARM or ZC falls.
+* Off level of the gate: VCTL (vBAT outside), so the gate's charge at each turn-off counts in
+* the control current and not in the battery's. With the gate there, the channel clamps the pin
+* near VBAT + |Vtp| in the dead times.
+* The nwell NW follows max(PIN, VBAT), so an off pfet's drain junction is never forward biased
+* by more than a selector's threshold.
 * Ports: PIN coil pin; VBAT storage rail (the pfet's source); ARM, ZC, GOFF, CUT logic inputs
 * (0/VCTL); PGOFF logic output, 1 while the pfet gate is above about VBAT - 0.9 V (off);
 * VCTL logic supply; VSS.
@@ -32,13 +28,15 @@ XMP PIN pg VBAT nw sky130_fd_pr__pfet_01v8 L=0.18 W=10 nf=2 m=200 ad=1.45 as=1.4
 XW1 nw VBAT PIN nw sky130_fd_pr__pfet_01v8 L=0.25 W=10 nf=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XW2 nw PIN VBAT nw sky130_fd_pr__pfet_01v8 L=0.25 W=10 nf=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* Pin-high sense: an lvt pfet (L = 0.35, the kit's shortest for lvt pfets) with its gate on
-* VBAT conducts once PIN > VBAT + |Vtp,lvt|, before the main pfet clamps the pin; it has no
-* drain-source voltage while the pin is low, so it does not leak from VBAT. 120 um against a
-* long nfet load (about 10 uA); it draws current only while the pin is above VBAT. In the
-* bridge bench SN passes 0.8 V with the pin about 0.3 V above VBAT at ff_hot and 0.7 V above
-* at ss_cold (with 40 um), about 0.15 to 0.2 ns after the pin crosses VBAT.
-XS sn VBAT PIN nw sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=2 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Pin-high sense: an lvt pfet (L = 0.35, the kit's shortest lvt pfet) with its gate on VBAT
+* conducts once PIN > VBAT + |Vtp,lvt|, before the main pfet clamps the pin; no drain-source
+* voltage while the pin is low, so no leakage from VBAT. 120 um against a long nfet load
+* (about 10 uA).
+XS sd VBAT PIN nw sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=2 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* SN limit: gate on VCTL, so SN stays below VCTL - Vtn (1.0 to 1.5 V) while the pin flies to
+* 2.8 V; XA1 then sees at most that. lvt for the highest limit; 20 um: about 0.1 ns on the
+* pfet's turn-on at tt (bridge bench).
+XSN sd VCTL sn VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=2 m=4 ad=0.73 as=0.73 pd=5.58 ps=5.58
 XSL sn VCTL VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Enable, settled before the window: EN = ARM and ZC and not CUT. CUT reaches the pre-driver
@@ -46,28 +44,24 @@ XSL sn VCTL VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 ad=0.12 as=0.12 pd=1.42 p
 XAZ ARM ZC azb VCTL VSS bc_nand2
 XEN azb CUT en VCTL VSS bc_nor2 wn=0.84 wp=3.36
 
-* Pre-driver: G0 = not(GOFF and EN and (SN or G1)). GOFF and SN act on it directly; SN is
-* the last condition to arrive at a window start, so its nfet sits next to G0 (the nodes
-* below are already discharged). G1 (its inverted output) holds it on after the sense falls
-* back. Three-high nfet stack, 8 um each, into the next stage's 72 um of gate; the SN nfet
-* is an lvt device, so it conducts at a lower sense voltage (at ss_cold the sense node rises
-* at about 20 V/ns through the threshold). pfets 4 um (single) and 8 um (the SN-G1 pair).
-XA1 g0 sn a1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+* Pre-driver: G0 = not(GOFF and EN and (SN or G1)). SN, the last condition at a window start,
+* sits next to G0; G1 holds it on after the sense falls back. Three-high nfet stack, 16 um each:
+* XA1 works from the limited SN (8 um each: 0.03 ns later at tt). XA8 is a weak keeper that
+* holds G0 high while armed; the stack overrides it and G1 turns it off.
+XA1 g0 sn a1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=4 ad=2.32 as=2.90 pd=9.16 ps=11.5
 XA2 g0 g1 a1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XA3 a1 en a2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
-XA4 a2 GOFF VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+XA3 a1 en a2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=2.90 pd=9.16 ps=11.5
+XA4 a2 GOFF VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=2.90 pd=9.16 ps=11.5
 XA5 g0 GOFF VCTL VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XA6 g0 en VCTL VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XA7 g0 sn a3 VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
-XA8 a3 g1 VCTL VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+XA8 g0 g1 VCTL VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Buffer, taper about 5 to the last stage. Its pfet, off between windows, leaks about
 * 2.4 uA at ff_hot; it stays at L = 0.15 because it raises G1 on the turn-on path (at
 * L = 0.18, even at 64 um, the opening dead time at ss_cold grew from 0.79 to 0.81 ns).
 XG1 g0 g1 VCTL VSS active_diode_buf wn=24 wp=48
-* Last stage, off level VBAT. Pull-up 160 um pfet (about 20 ohm) moves the gate (about 4 pF)
-* off and holds it near VBAT while the pin's edges couple into it; pull-down 200 um nfet
-* turns it on.
-XG2P pg g1 VBAT VBAT sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Last stage. Pull-up 160 um pfet from VCTL (about 20 ohm) moves the gate (about 4 pF) off and
+* holds it while the pin's edges couple into it; pull-down 200 um nfet turns it on.
+XG2P pg g1 VCTL VCTL sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XG2N pg g1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * PGOFF: the gate sensed off. A strong pfet (10 um, L = 0.18, the main pfet's type and

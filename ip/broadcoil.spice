@@ -118,7 +118,8 @@ Cwtmo tmo VSS 5f
 Cwtend tend VSS 5f
 Cwtf tf VSS 5f
 
-* ---- VCTL decap: >= 100 pF; it supplies the ~30 pC that S_R's gate takes at each closing ----
-* 60 MIM units of 30 um x 30 um, about 1.8 pF each: 108 pF.
-XCdec VCTL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=60
+* ---- decoupling of VBAT and VCTL (ip/supply_decap.spice): 1.0 nF on VBAT through 2 ohm;
+* 108 pF on VCTL for the ~30 pC that S_R's gate takes at each closing, and 432 pF through 3 ohm
+* damping it; both damped against the package.
+xdec VBAT VCTL VSS supply_decap
 .ends broadcoil
