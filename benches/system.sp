@@ -90,6 +90,14 @@ xdut la lb vbat_chip vctl_chip vss_chip ibias clk en n1s cal_done
 + v(xdut.xda.pg) v(xdut.xdb.pg) v(ts4) v(ts0) v(ta4) v(tb4)
 + v(xdut.hd) v(xdut.epg) v(xdut.zs0)
 + @m.xdut.xda.xmp.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xdb.xmp.msky130_fd_pr__pfet_01v8[ibd]
+* every device with a terminal on a pin, a sense line or a diode's sense node (ratings), and the
+* pads' pin-to-VBAT diodes' current
+.save v(xdut.xda.sd) v(xdut.xda.sn) v(xdut.xda.nw) v(xdut.xda.g0) v(xdut.xda.a1)
++ v(xdut.xdb.sd) v(xdut.xdb.sn) v(xdut.xdb.nw) v(xdut.xdb.g0) v(xdut.xdb.a1)
++ v(xdut.la_s) v(xdut.lb_s) v(xdut.xzs.grun) v(xdut.xzs.nps) v(xdut.xzs.nns)
++ v(xdut.xza.grun) v(xdut.xza.nns) v(xdut.xzb.grun) v(xdut.xzb.nns)
++ @d.xdut.xesa.xdp.xd1.dsky130_fd_pr__diode_pd2nw_05v5[id]
++ @d.xdut.xesb.xdp.xd1.dsky130_fd_pr__diode_pd2nw_05v5[id]
 
 * Gear integration: trapezoidal steps rang after each pin edge and the ringing read as reverse
 * charge. reltol 1e-3: against 1e-4 the four corners' 50 us runs gave every row within 0.2

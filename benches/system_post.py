@@ -176,31 +176,71 @@ def pacing(run):
             ("holdoff_restarts", float(m.falls_after(t, hd, vdd / 2, opens[0], t_stop)))]
 
 
-def ratings(run):
-    """Each pin device's largest |VDS|, |VGS|, |VGD| and its worst switching cycle's time
-    above 1.95 V (the kit's model range for 1.8 V devices) and above 2.2 V (design review of the
-    first cut, F3). S_R halves: drain the pin, gate G, source M; ground nfets: drain one pin,
-    gate the other, source VSS; main pfets: drain the pin, gate PG, source VBAT; clamp nfets:
-    drain the pin, gate G, source VSS; ESD diodes: reverse voltage from the pin to VSS and
-    from VBAT to the pin (their rating is 5.5 V)."""
-    t = run.t
-    opens, _ = run.windows()
+# The comparators' input switches on the sense lines (a pin through 2 ohm): (comparator, its
+# input, the sense line, the switch's source node). zcd_a and zcd_b see one pin each on INN.
+ZCD_INPUTS = (("xzs", "inp", "la_s", "nps"), ("xzs", "inn", "lb_s", "nns"),
+              ("xza", "inn", "lb_s", "nns"), ("xzb", "inn", "la_s", "nns"))
+ESD_FWD = "i(@d.xdut.{}.xdp.xd1.dsky130_fd_pr__diode_pd2nw_05v5[id])"  # pin-to-VBAT diode
+
+
+def pin_devices(run):
+    """Drain, gate and source waveforms (against the chip's VSS) of every MOS device with a
+    terminal on a pin, on a sense line or on a diode's sense node SN. S_R halves: drain the
+    pin, gate G, source M; ground nfets: drain one pin, gate the other, source VSS; main pfets:
+    drain the pin, gate PG, source VBAT; clamp nfets: drain the pin, gate G, source VSS; in each
+    active diode the sense pfet XS (drain SD, gate VBAT, source the pin), the SN limit XSN
+    (drain SD, gate VCTL, source SN), SN's load XSL (drain SN, gate VCTL, source VSS), the
+    pre-driver's SN nfet XA1 (drain G0, gate SN, source A1) and the nwell selector XW1 (drain
+    NW, gate VBAT, source the pin) and XW2 (drain NW, gate the pin, source VBAT); in each
+    comparator the input switch on a sense line (drain the line, gate GRUN, source the
+    switch's node)."""
     la, lb, g, src = run.chip("v(xdut.la_p)", "v(xdut.lb_p)", "v(xdut.g)", "v(xdut.m)")
     gpa, gpb = run.chip("v(xdut.xda.pg)", "v(xdut.xdb.pg)")
     rail = run.rail()
-    zero = np.zeros_like(t)
+    vctl, = run.chip("v(vctl_chip)")
+    zero = np.zeros_like(run.t)
     devices = {"sr_a": (la, g, src), "sr_b": (lb, g, src),
                "gnd_a": (la, lb, zero), "gnd_b": (lb, la, zero),
                "pfet_a": (la, gpa, rail), "pfet_b": (lb, gpb, rail),
                "clamp_a": (la, g, zero), "clamp_b": (lb, g, zero)}
+    for side, pin in (("a", la), ("b", lb)):
+        sd, sn, nw, g0, a1 = run.chip(*(f"v(xdut.xd{side}.{n})" for n in
+                                        ("sd", "sn", "nw", "g0", "a1")))
+        devices.update({f"sense_{side}": (sd, rail, pin), f"sn_limit_{side}": (sd, vctl, sn),
+                        f"sn_load_{side}": (sn, vctl, zero), f"sn_nfet_{side}": (g0, sn, a1),
+                        f"nwell_sel1_{side}": (nw, rail, pin),
+                        f"nwell_sel2_{side}": (nw, pin, rail)})
+    for zcd, port, line, node in ZCD_INPUTS:
+        vd, vg, vs = run.chip(f"v(xdut.{line})", f"v(xdut.{zcd}.grun)", f"v(xdut.{zcd}.{node})")
+        devices[f"{zcd[1:]}_{port}_switch"] = (vd, vg, vs)
+    return devices
+
+
+def ratings(run):
+    """Each pin device's largest |VDS|, |VGS|, |VGD| and its worst switching cycle's time
+    above 1.95 V (the kit's model range for 1.8 V devices) and above 2.2 V (design review of the
+    first cut, F3), for the devices of pin_devices; the largest of these voltages and of these times
+    over all the devices; the ESD diodes' largest reverse voltage (pin to VSS and VBAT to
+    the pin; their rating is 5.5 V) and the pin-to-VBAT diode's forward charge in the worst
+    cycle (the charge it injects)."""
+    t = run.t
+    opens, _ = run.windows()
     out = []
-    for name, (vd, vg, vs) in devices.items():
+    worst_v, worst_ns = -1.0, -1.0
+    for name, (vd, vg, vs) in pin_devices(run).items():
         vds, vgs, vgd, (ns195, ns22) = m.terminal_stress(t, vd, vg, vs, opens, CYCLE)
         out += [(f"{name}_vds_max_v", vds), (f"{name}_vgs_max_v", vgs),
                 (f"{name}_vgd_max_v", vgd), (f"{name}_ns_above_1v95", ns195),
                 (f"{name}_ns_above_2v2", ns22)]
+        worst_v, worst_ns = max(worst_v, vds, vgs, vgd), max(worst_ns, ns22)
+    out += [("device_v_max", worst_v), ("device_ns_above_2v2_max", worst_ns)]
+    la, lb = run.chip("v(xdut.la_p)", "v(xdut.lb_p)")
+    rail = run.rail()
     out.append(("esd_reverse_max_v", float(max(la.max(), lb.max(), (rail - la).max(),
                                                  (rail - lb).max()))))
+    ia, ib = run.v(ESD_FWD.format("xesa"), ESD_FWD.format("xesb"))
+    q = m.charge_per_cycle(t, np.clip(ia, 0.0, None) + np.clip(ib, 0.0, None), opens, CYCLE)
+    out.append(("esd_vbat_diode_q_fwd_pc_max", 1e12 * max(q)))
     return out
 
 
@@ -275,16 +315,20 @@ def enable(run):
 def supply(run):
     """The chip's supplies through the package (design review of the first cut, F4), from the
     first window on: VCTL's lowest level against vBAT at the battery (its droop), vBAT at the
-    chip pin, and the chip's VSS against the board's ground."""
+    chip pin, the chip's VBAT and VCTL against the board's rail (after the bench's 1 ohm, against
+    the board's ground), and the chip's VSS against the board's ground."""
     t, vdd = run.t, run.vdd
     opens, _ = run.windows()
     sel = t >= opens[0]
     vctl, = run.chip("v(vctl_chip)")
     vbat = run.rail()
     vss, = run.v("v(vss_chip)")
+    board, = run.v("v(vrail)")
     return [("vctl_droop_mv", 1e3 * float(vdd - vctl[sel].min())),
             ("vbat_chip_min_v", float(vbat[sel].min())),
             ("vbat_chip_max_v", float(vbat[sel].max())),
+            ("vbat_chip_vs_board_mv_max", 1e3 * float(np.abs(vbat - board)[sel].max())),
+            ("vctl_chip_vs_board_mv_max", 1e3 * float(np.abs(vctl - board)[sel].max())),
             ("vss_bounce_mv", 1e3 * float(np.abs(vss[sel]).max()))]
 
 

@@ -74,3 +74,97 @@ def test_numerics_needs_its_vectors():
     run = post.Run(vec, 1.8)
     with pytest.raises(post.m.MeasureError):
         post.numerics(run)
+
+
+def _ratings_run(t, **over):
+    """A run whose every ratings vector is zero (the rail at 1.8 V) but those in `over`, with
+    windows opening at 1.0, 2.5 and 4.0 us (OPEN high for 30 ns)."""
+    vec = {"time": t, "v(en)": np.where(t > 0.1e-6, 1.8, 0.0)}
+    opn = np.zeros_like(t)
+    for tw in (1.0e-6, 2.5e-6, 4.0e-6):
+        opn[(t >= tw) & (t < tw + 30e-9)] = 1.8
+    vec["v(xdut.open)"] = opn
+    names = ["v(vss_chip)", "v(xdut.la_p)", "v(xdut.lb_p)", "v(xdut.g)", "v(xdut.m)",
+             "v(xdut.xda.pg)", "v(xdut.xdb.pg)", "v(xdut.la_s)", "v(xdut.lb_s)"]
+    names += [f"v(xdut.xd{s}.{n})" for s in "ab" for n in ("sd", "sn", "nw", "g0", "a1")]
+    names += [f"v(xdut.{z}.{n})" for z, n in (("xzs", "grun"), ("xzs", "nps"), ("xzs", "nns"),
+                                              ("xza", "grun"), ("xza", "nns"),
+                                              ("xzb", "grun"), ("xzb", "nns"))]
+    names += [post.ESD_FWD.format(e) for e in ("xesa", "xesb")]
+    for n in names:
+        vec[n] = np.zeros_like(t)
+    vec["v(vbat_chip)"] = np.full_like(t, 1.8)
+    vec["v(vctl_chip)"] = np.full_like(t, 1.8)
+    vec.update(over)
+    return post.Run(vec, 1.8)
+
+
+def _pulse(t, t0, width, level):
+    return np.where((t >= t0) & (t < t0 + width), level, 0.0)
+
+
+def test_ratings_sense_node_and_its_worst():
+    t = np.linspace(0.0, 5e-6, 500_001)                 # 10 ps steps
+    # SN of diode A at 2.5 V for 1 ns in the first cycle, 2.3 V for 2 ns in the second: XA1's
+    # VGS reads 2.5 V, and its worst cycle above 2.2 V holds 2 ns
+    sn = _pulse(t, 1.0e-6, 1e-9, 2.5) + _pulse(t, 2.5e-6, 2e-9, 2.3)
+    out = dict(post.ratings(_ratings_run(t, **{"v(xdut.xda.sn)": sn})))
+    assert out["sn_nfet_a_vgs_max_v"] == pytest.approx(2.5)
+    assert out["sn_nfet_a_ns_above_2v2"] == pytest.approx(2.0, abs=0.02)
+    assert out["sn_nfet_b_vgs_max_v"] == pytest.approx(0.0)
+    # SN's load: drain SN, gate VCTL (1.8 V): its VGD is 2.5 - 1.8 at the first pulse, 1.8 idle
+    assert out["sn_load_a_vgd_max_v"] == pytest.approx(1.8)
+    assert out["sn_load_a_vds_max_v"] == pytest.approx(2.5)
+    # the same pulses in the other order give the same worst
+    sn2 = _pulse(t, 1.0e-6, 2e-9, 2.3) + _pulse(t, 2.5e-6, 1e-9, 2.5)
+    out2 = dict(post.ratings(_ratings_run(t, **{"v(xdut.xda.sn)": sn2})))
+    assert out2["sn_nfet_a_vgs_max_v"] == pytest.approx(2.5)
+    assert out2["sn_nfet_a_ns_above_2v2"] == pytest.approx(2.0, abs=0.02)
+    assert out2["device_v_max"] == pytest.approx(2.5)
+
+
+def test_ratings_comparator_switch_and_esd_charge():
+    t = np.linspace(0.0, 5e-6, 500_001)
+    # sense line LB at 2.8 V for 1 ns with the switch's gate at 1.8 V and its node at 1.3 V:
+    # zcd_a's switch sees 1.5 V drain to source and 1.0 V gate to drain; the ground nfet on LA
+    # sees 2.8 V from gate to source (its gate is LB, the pin)
+    lbs = _pulse(t, 2.5e-6, 1e-9, 2.8)
+    over = {"v(xdut.lb_s)": lbs, "v(xdut.lb_p)": lbs,
+            "v(xdut.xza.grun)": np.full_like(t, 1.8),
+            "v(xdut.xza.nns)": _pulse(t, 2.5e-6, 1e-9, 1.3),
+            # 10 mA forward for 1 ns in the pin-to-VBAT diode of LA: 10 pC in one cycle
+            post.ESD_FWD.format("xesa"): _pulse(t, 1.0e-6, 1e-9, 10e-3) - 1e-9}
+    out = dict(post.ratings(_ratings_run(t, **over)))
+    assert out["za_inn_switch_vds_max_v"] == pytest.approx(1.5)
+    assert out["za_inn_switch_vgd_max_v"] == pytest.approx(1.8)
+    assert out["za_inn_switch_vgs_max_v"] == pytest.approx(1.8)
+    assert out["gnd_a_vgs_max_v"] == pytest.approx(2.8)
+    assert out["device_v_max"] == pytest.approx(2.8)
+    assert out["esd_vbat_diode_q_fwd_pc_max"] == pytest.approx(10.0, rel=0.02)
+
+
+def test_ratings_needs_the_sense_nodes():
+    t = np.linspace(0.0, 5e-6, 50_001)
+    run = _ratings_run(t)
+    del run.vec["v(xdut.xdb.sn)"]
+    with pytest.raises(post.m.MeasureError):
+        post.ratings(run)
+    run = _ratings_run(t)
+    del run.vec[post.ESD_FWD.format("xesb")]
+    with pytest.raises(post.m.MeasureError):
+        post.ratings(run)
+
+
+def test_supply_against_the_board():
+    t = np.linspace(0.0, 5e-6, 50_001)
+    board = np.full_like(t, 1.8)
+    vbat = 1.8 + _pulse(t, 2.0e-6, 5e-9, 0.12) - _pulse(t, 3.0e-6, 5e-9, 0.05)
+    vctl = 1.8 - _pulse(t, 2.0e-6, 5e-9, 0.08)
+    run = _ratings_run(t, **{"v(vbat_chip)": vbat, "v(vctl_chip)": vctl, "v(vrail)": board})
+    out = dict(post.supply(run))
+    assert out["vbat_chip_vs_board_mv_max"] == pytest.approx(120.0, rel=1e-3)
+    assert out["vctl_chip_vs_board_mv_max"] == pytest.approx(80.0, rel=1e-3)
+    assert out["vbat_chip_max_v"] == pytest.approx(1.92)
+    del run.vec["v(vrail)"]
+    with pytest.raises(post.m.MeasureError):
+        post.supply(run)
