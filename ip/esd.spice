@@ -20,6 +20,10 @@
 * pin to VSS: anode pwell (VSS), cathode n+ (PIN). Layout: the n+ goes below VSS whenever the
 * pin does (each window start): p+ guard ring to VSS and n-well collector ring around it.
 XDN VSS PIN sky130_fd_pr__diode_pw2nd_05v5_esd area=200 perim=216
-* pin to VBAT: anode p+ (PIN), cathode nwell (VBAT).
+* pin to VBAT: anode p+ (PIN), cathode nwell (VBAT). Forward at each window start (pin up to
+* VBAT + 1 V): 2 to 7 pC a window in the bridge bench, a share of which the vertical p+/nwell/
+* substrate pnp sends into the substrate. Layout: an n+ tap ring to VBAT between the p+ stripes
+* and around them (low well resistance), a p+ ring to VSS around the well that collects the
+* pnp's substrate current at the pad, and the comparators beyond the ground pair's rings.
 XDP PIN VBAT sky130_fd_pr__diode_pd2nw_05v5_esd area=200 perim=216
 .ends esd
