@@ -603,7 +603,8 @@ echo stress_xw2_b_ns_above_1v95_per_window = $&xw2_b_n1
 echo stress_xw2_b_ns_above_2v2_per_window = $&xw2_b_n2
 * ESD diodes: the largest reverse voltage (pin to VSS diode: the pin; pin to VBAT diode:
 * VBAT - pin), their mean current over the patterns (leakage, positive = forward), and the
-* forward charge per window of the VBAT diode (pin above VBAT) and of the VSS diode (pin below VSS).
+* forward charge per window of the VSS diode (pin below VSS, over all windows) and of the VBAT
+* diode (pin above VBAT: only at its own side's windows, every other one).
 let esn_a_r = la_c
 let esp_a_r = vb_c - la_c
 meas tran esn_a_vr max esn_a_r from=$&t1 to=$&t2
@@ -619,7 +620,7 @@ meas tran esp_a_qf integ esp_a_f from=$&t1 to=$&t2
 let esn_a_ina = esn_a_iav*1e9
 let esp_a_ina = esp_a_iav*1e9
 let esn_a_qpc = esn_a_qf/nwin*1e12
-let esp_a_qpc = esp_a_qf/nwin*1e12
+let esp_a_qpc = esp_a_qf/(nwin/2)*1e12
 echo stress_esd_a_vss_diode_vr_max_v = $&esn_a_vr
 echo stress_esd_a_vbat_diode_vr_max_v = $&esp_a_vr
 echo esd_a_vss_diode_i_mean_na = $&esn_a_ina
@@ -641,7 +642,7 @@ meas tran esp_b_qf integ esp_b_f from=$&t1 to=$&t2
 let esn_b_ina = esn_b_iav*1e9
 let esp_b_ina = esp_b_iav*1e9
 let esn_b_qpc = esn_b_qf/nwin*1e12
-let esp_b_qpc = esp_b_qf/nwin*1e12
+let esp_b_qpc = esp_b_qf/(nwin/2)*1e12
 echo stress_esd_b_vss_diode_vr_max_v = $&esn_b_vr
 echo stress_esd_b_vbat_diode_vr_max_v = $&esp_b_vr
 echo esd_b_vss_diode_i_mean_na = $&esn_b_ina
@@ -691,6 +692,9 @@ let isr2_worst = 0
 let thi_start_worst = 0
 let thi_end_worst = 0
 let qj_worst = 0
+let qesd_worst = 0
+let qesd_share_worst = 0
+let iesdp = esp_a_f + esp_b_f
 let cm_worst = 0
 let nfound = 0
 let k = 0
@@ -717,6 +721,14 @@ while k < nwin
   end
   * Drain-to-nwell junction charge of this cycle.
   meas tran qj integ ijf from=$&ta to=$&tb
+  * Forward charge of the pads' pin-to-VBAT diodes in this cycle, and its share of q_in.
+  meas tran qesd integ iesdp from=$&ta to=$&tb
+  if qesd > qesd_worst
+    let qesd_worst = qesd
+  end
+  if qesd/qin*100 > qesd_share_worst
+    let qesd_share_worst = qesd/qin*100
+  end
   if qj > qj_worst
     let qj_worst = qj
   end
@@ -802,6 +814,9 @@ let qjw = qj_worst*1e12
 let qjs = qj_worst/(ibat*1.5u)*100
 echo qj_drain_nwell_pc_worst = $&qjw
 echo qj_share_of_delivered_pct = $&qjs
+let qesdw = qesd_worst*1e12
+echo esd_vbat_diode_q_fwd_pc_worst = $&qesdw
+echo esd_vbat_diode_q_fwd_share_pct_worst = $&qesd_share_worst
 let cmw = cm_worst*1e3
 echo pin_cm_closed_mv_worst = $&cmw
 .endc
