@@ -22,9 +22,9 @@
 XDN VSS PIN sky130_fd_pr__diode_pw2nd_05v5_esd area=200 perim=216
 * pin to VBAT: anode p+ (PIN), cathode nwell (VBAT). Forward at each window start (pin up to
 * VBAT + 1 V): 5.3 pC a window at tt in the bridge bench (0.8 % of the window's charge), 14 pC
-* in the system bench, a share of which the vertical p+/nwell/substrate pnp sends into the
-* substrate. Layout: an n+ tap ring to VBAT between the p+ stripes
-* and around them (low well resistance), a p+ ring to VSS around the well that collects the
-* pnp's substrate current at the pad, and the comparators beyond the ground pair's rings.
+* in the system bench; the vertical p+/nwell/substrate pnp sends a share of it into the
+* substrate. Layout: an n+ tap ring to VBAT between the p+ stripes and around them (low well
+* resistance), a p+ ring to VSS around the well that collects the pnp's substrate current at
+* the pad, and the comparators beyond the ground pair's rings.
 XDP PIN VBAT sky130_fd_pr__diode_pd2nw_05v5_esd area=200 perim=216
 .ends esd
