@@ -376,21 +376,36 @@ def step_swing(t, ys, t0):
     return float(max(np.max(np.abs(np.diff(y))[sel]) for y in ys))
 
 
+def small_steps(t, t0, below=1e-12):
+    """The smallest time step after t0, and how many steps after t0 are shorter than `below`:
+    a run whose steps are cut far below the edges' own times is near "timestep too small"."""
+    sel = t[1:] > t0
+    if not np.any(sel):
+        raise m.MeasureError("no time step after the start")
+    dt = np.diff(t)[sel]
+    if np.any(dt <= 0):
+        raise m.MeasureError("time does not increase")
+    return float(dt.min()), int(np.count_nonzero(dt < below))
+
+
 def numerics(run):
     """How finely the run resolved the logic's edges. epg_setup_ns_min: the least time by
     which ZS0 (the side of a zcd_s edge) settles before the edge pulse EPG rises after
     calibration; the logic samples ZS0 there. step_swing_v_max: the largest change of a
     switching node within one time step after enable; a step that jumps most of the rail has
     stepped over an edge (runs at a looser step tolerance jumped over S_R's closing: under
-    0.65 V at the deck's tolerance, about 1.8 V with set xtrtol 2, 3 or 7)."""
+    0.65 V at the deck's tolerance, about 1.8 V with set xtrtol 2, 3 or 7). step_min_ps and
+    steps_under_1ps: the smallest step after enable and the count of steps under 1 ps."""
     t, vdd = run.t, run.vdd
     done, zs0, epg = run.v("v(cal_done)", "v(xdut.zs0)", "v(xdut.epg)")
     t_done = m.crossings(t, done, vdd / 2, "rise")
     if t_done.size == 0:
         raise m.MeasureError("CAL_DONE never rises")
     setup = setup_times(t, zs0, epg, vdd / 2, t_done[0])
+    dt_min, n_short = small_steps(t, run.t_en)
     return [("epg_setup_ns_min", 1e9 * float(setup.min())),
-            ("step_swing_v_max", step_swing(t, run.v(*SWING_NODES), run.t_en))]
+            ("step_swing_v_max", step_swing(t, run.v(*SWING_NODES), run.t_en)),
+            ("step_min_ps", 1e12 * dt_min), ("steps_under_1ps", float(n_short))]
 
 
 # Groups whose figures are rows of the specification: one that cannot be measured makes the

@@ -168,3 +168,17 @@ def test_supply_against_the_board():
     del run.vec["v(vrail)"]
     with pytest.raises(post.m.MeasureError):
         post.supply(run)
+
+
+def test_small_steps_known_answer_and_order():
+    t = np.concatenate([np.linspace(0.0, 1e-6, 1001), [1e-6 + 2e-13, 1e-6 + 5e-13],
+                        np.linspace(1.001e-6, 2e-6, 1000)])
+    dt_min, n = post.small_steps(t, 0.5e-6)
+    assert dt_min == pytest.approx(2e-13, rel=1e-3)
+    assert n == 2                                     # 0.2 ps and 0.3 ps
+    # the short steps before t0 do not count
+    assert post.small_steps(t, 1.0005e-6) == (pytest.approx(1e-9, rel=1e-3), 0)
+    with pytest.raises(post.m.MeasureError):
+        post.small_steps(t, 3e-6)
+    with pytest.raises(post.m.MeasureError):         # time running backwards
+        post.small_steps(np.array([0.0, 1e-9, 0.5e-9, 2e-9]), -1.0)
