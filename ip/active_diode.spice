@@ -33,7 +33,7 @@ XW2 nw PIN VBAT nw sky130_fd_pr__pfet_01v8 L=0.25 W=10 nf=2 m=4 ad=1.45 as=1.45 
 * voltage while the pin is low, so no leakage from VBAT. 120 um against a long nfet load
 * (about 10 uA).
 XS sd VBAT PIN nw sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=2 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* SN limit: gate on VCTL, so SN stays below VCTL - Vtn (1.0 to 1.5 V) while the pin flies to
+* SN limit: gate on VCTL, so SN stays below VCTL - Vtn (0.9 to 1.5 V) while the pin flies to
 * 2.8 V; XA1 then sees at most that. lvt for the highest limit; 20 um: about 0.1 ns on the
 * pfet's turn-on at tt (bridge bench).
 XSN sd VCTL sn VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=2 m=4 ad=0.73 as=0.73 pd=5.58 ps=5.58

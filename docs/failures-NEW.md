@@ -44,8 +44,9 @@
     0.6 V (the pfet on from VBAT), 0.49 % reverse charge at ff_hot. Reverted. (3) A 1 mm lvt
     pfet from each pin to VBAT, gate on VBAT, as a lower clamp: pins 2.63 V at tt, but its
     off-leakage from VBAT at ff_hot read 100 % reverse charge and -8.7 % efficiency. Reverted.
-    What stays (bridge bench, four corners): pins up to 2.46 to 2.80 V; the ground pair, S_R and
-    the clamp see that across them for about 0.4 to 0.8 ns a window. At both window edges the
+    What stays (bridge bench, four corners): pins up to 2.46 to 2.80 V; a ground-pair nfet sees
+    2.46 to 2.80 V, above 2.2 V for 0.67 to 1.22 ns a window, S_R and the clamp 0.34 to 0.61 ns;
+    at ff_hot the main pfet sees 2.33 V (vBAT at the chip against a pin below VSS). At both window edges the
     off pfet's channel is what catches the pin, at its gate (VCTL) plus |Vtp| plus the overdrive
     for 19 to 24 mA, about 0.9 V; a clamp under 2.2 V at ff_hot (vBAT 1.98 V) must pass 24 mA at
     under 0.2 V above vBAT and not leak.
