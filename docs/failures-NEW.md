@@ -53,3 +53,12 @@
 107. **Bench: the bridge bench halved the pin-to-VBAT ESD diode's charge per window**: it divided
     each diode's charge over both sides' windows, where it conducts only at its own side's.
     Fixed (it also prints the worst cycle's charge and its share of the window's charge).
+108. **With the package, ff_hot's reverse charge rose to 1.46 %** (system bench with the package,
+    `make review-package`, four corners at once, the circuit of commit 028f9c4; the
+    earlier package run without VBAT decoupling read 0.66 %; tt / ss_cold / ss_hot 0.39 / 0.15 /
+    0.13 %). The run's currents (ff_hot, windows at 46.7 and 48.2 us): at S_R's closing the
+    chip's VCTL pin drew 10.6 mA and vBAT at the chip fell to 1.964 V, below the board's rail
+    (1.975 V): the VBAT bank gave charge out through its pin to the board, which feeds VCTL from
+    the same rail; after that the VBAT pin drew up to 2.3 mA back for about 40 ns, 7.2 to 7.4 pC
+    a window, counted as charge out of the battery. In the bridge bench VCTL has its own source,
+    and this is not seen there (0.36 % at ff_hot). Row met (at most 2 %); not mended.
