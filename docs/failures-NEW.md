@@ -62,3 +62,12 @@
     the same rail; after that the VBAT pin drew up to 2.3 mA back for about 40 ns, 7.2 to 7.4 pC
     a window, counted as charge out of the battery. In the bridge bench VCTL has its own source,
     and this is not seen there (0.36 % at ff_hot). Row met (at most 2 %); not mended.
+109. **"Timestep too small" at a pad diode's internal node (design review M5) was not met here.**
+    The sweep of the system bench at tt (`make -j2 sweep-coil-clock`, the circuit of commit
+    028f9c4: coil 3.0, 3.5, 4.0 and 4.5 ohm with CLK at 50 %, 3.14 ohm at 45 and 55 %, 3.0 ohm at
+    55 % and 4.5 ohm at 45 %) finished all eight runs, 23 windows each, none missed, reverse
+    charge 0.10 to 0.39 %. The smallest time steps after enable (new numerics figures
+    step_min_ps, steps_under_1ps) were 0.02 to 0.51 ps; in the runs looked at, the shortest fell
+    at logic edges (165 ns before a window, where the edge pulse fires, 85 ns after it, and at
+    CLK edges) and, near 0.5 ps, 1.7 ns into a window with the low pin at -0.11 V. No run here
+    shows the cause of the stop, and no change was made for it.
