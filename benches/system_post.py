@@ -315,21 +315,31 @@ def enable(run):
 def supply(run):
     """The chip's supplies through the package (design review of the first cut, F4), from the
     first window on: VCTL's lowest level against vBAT at the battery (its droop), vBAT at the
-    chip pin, the chip's VBAT and VCTL against the board's rail (after the bench's 1 ohm, against
-    the board's ground), and the chip's VSS against the board's ground."""
+    chip pin, and the chip's VSS against the board's ground."""
     t, vdd = run.t, run.vdd
     opens, _ = run.windows()
     sel = t >= opens[0]
     vctl, = run.chip("v(vctl_chip)")
     vbat = run.rail()
     vss, = run.v("v(vss_chip)")
-    board, = run.v("v(vrail)")
     return [("vctl_droop_mv", 1e3 * float(vdd - vctl[sel].min())),
             ("vbat_chip_min_v", float(vbat[sel].min())),
             ("vbat_chip_max_v", float(vbat[sel].max())),
-            ("vbat_chip_vs_board_mv_max", 1e3 * float(np.abs(vbat - board)[sel].max())),
-            ("vctl_chip_vs_board_mv_max", 1e3 * float(np.abs(vctl - board)[sel].max())),
             ("vss_bounce_mv", 1e3 * float(np.abs(vss[sel]).max()))]
+
+
+def board(run):
+    """The chip's VBAT and VCTL (against its VSS pin) against the board's rail (after the
+    bench's 1 ohm, against the board's ground), from the first window on: the largest
+    difference of each, from the package and the chip's decoupling."""
+    t = run.t
+    opens, _ = run.windows()
+    sel = t >= opens[0]
+    vctl, = run.chip("v(vctl_chip)")
+    vbat = run.rail()
+    rail, = run.v("v(vrail)")
+    return [("vbat_chip_vs_board_mv_max", 1e3 * float(np.abs(vbat - rail)[sel].max())),
+            ("vctl_chip_vs_board_mv_max", 1e3 * float(np.abs(vctl - rail)[sel].max()))]
 
 
 def idle(run):
@@ -411,8 +421,8 @@ def numerics(run):
 # Groups whose figures are rows of the specification: one that cannot be measured makes the
 # run fail. The others are review figures: their errors are printed, and the rows stand.
 ROW_GROUPS = [calibration, power, control_current, reverse]
-GROUPS = ROW_GROUPS + [pacing, review, ratings, common_mode, junction, enable, supply, idle,
-                       numerics]
+GROUPS = ROW_GROUPS + [pacing, review, ratings, common_mode, junction, enable, supply, board,
+                       idle, numerics]
 
 
 def main(argv):

@@ -161,13 +161,15 @@ def test_supply_against_the_board():
     vbat = 1.8 + _pulse(t, 2.0e-6, 5e-9, 0.12) - _pulse(t, 3.0e-6, 5e-9, 0.05)
     vctl = 1.8 - _pulse(t, 2.0e-6, 5e-9, 0.08)
     run = _ratings_run(t, **{"v(vbat_chip)": vbat, "v(vctl_chip)": vctl, "v(vrail)": board})
-    out = dict(post.supply(run))
+    out = dict(post.board(run))
     assert out["vbat_chip_vs_board_mv_max"] == pytest.approx(120.0, rel=1e-3)
     assert out["vctl_chip_vs_board_mv_max"] == pytest.approx(80.0, rel=1e-3)
-    assert out["vbat_chip_max_v"] == pytest.approx(1.92)
+    # the board's rail 50 mV low instead: the chip's VBAT reads 170 mV above it at most
+    run.vec["v(vrail)"] = board - 0.05
+    assert dict(post.board(run))["vbat_chip_vs_board_mv_max"] == pytest.approx(170.0, rel=1e-3)
     del run.vec["v(vrail)"]
     with pytest.raises(post.m.MeasureError):
-        post.supply(run)
+        post.board(run)
 
 
 def test_small_steps_known_answer_and_order():
