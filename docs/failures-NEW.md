@@ -70,4 +70,6 @@
     step_min_ps, steps_under_1ps) were 0.02 to 0.51 ps; in the runs looked at, the shortest fell
     at logic edges (165 ns before a window, where the edge pulse fires, 85 ns after it, and at
     CLK edges) and, near 0.5 ps, 1.7 ns into a window with the low pin at -0.11 V. No run here
-    shows the cause of the stop, and no change was made for it.
+    shows the cause of the stop, and no change was made for it. The circuit before these
+    changes (commit 11ff92b) at CLK 55 % ran through here too (reverse charge 0.50 %, every row
+    met), where the run made in the design review stopped at 48.2 us.
