@@ -33,7 +33,7 @@ build/rtl/broadcoil_logic.vvp: rtl/cal_sar.sv rtl/window_ctl.sv rtl/broadcoil_lo
 	iverilog -g2012 -s broadcoil_logic -o $@ $^
 
 sim: rtl layout
-	$(SIGNOFF) sim $(CONFIG) system --corner tt
+	$(SIGNOFF) sim $(CONFIG) system --corner $(CORNER)
 
 test: rtl layout pytest signoff
 
@@ -91,17 +91,6 @@ review-zcd-s-offset:
 	$(MAKE) -C $(ZSOS)/tree rtl layout
 	cd $(ZSOS)/tree && $(SIGNOFF) sim $(CONFIG) system --corner tt --out ../run
 
-# The system bench with the package on VBAT, VCTL and VSS (design review of the first cut, F4),
-# on a patched copy, at CORNER (about 40 CPU-minutes a corner).
-PKG := build/review/package
-# One copy a corner, so that the four corners can run at once.
-review-package:
-	rm -rf $(PKG)/tree-$(CORNER) && mkdir -p $(PKG)/tree-$(CORNER)
-	cp -r ip benches rtl signoff layout Makefile $(PKG)/tree-$(CORNER)/
-	patch -p1 -d $(PKG)/tree-$(CORNER) < tests/cases/system_package.patch
-	$(MAKE) -C $(PKG)/tree-$(CORNER) rtl layout
-	cd $(PKG)/tree-$(CORNER) && $(SIGNOFF) sim $(CONFIG) system --corner $(CORNER) --out ../run-$(CORNER)
-
 # The system bench at tt over the coil's series resistance (3.0 to 4.5 ohm) and CLK's high time
 # (45 to 55 %): every run must finish with its figures. Runs NAME = r<ohm>_d<share>, each in
 # build/sweep/NAME with the sign-off's exit status in build/sweep/NAME.rc (a run whose .rc exists is not run
@@ -136,7 +125,7 @@ sweep-coil-clock: $(addprefix build/sweep/,$(addsuffix .rc,$(SWEEP_RUNS)))
 include benches/zcd.mk
 include layout/layout.mk
 
-.PHONY: review-n1 review-en-vcpeak review-en-ipeak review-glitch review-no-emf review-zcd-s-offset review-package
+.PHONY: review-n1 review-en-vcpeak review-en-ipeak review-glitch review-no-emf review-zcd-s-offset
 
 # ---- CLK's duty cycle: the window's timers are trimmed over whole CLK periods ------------------
 # The window bench at CORNER with CLK high for 30 and 70 % of its period, each on a copy of the

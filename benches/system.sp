@@ -49,16 +49,29 @@ Cr n3 lb 2.53n
 * DC reference for the floating loop only (1 Gohm, no load at 1 MHz).
 Rfl n3 0 1g
 
-* ---- battery through 1 ohm; ammeters on the chip's VBAT and VCTL pins ----
-* The chip's pins vbat_chip, vctl_chip and vss_chip meet the board directly here (Vss0 ties the
-* chip's ground to the board's). The package (1 nH and 0.1 ohm on each) is a review run:
-* tests/cases/system_package.patch, `make review-package` (it costs about half as much again;
-* the bridge bench holds reverse charge with the package at every corner in the sign-off).
+* ---- battery through 1 ohm, then the package; ammeters on the VBAT and VCTL package pins ----
+* Package: 1 nH and 0.1 ohm on each of VBAT, VCTL and VSS between the board and
+* the chip's pin, 10 ohm across each inductor for the package's loss at GHz (without it the
+* 1 nH rang with the pins' pF; the bridge bench's header), and 1 pF from each chip pin to the
+* board. The chip's ground is vss_chip; node 0 is the board's. The coil's stray capacitance to
+* the board, 1 pF at its EMF end.
 Vbat bat 0 {vdd}
 Rbat bat vrail 1
-Vibat vrail vbat_chip 0
-Victl vrail vctl_chip 0
-Vss0 vss_chip 0 0
+Vibat vrail vb1 0
+Lpb vb1 vb2 1n
+Rdb vb1 vb2 10
+Rpb vb2 vbat_chip 0.1
+Cpb vbat_chip 0 1p
+Victl vrail vc1 0
+Lpc vc1 vc2 1n
+Rdc vc1 vc2 10
+Rpc vc2 vctl_chip 0.1
+Cpc vctl_chip 0 1p
+Lps 0 vs2 1n
+Rds 0 vs2 10
+Rps vs2 vss_chip 0.1
+Cps vss_chip 0 1p
+Cst n3 0 1p
 
 * ---- bias, clock, enable, strap ----
 Iref 0 ibias 1u
