@@ -18,28 +18,33 @@ own supply current.
   EMF ---/\/\/---UUUU----o LA --+------------+-------------+----------------+
   150 mV                        |            |             |                |
   1 MHz                    sr_switch     ground_pair   active_diode A    cm_clamp
-                          (S_R: 2 x lvt,  (MGA, MGB)    (pfet LA->VBAT)   (pins to VSS
-                           source M)                    active_diode B     while S_R
+                          (S_R: 2 x lvt,  (MGA, MGB,    (pfet LA->VBAT)   (pins to VSS
+                           source M)       nfet_01v8)   active_diode B     while S_R
     +----||--------------o LB --+------------+-------------+----------------+ is closed)
        2.53 nF                  | G                         | ARM ZC GOFF CUT
                            sr_driver <--- sr_latch <------ window (edge pulse, blanking,
                             | PGA PGB      SET=CUT          period ramps, T_q, tau,  ^ ZS
-                            | GOFF         RST=OPEN         calibration ramp; CLK)   ^ ARM
+                            | GOFF         RST=OPEN         current floor, calibration
+                                                            ramp over a CLK period)  ^ ARM
                                                               | EPG ZS0 P8B TMO TEND TF ^ T_W
               zcd_s (LA vs LB) -----------------------------------+---------+
-              zcd_a (VSS vs LB), zcd_b (VSS vs LA) ---> ZC of the diodes   |
+              zcd_a (LA vs LB), zcd_b (LB vs LA) ---> window's floor, ZC of  |
+                                                      the diodes             |
                                                                    v         |
               logic top (rtl/broadcoil_logic.sv, one d_cosim instance):      |
                 cal_sar: TRIM_S/A/B[4:0], T_W[4:0], CAL, CAL_DONE <--- CLK, EN
-                         (four searches at once: three offsets, the timers)  |
+                         (four searches at once: three offsets, the timers;  |
+                          zcd_a and zcd_b run two codes up once calibrated)  |
                 window_ctl: hold-off, whole-period check, divide by 3 -------+
-              bias (1 uA in) ---> comparators, window          VCTL decap 108 pF
+              bias (1 uA in) ---> comparators, window
+              supply_decap: VBAT 1.0 nF through 2 ohm; VCTL 108 pF, and 432 pF through 3 ohm
               esd (x2) on the pads LA and LB
 ```
 
 One block a file in `ip/` (hand-written SPICE, sizes with their reasons beside the devices):
 `sr_switch`, `sr_driver`, `sr_latch`, `ground_pair`, `cm_clamp`, `active_diode`, `zcd`,
-`window` (its analog part), `bias`, `esd`, the shared gates `gates.spice`, and the top
+`window` (its analog part), `bias`, `esd`, `supply_decap` (the damped decoupling of VBAT and
+VCTL), the shared gates `gates.spice`, and the top
 `broadcoil.spice` with its estimated wire loads. The logic is synthesisable SystemVerilog
 under one top, `rtl/broadcoil_logic.sv`: the start-up search `rtl/cal_sar.sv` (the three
 comparators' offsets and the window's timer current, four searches on the same clocks) and the
@@ -47,8 +52,13 @@ window's state logic `rtl/window_ctl.sv` (hold-off, divide by N, side select, wh
 check), run in ngspice through a single d_cosim instance and through the stock OpenROAD flow
 as one block. Every timer of the window (T_q, tau, the blanking and the period ramps) is a
 mirrored current into a MIM capacitor; the mirror's diode is trimmed during calibration so
-that a calibration ramp built like the timers crosses its threshold at the end of CLK's
-500 ns low half, which holds every timer over process, passives, vBAT and temperature.
+that a calibration ramp built like the timers crosses its threshold at the end of one whole
+CLK period (rising edge to rising edge), which holds every timer over process, passives, vBAT,
+temperature and CLK's duty cycle. A window opens only if the armed side's comparator, across
+S_R with its trip two codes up, reads the current's direction when T_q ends, so that no window
+opens at a tank current too small to carry it (a faded carrier, weak coupling): on a decaying
+tank (floor bench, four corners) windows were refused at 4.9 to 11.9 mA and opened at 11.7 mA
+and above.
 
 ## Results
 
@@ -200,7 +210,7 @@ a6a3176 with the comparator's schematic; the plan aims at 30, the design review 
 | VCTL | supply | input | = vBAT | control supply |
 | VSS | ground | | 0 V | |
 | IBIAS | analog | input | 1 uA into the pin | bias reference |
-| CLK | digital | input | 0 / VCTL, 1 MHz | calibration clock |
+| CLK | digital | input | 0 / VCTL, 1 MHz, high for 30 to 70 % of its period (runs below) | calibration clock and the timers' reference |
 | EN | digital | input | 0 / VCTL | enable: low keeps S_R closed, diodes and comparators off |
 | N1 | digital | input | 0 / VCTL | strap: 0 = a window every third vC peak, 1 = every peak |
 | CAL_DONE | digital | output | 0 / VCTL | calibration finished |
@@ -218,16 +228,22 @@ On a fresh machine, from the project's root:
   `signoff/zcd.toml` (DRC, LVS, extraction and the offset row on the extracted comparator,
   with its planted layout fault); it builds the logic for d_cosim and the GDS first.
 
-Other targets: `make layout` (the zcd core's GDS from `layout/zcd.py` into `build/gds/`),
-`make layout-png` (its picture, `docs/plots/zcd_layout.png`), `make zcd-range`,
-`zcd-range-ss`, `zcd-range-ff` (the trim held over temperature and supply), `make zcd-edges`
-(output edges per slow crossing at every corner), `make zcd-noise` (the comparator's noise
-estimate), `make offset CORNER=ss_hot` (20 mismatch samples of the offset bench),
+Other targets: `make sim CORNER=ss_hot` (the system bench at another corner), `make layout`
+(the zcd core's GDS from `layout/zcd.py` into `build/gds/`), `make layout-png` (its picture,
+`docs/plots/zcd_layout.png`), `make zcd-range`, `zcd-range-ss`, `zcd-range-ff` (the trim held
+over temperature and supply), `make zcd-edges` (output edges per slow crossing at every
+corner), `make zcd-noise` (the comparator's noise estimate), `make offset CORNER=ss_hot` (20
+mismatch samples of the offset bench), `make floor CORNER=...` (the floor bench),
 `make bench B=sr_switch CORNER=ff_hot` (a block bench at a corner; benches `sr_switch`,
 `bridge`, `diode_leak`, `ground_pair`, `zcd_delay`, `zcd_trim`, `zcd_mismatch`, `window`,
 `sr_latch`), and the review runs `make review-n1`, `review-en-vcpeak`, `review-en-ipeak`,
-`review-glitch`, `review-no-emf`, `review-zcd-s-offset`, `review-package CORNER=...` (the
-system bench with the package; results in `docs/review.md`).
+`review-glitch`, `review-no-emf`, `review-zcd-s-offset`, `review-duty` (the system bench at tt
+with CLK high for 30 and 70 % of its period), `review-window-duty CORNER=...` (the window bench
+at 30 and 70 %), `review-low-current` (the system bench at tt with the carrier removed from 25
+to 45 us, run to 80 us, and at EMF 50, 80 and 100 mV; also one at a time as
+`review-carrier-gap`, `review-emf50`, ...) and `make -j2 sweep-coil-clock` (the system bench
+at tt over the coil's series resistance, 3.0 to 4.5 ohm, and CLK's high time, 45 to 55 %;
+it fails if a run stops or gives no figures); results in `docs/review.md`.
 `python3 benches/plot_system.py RUN_FOLDER VDD OUT.png TITLE` draws a system run (it needs
 matplotlib, which `make test` does not).
 
