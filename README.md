@@ -67,68 +67,83 @@ drawn comparator extracted and the other blocks' schematics (they are not drawn)
 benches and the review runs simulate schematics unless they say extracted.
 
 **Specification rows**, from the clean-clone sign-off run: `.ci/run` (`make test`) on a clean
-clone of commit da7f16c, 2026-12-21: `signoff run signoff/broadcoil.toml` and, beside it,
+clone of commit 3d99c80, 2026-12-22: `signoff run signoff/broadcoil.toml` and, beside it,
 `signoff run signoff/zcd.toml`. The first simulates the drawn comparator extracted (its layout
 from `layout/zcd.py`, Magic's capacitance) and the schematics of the other blocks, which are not
-drawn; the second signs off the drawn comparator alone. The first's offset bench draws 20 fixed-seed
-mismatch samples a corner and runs cal_sar's search through d_cosim, then finds the trip points
-with the code held; its system bench runs the whole receiver for 50 us from a dead tank (EN at 1
-us; gear, reltol 1e-3, bypass, 5 ns step cap) at each corner, with the logic (cal_sar with its
-four searches and the window's state logic) in one d_cosim instance, the pads' ESD in the top
-and the board's supplies at the chip's pins; its bridge bench runs the power path alone with the
-package and the ESD. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C),
-ff_hot (1.98 V, 85 C). Verdicts: broadcoil SIGNOFF OPEN (every row met but model_agreement,
-which is pending: no model yet); zcd SIGNOFF PASS.
+drawn; the second signs off the drawn comparator alone. The first's offset bench draws 20
+fixed-seed mismatch samples a corner and runs cal_sar's search through d_cosim, then finds the
+trip points with the code held; its system bench runs the whole receiver for 50 us from a dead
+tank (EN at 1 us; gear, reltol 1e-3, bypass, 5 ns step cap) at each corner, with the logic
+(cal_sar with its four searches and the window's state logic) in one d_cosim instance, the pads'
+ESD and the damped decoupling in the top, and the package (1 nH and 0.1 ohm on VBAT, VCTL and
+VSS) between the board's supplies and the chip; its bridge bench runs the power path alone with
+the package, the ESD and the decoupling; its floor bench runs the receiver without zcd_s on a
+decaying tank with no carrier. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot
+(1.62 V, 85 C), ff_hot (1.98 V, 85 C). Verdicts: CI_VERDICTS
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| efficiency_typ, efficiency | >= 50 % at tt; >= 40 % | 76.0 % | 75.4 % | 74.3 % | 70.9 % |
-| efficiency_extracted (stretch: the drawn core extracted) | >= 48 % | 76.0 % | 75.4 % | 74.3 % | 70.9 % |
-| P_BAT into vBAT, net (uW) | | 681 | 675 | 666 | 635 |
-| reverse_charge (worst cycle) | <= 2 % | 0.50 % | 0.46 % | 0.40 % | 0.63 % |
-| bridge_reverse_charge (the project's row: power path with the package and ESD) | <= 2 % | 0.55 % | 0.53 % | 0.48 % | 0.62 % |
+| efficiency_typ, efficiency | >= 50 % at tt; >= 40 % | 75.6 % | 74.6 % | 73.6 % | 70.5 % |
+| efficiency_extracted (stretch: the drawn core extracted) | >= 48 % | 75.6 % | 74.6 % | 73.6 % | 70.5 % |
+| P_BAT into vBAT, net (uW) | | 677 | 668 | 659 | 632 |
+| reverse_charge (worst cycle) | <= 2 % | 0.37 % | 0.16 % | 0.13 % | 1.45 % |
+| bridge_reverse_charge (the project's row: power path with the package, ESD and decoupling) | <= 2 % | 0.030 % | 0.025 % | 0.023 % | 0.36 % |
+| floor_reverse_charge (the project's row: decaying tank, the window's floor) | <= 2 % | 0.28 % | 0.23 % | 0.27 % | 0.37 % |
 | startup | <= 30 us | 15.8 us | 15.8 us | 15.8 us | 15.8 us |
 | cal_time | <= 20 us | 11.5 us | 11.5 us | 11.5 us | 11.5 us |
-| control_current | <= 230 uA at tt | 47.8 uA | (42.0 uA) | (44.9 uA) | (65.8 uA) |
-| offset_trimmed (worst of 20 a corner) | <= 2 mV | 0.70 mV worst over the four corners (ss_cold; 80 samples, the comparator extracted); the comparator alone in signoff/zcd.toml: 0.64 mV at tt (20 samples) | | | |
-| offset_untrimmed (reported) | | 0.009 to 6.05 mV over the 80 samples | | | |
+| control_current | <= 230 uA at tt | 50.9 uA | (44.2 uA) | (47.5 uA) | (69.4 uA) |
+| offset_trimmed (worst of 20 a corner) | <= 2 mV | CI_OFFSET | | | |
+| offset_untrimmed (reported) | | CI_UNTRIM | | | |
 | model_agreement | <= 10 % | no model yet (pending) | | | |
 | logic_bench, logic_reset | 0, 0 | 0 failures; 0 unknown outputs | | | |
-| flow_violations, slack_slow, slack_fast | 0, >= 0, >= 0 ns | 0; 0.305 ns; 0.135 ns (the logic top) | | | |
+| flow_violations, slack_slow, slack_fast | 0, >= 0, >= 0 ns | 0; 0.1135 ns; 0.1322 ns (the logic top; slow corner ss, -40 C, 1.44 V) | | | |
 
 The sign-off prints efficiency_extracted as "met on the schematic" because the blocks other
 than the comparator are not drawn; in these runs the comparator itself is its extracted
 netlist (the report's note names every other block as "simulated from the SPICE netlist, with
-no layout extracted").
+no layout extracted"). The logic runs in d_cosim and draws no current: the flow bench's power
+report of the routed logic at tt, at its real rates, gives 10.99 uW (6.1 uA, 1.23 % of P_O'),
+so with it the control current at tt is about 57.0 uA and the efficiency about 74.4 %.
 
 Review figures of the same system runs (tt / ss_cold / ss_hot / ff_hot): 23 / 23 / 23 / 23
 windows in each run, 0 / 0 / 0 / 0 missed after the first, 0 / 0 / 0 / 0 hold-off restarts; tank
-current peak 23.7 / 24.8 / 24.5 / 22.6 mA; windows centred -0.4 / 25.4 / -1.2 / -16.4 ns after
+current peak 24.0 / 24.5 / 24.7 / 22.7 mA; windows centred -2.6 / 27.2 / -3.7 / -18.6 ns after
 the free current peak (the peak the current would have had with no window, fitted over the 400
 ns before it; negative: early), the side select's setup before the edge pulse at least 2.11 /
-3.19 / 3.37 / 1.65 ns; dead times S_R off to pfet on 0.35-0.67 / 0.30-0.60 / 0.32-0.61 /
-0.39-0.77 ns, pfet off to S_R on -0.11 / -0.20 / -0.16 / -0.07 ns (a commutation overlap at
-closing, counting a pfet that conducts as a channel diode); pins -0.34 to 2.78, -0.36 to 2.71,
--0.30 to 2.49, -0.30 to 2.83 V; the largest voltage across a pin device 2.81 / 2.74 / 2.52 /
-2.85 V (a ground-pair nfet; the main pfets at most 2.14 / 1.98 / 1.92 / 2.28 V), above 2.2 V for
-at most 0.78 / 1.18 / 1.01 / 0.66 ns a window (design review of the first cut, F3: not met); pin
-common mode at the vC peaks 0.33 / 0.36 / 0.48 / 0.34 mV; forward drain-to-nwell charge 2.4e-08
-/ 2.3e-07 / 3.3e-07 / 6.1e-08 pC a cycle; VCTL at most 45 / 29 / 31 / 63 mV below vBAT. Planted
-faults: cal_sar_inverted_decision caught by logic_bench (256 failures); diode_cut_dropped caught
-by bridge_reverse_charge at every corner (1784 to 17567 %). The drawn comparator: 115.2 um x
-141.5 um each, DRC and LVS clean, its planted layout fault caught by LVS. With the package
-(review run, `make review-package`, four corners, on the working tree that became a6a3176, the
-comparator's schematic, T_q 200 ns): efficiency 75.8 / 75.7 / 73.9 / 70.7 %, reverse charge 0.58
-/ 0.54 / 0.49 / 0.66 %, VCTL down by up to 199 mV, vBAT at the chip 1.13 to 2.35 V (review
-table, F4).
+3.20 / 3.37 / 1.64 ns; dead times S_R off to pfet on 0.42-0.78 / 0.37-0.71 / 0.37-0.70 /
+0.47-0.88 ns, pfet off to S_R on -0.12 / -0.21 / -0.16 / -0.07 ns (a commutation overlap at
+closing, counting a pfet that conducts as a channel diode); pins -0.38 to 2.82, -0.40 to 2.74,
+-0.33 to 2.52, -0.34 to 2.86 V; the largest voltage across a device on a pin, a sense line or a
+diode's sense node 2.84 / 2.76 / 2.55 / 2.88 V (a ground-pair nfet; the main pfets at most 2.18
+/ 2.02 / 1.96 / 2.32 V; the diodes' sense node at most 1.17 / 0.93 / 1.02 / 1.43 V), above 2.2 V
+for at most 0.83 / 1.27 / 1.10 / 0.71 ns a window (design review of the first cut, F3: not met);
+pin common mode at the vC peaks 1.05 / 1.36 / 1.36 / 0.91 mV; forward drain-to-nwell charge
+2.5e-08 / 2.3e-07 / 3.9e-07 / 6.6e-08 pC a cycle; the pads' pin-to-VBAT diode's forward charge
+at most 12.7 / 22.5 / 27.3 / 9.3 pC a window; at the chip, vBAT 1.75-1.96 / 1.57-1.80 /
+1.56-1.76 / 1.93-2.10 V, VCTL at most 67 / 41 / 47 / 92 mV below the board's vBAT, the chip's
+ground bouncing 87 / 61 / 67 / 111 mV. CI_FAULTS The drawn comparator: 115.2 um x 141.5 um each,
+DRC and LVS clean, its planted layout fault caught by LVS.
+
+**At the application's edges** (review runs; docs/review.md, G1 to G5 and M5). CLK high for 30
+and 70 % of its period (system bench at tt, working tree of commit 3d99c80, with the package):
+every row met, 23 windows, efficiency 75.63 and 75.62 % (75.59 % at 50 %), the windows' centre
+within 0.3 ns of the 50 % run; the window bench found the same timer code at 10 to 90 % (tt,
+ss_cold) and 30 to 70 % (ff_hot). The carrier removed for 20 us and restored, and a weaker
+coupling (system bench at tt, on the floor's working tree before the package was merged): no
+window opened at under 14.7 mA, none returned more than 1.01 % of its charge, and each left the
+battery at least 307 pC; windows resumed 5.7 us after the carrier returned; at EMF 100 and 80 mV
+the battery took 302 and 158 uW (75.8 and 61.9 % of their own P_O'), at 50 mV it gave 37 uW,
+the receiver's own idle current. The coil at 3.0 to 4.5 ohm and CLK at 45 to 55 % (eight system
+runs at tt, the power path's working tree without the package): every run finished with its
+figures, reverse charge at most 0.39 %.
 
 ![System bench at ss_hot](docs/plots/system_ss_hot.png)
 
-*The system bench at ss_hot, from the clean-clone sign-off run of da7f16c (the drawn
-comparator extracted, the other blocks' schematics): tank
-current from a dead tank, power into vBAT (mean over one 3 us pattern) against P_O' and the
-50 % row, and the last 3 us with both pins and the window. Generated by
-`benches/plot_system.py` from that run's waveforms.*
+*The system bench at ss_hot with the package, from `signoff sim signoff/broadcoil.toml system
+--corner ss_hot` on the working tree of commit 3d99c80 (the drawn comparator extracted, the other
+blocks' schematics; the same deck and figures as the sign-off's): tank current from a dead tank,
+power into vBAT (mean over one 3 us pattern) against P_O' and the 50 % row, and the last 3 us
+with both pins and the window. Generated by `benches/plot_system.py` from that run's waveforms.*
 
 ![The drawn comparator core](docs/plots/zcd_layout.png)
 
@@ -145,29 +160,33 @@ on 2026-12-20 on the committed blocks; tt / ss_cold / ss_hot / ff_hot):
 | | charge from VCTL per open-close cycle (pC) | 35.3 | 30.3 | 31.3 | 42.8 | <= 1.5 x C_G V |
 | | G fall / rise (ns) | 0.51 / 0.70 | 0.56 / 0.94 | 0.69 / 0.86 | 0.45 / 0.60 | <= 1.5 |
 | | idle current (nA) | 2.2 | 0.1 | 7.9 | 531 | |
-| ground_pair | R_on (ohm) | 0.68 | 0.69 | 0.98 | 0.69 | <= 1 |
+| ground_pair (nfet_01v8, 1.2 mm) | R_on (ohm) | 0.64 | 0.68 | 0.91 | 0.71 | <= 1 |
 | active_diode | off-leakage from VBAT (nA) | | | | 323 (0.065 % of delivered charge) | <= 0.5 % |
-| bridge (bench-timed windows) | eff_pct, power path alone | 81.2 | 80.8 | 78.6 | 78.7 | |
-| | reverse charge, worst cycle (%) | 0.42 | 0.36 | 0.35 | 0.57 | <= 2 |
-| | dead time opening / closing (ns) | 0.73 / 0.36 | 0.79 / 0.54 | 0.77 / 0.53 | 0.71 / 0.28 | 0.2 to 0.8 |
-| | pin min / max (V) | -0.30 / 2.86 | -0.33 / 2.85 | -0.22 / 2.69 | -0.30 / 2.93 | -0.2 / vBAT + 0.3, but 1 ns |
-| | ns a window above vBAT + 0.3 V / below -0.2 V | 0.80 / 0.15 | 1.24 / 0.19 | 1.15 / 0.21 | 0.56 / 0.13 | <= 1 (window start) |
+| bridge (bench-timed windows, package, ESD, decoupling) | eff_pct, power path alone | 80.6 | 80.1 | 78.4 | 78.2 | |
+| | reverse charge, worst cycle (%) | 0.030 | 0.025 | 0.023 | 0.36 | <= 2 |
+| | dead time opening / closing (ns) | 0.84-0.95 / 0.36 | 1.00-1.13 / 0.56 | 0.95-1.05 / 0.55 | 0.77-0.88 / 0.27 | 0.2 to 0.8 |
+| | pin min / max (V) | -0.38 / 2.75 | -0.40 / 2.68 | -0.33 / 2.46 | -0.34 / 2.80 | -0.2 / vBAT + 0.3, but 1 ns |
+| | ns a window above vBAT + 0.3 V / below -0.2 V | 0.88 / 0.19 | 1.44 / 0.22 | 1.24 / 0.18 | 0.58 / 0.17 | <= 1 (window start) |
 | zcd | step delay at 20 mV, rise / fall (ns) | 6.6 / 5.8 | 8.5 / 6.7 | 6.7 / 7.3 | 5.6 / 5.3 | <= 3 |
 | | delay on a 40 uV/ns ramp, rise / fall (ns) | 29 / 33 | 40 / 37 | 28 / 36 | 22 / 26 | <= 40 |
 | | supply current on (uA) | 5.4 | 5.0 | 5.7 | 5.9 | <= 15 |
 | | LSB (mV); range at code 0 / 31 (mV) | 1.29; -19.4 / 20.6 | 1.15; -17.2 / 18.5 | | 1.47; -22.1 / 23.3 | range >= 4 sigma |
-| window | timer trim code found (0 to 31) | 12 | 15 | 16 | 9 | inside the range |
-| | T_q (ns); tau (ns) against its law | 200.5; 31.5 (31.25) | 205.4; 34.0 (34.7) | 202.5; 32.8 (34.7) | 202.4; 31.1 (28.4) | T_q +-15 %, tau +-20 % |
+| window | timer trim code found (0 to 31) | 12 | 9 | 9 | 15 | inside the range |
+| | T_q (ns); tau (ns) against its law | 200.3; 31.5 (31.25) | 209.8; 34.1 (34.7) | 203.4; 32.4 (34.7) | 196.9; 30.9 (28.4) | T_q +-15 %, tau +-20 % |
 | | P8B / TMO trip after a rising edge (ns) | 814 / 1213 | 818 / 1209 | 822 / 1222 | 820 / 1223 | inside 1000 ns with margin |
 | | current from VCTL running (uA) | 3.8 | 3.3 | 3.5 | 6.4 | <= 10 |
 | bias | each output (uA) | 0.93 | 0.92 | 0.93 | 0.95 | |
 
-After the edge pulse was moved 2 ns later (commit da7f16c) the window bench ran again at the
-four corners on commit 8d5662e (`bash benches/run_block.sh window CORNER`, schematic): trim code
-12 / 9 / 9 / 16, T_q 200.3 / 209.8 / 203.3 / 200.5 ns, tau 31.5 / 34.1 / 32.4 / 31.4 ns (+0.8 /
--1.8 / -6.8 / +10.5 % off its law), P8B and TMO tripping at 816 to 827 and 1210 to 1233 ns, five
-windows in each run and no arming error (the crossings were not run again); the table keeps
-the earlier runs. The window's rows are
+The ground pair's row is from its bench on the power path's working tree of 2026-12-22 (nfet_01v8
+at 1.2 mm); the bridge's rows from `signoff sim signoff/broadcoil.toml bridge` at the four corners
+on the working tree of commit 3d99c80 (the damped decoupling, the sense-node limit, the new
+ground pair; its opening dead time, over the plan's 0.8 ns, grew with the package and the
+sense-node limit: failure log 105). The window's code, T_q and tau rows are from its bench with
+the calibration ramp over a whole CLK period (`bash benches/run_block.sh window CORNER`, the
+clock's working tree of 2026-12-22, commit ce39c02); at 10, 30, 70 and 90 % high time (tt,
+ss_cold) and 30 and 70 % (ff_hot) it found the same code, with T_q and tau within 0.1 ns of the
+50 % run. Its P8B / TMO and current rows are from the earlier runs (at tt on commit 3d99c80:
+816.5 / 1215.2 ns and 4.1 uA). The window's rows are
 from its bench with the timers trimmed against CLK (`bash benches/run_block.sh window CORNER`,
 working tree of 2026-12-21, the logic top with the trim search in d_cosim, schematic); at the
 six crossings too every window opened, T_q stayed within -0.6 to +2.7 % and tau within -7.7 to

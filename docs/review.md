@@ -111,3 +111,42 @@ Runs named below, besides those above:
 | L7 | The clamp loop oscillated once near its trip point | Output edges per slow crossing (1.2 uV/ns) in the offset bench, 80 samples (`make zcd-edges`) | crossing_edges = 1 in all 80 samples; trimmed offset worst 0.717 / 0.643 / 0.719 / 0.605 mV | absent |
 | L8 | Windows centre 14 to 28 ns after the current peak | System bench's window centre, now against the free current peak (fitted over the 400 ns before each window: the largest \|i\| sat at the opening of every early window, so the earlier measure read about half the window, failure log 93); T_q set for the drawn comparator's delays | Clean-clone sign-off run (schematic comparator), the new measure on its waveforms: -0.3 / +13.9 / -3.8 / -11.7 ns (tt / ss_cold / ss_hot / ff_hot; the earlier measure read 14.6 / 17.5 / 14.2 / 14.5). Extracted runs, T_q 200 ns: +36.4 / +60.1 / +34.4 / +20.9 ns, efficiency 73.8 / 71.6 / 72.3 / 69.7 %; T_q 165 ns: -0.1 ns at tt, 76.0 %. Extracted sign-off run (T_q 163 ns): -0.4 / +25.4 / -1.2 / -16.4 ns, efficiency 76.0 / 75.4 / 74.3 / 70.9 %. The spread over the corners is the comparator's delay over process and temperature (zcd step delay 5.3 to 8.5 ns against 3 ns on the schematic; its slow crossing about 35 ns later extracted, failure log 92 and 94) | centred at tt; ss_cold late and ff_hot early by the comparator's spread (open) |
 | X1 | Crossings (each block's shortest bench outside the sign-off's corners) | Crossing runs; trim runs | Met at every crossing: sr_switch (R_on 0.153 to 0.301 ohm, drive 1.08 to 1.15 C_G V, edges within 0.86 ns), ground_pair (0.50 to 0.98 ohm), diode_leak (at most 0.040 % of delivered charge), sr_latch (no truth-table error), zcd_trim (LSB 1.17 to 1.39 mV, monotonic), zcd_mismatch (sigma 2.05 to 3.14 mV), the bridge's reverse charge (0.41 to 0.59 %). The window, mended by its timers trimmed against CLK (trim runs, failure log 85 to 88): every window opens at the four corners and six crossings (trim code 4 to 26), T_q within -0.6 to +2.7 % of 200 ns, tau within -7.7 to +9.5 % of its law, P8B tripping at 814 to 828 ns and TMO at 1209 to 1234 ns after a rising edge. Still failing: the comparator's rising delay on 40 uV/ns is 47.3 ns at sf (40; failure log 66); the bridge's largest terminal voltage is 3.16 V at ff_1v98_cold (F3) | failing (zcd at sf, F3): listed, not mended; the window mended |
+
+## Review of the closed corners (G1 to G5, M1 to M7)
+
+Runs named below:
+
+- *merged runs*: `signoff sim signoff/broadcoil.toml BENCH --corner C` on the working tree that
+  became commit 3d99c80, 2026-12-22 (the drawn comparator extracted, the other blocks'
+  schematics): the system bench (now with the package) at the four corners and at tt with CLK
+  high for 30 and 70 % of its period, the bridge and floor benches at the four corners, the
+  flow and logic benches. Each system run 22 to 24 CPU-minutes, six at once.
+- *package design runs*: the bridge bench and `make review-package` (the system bench with the
+  package, then a review case) at the four corners, on the power path's working trees of
+  2026-12-22 (commit 028f9c4 for the package runs), before the window's floor and the
+  whole-period calibration ramp were merged.
+- *duty runs*: the window bench (`bash benches/run_block.sh window CORNER`, with clk_duty set)
+  and the system bench at tt, on the clock's working trees of 2026-12-22 (commits 40640e6 to
+  ce39c02), before the package and the floor were merged.
+- *floor runs*: the floor bench and the system bench at tt with the carrier removed from 25 to
+  45 us (run to 80 us) and at EMF 50, 80 and 100 mV (`make review-low-current`), on the floor's
+  working tree of 2026-12-22 (commit b7e45e8), before the package and the damped decoupling
+  were merged: the system bench then had the board's supplies at the chip's pins.
+- *sweep runs*: `make -j2 sweep-coil-clock` (the system bench at tt, coil 3.0 to 4.5 ohm, CLK
+  high 45 to 55 %, eight runs) on commit 028f9c4's circuit, without the package.
+
+| # | Finding | Test or run | Result | Status |
+|---|---|---|---|---|
+| G1 | In its package vBAT at the chip swings by half a volt; undamped decoupling rang the battery current below zero | Damped decoupling in its own block (`ip/supply_decap.spice`): VBAT 1.0 nF of stacked MIM through 2 ohm; VCTL 108 pF direct and 432 pF through 3 ohm (about 0.36 mm2 of MIM); the bridge bench (package, ESD, the decoupling) at the four corners; the system bench with the package at the four corners, now the sign-off's system bench | Merged runs, tt / ss_cold / ss_hot / ff_hot: bridge_reverse_charge 0.030 / 0.025 / 0.023 / 0.358 % (0.55 / 0.53 / 0.48 / 0.62 % before, without VBAT decoupling); system bench with the package: efficiency 75.6 / 74.6 / 73.6 / 70.5 %, reverse charge 0.37 / 0.16 / 0.13 / 1.45 % worst cycle, every row met, 23 windows, none missed; vBAT at the chip 1.75-1.96 / 1.57-1.80 / 1.56-1.76 / 1.93-2.10 V, at most 143 / 158 / 118 / 105 mV from the board's rail (aim 0.1 V: not reached), VCTL at most 81 / 53 / 58 / 107 mV from it, the chip's ground 87 / 61 / 67 / 111 mV. At ff_hot the worst cycle's 1.45 % is charge drawn back through the VBAT pin for about 40 ns after S_R closes, while VCTL draws 10.6 mA from the same rail (failure log 108; not mended, within the row). Cost (package design runs): 13.1 / 14.9 / 12.3 / 12.5 CPU-minutes with the package against 12.3 without at tt, 53,299 against 44,454 time points (1.20 times): the package bench replaced the bench without it in the sign-off | absent (the 0.1 V aim for the supplies at the chip not reached) |
+| G2 | A clock whose duty cycle is off 50 % stops every window | The calibration ramp timed over a whole CLK period (rising edge to rising edge, 596 fF); window bench at the four corners and at 10 to 90 % high time; system bench at tt with CLK high for 30 and 70 % (`make review-duty`, `make review-window-duty`) | Duty runs, window bench: trim code 12 / 9 / 9 / 15, T_q 200.3 / 209.8 / 203.4 / 196.9 ns, tau 31.5 / 34.1 / 32.4 / 30.9 ns (tt / ss_cold / ss_hot / ff_hot), every window open; at 10, 30, 70 and 90 % high time (tt, ss_cold) and 30 and 70 % (ff_hot) the same code, T_q and tau within 0.1 ns of the 50 % run; before the change, 30 % searched to code 31 and no window opened. Merged runs, system bench at tt: at 30 % and 70 % every row met, 23 windows, none missed, centres -2.9 and -2.7 ns against -2.6 ns at 50 % (T_q within 0.3 ns of the 50 % run), efficiency 75.63 and 75.62 % against 75.59 %, reverse charge 0.37 % each. cal_time 11.5 us at every corner. At ff_hot the timers run one code step shorter than with the half-period ramp (T_q -1.8 %; failure log 111) | absent |
+| G3 | Windows at small tank current drive charge back from the battery | The window's current floor: zcd_a and zcd_b across S_R with their trip two codes up once calibrated; a window opens only if the armed side's comparator reads the current's direction when T_q ends, and a refused window stays refused until its arm clears; the floor bench (decaying tank, no carrier) with the project's row floor_reverse_charge at every corner and the planted fault window_floor_dropped; the system bench with the carrier removed and at low EMF (`make review-low-current`) | Merged runs, floor bench: worst window 0.28 / 0.23 / 0.27 / 0.37 % (tt / ss_cold / ss_hot / ff_hot). Floor runs: floor bench windows refused at 4.9 to 11.9 mA and opened at 11.7 mA and above (the four corners); the fault at tt opened windows at 21.0, 11.7 and 4.7 mA, returning 0.59, 1.37 and 10.75 %. System bench at tt: carrier removed 25 to 45 us, run to 80 us: 27 windows, one in the gap (at 22.1 mA, 0.7 us after the carrier went), none below 22.1 mA, worst 0.56 %, windows back 5.74 us after the carrier returned (one hold-off restart), every run finished; EMF 100 mV: 17 windows at 15.8 to 27.7 mA, worst 0.89 %, 302 uW into the battery (75.8 % of its own P_O'; 156 uW in the review's run without the floor); EMF 80 mV: 12 windows at 15.1 to 22.2 mA, worst 0.96 %, 158 uW (the review's run: -15 uW); EMF 50 mV: one window (14.7 mA, 1.01 %), and the battery gives 37 uW net, the receiver's own 20.8 uA with no windows to cover it. Every window in these runs delivered more than it returned and drew (at least 307 pC net). Not built: the pfet's release by its own zero-current sense inside a window (zcd_a and zcd_b now sense across S_R, which the window opens); CUT releases it at tau, and the floor keeps every opened window above the 5.7 mA a window takes | absent for the windows; open: net battery drain at EMF 50 mV (the receiver's idle current with no carrier worth taking: the plan's sleep without a carrier), and the release by the pfet's own sense |
+| G4 | The pin-high sense node follows the pin to 2.8 V | A 20 um lvt nfet in series with the sense pfet, its gate on VCTL (active_diode); every device with a terminal on a pin, a sense line or SN printed by the bridge and system benches (sense pfet, SN limiter and load, XA1, nwell selector, main pfets, ground pair, S_R, clamp, ESD, the comparators' input switches) | Merged runs, system bench: XA1's gate (SN) at most 1.17 / 0.93 / 1.02 / 1.43 V (2.73 V before); the SN limiter at most 1.80 V (ss_cold); the sense pfet 2.18 / 2.07 / 1.96 / 2.32 V; the comparators' input switches 2.18 / 2.02 / 1.96 / 2.33 V (above 2.2 V for at most 0.22 ns a window at ff_hot). The limit cost turn-on time: opening dead time 0.42-0.78 / 0.37-0.71 / 0.37-0.70 / 0.47-0.88 ns in the system bench (0.77 to 1.13 ns in the bridge bench; plan 0.2 to 0.8; failure log 105) | absent for SN; the opening dead time over 0.8 ns at ff_hot |
+| G5 | The ground pair is not the specification's device | nfet_01v8 at 1.2 mm; the ground_pair bench at the four corners; the bridge and system benches | ground_pair bench: R_on 0.64 / 0.68 / 0.91 / 0.71 ohm (tt / ss_cold / ss_hot / ff_hot; 1.08 mm gave 1.0075 ohm at ss_hot, failure log 102); off-leakage at ff_hot 6 nA (6.9 uA for the lvt pair). Rows: merged runs above | absent |
+| F3 | (first review, continued) Pins and pin devices above 2.2 V | Three attempts, each with bridge runs at the four corners (failure log 106): the damped decoupling (kept), an nfet-follower soft turn-off of the main pfet (reverted), a 1 mm lvt pfet clamp from each pin to VBAT (reverted: its leakage read 100 % reverse charge at ff_hot) | Merged runs, system bench: largest device voltage 2.84 / 2.76 / 2.55 / 2.88 V (a ground-pair nfet's VGD), above 2.2 V for at most 0.83 / 1.27 / 1.10 / 0.71 ns a window; pins -0.38 to 2.82, -0.40 to 2.74, -0.33 to 2.52, -0.34 to 2.86 V. The pin is caught at both window edges by the off pfet's channel, at its gate plus \|Vtp\| plus the overdrive for about 20 mA, about 0.9 V above vBAT; a clamp under 2.2 V at ff_hot (vBAT 1.98 V) would have to pass 24 mA within 0.2 V of vBAT and not leak | failing, after three recorded attempts |
+| M1 | The logic's supply is left out of i_ctrl and the efficiency | The flow bench prints OpenSTA's power of the routed logic at tt at its real rates (CLK 1 MHz, EPG every 500 ns; activities in `flow/run.sh`) | Merged runs, flow bench: 10.99 uW, 6.1 uA, 1.23 % of P_O'. With it, at tt: control current 50.9 + 6.1 = 57.0 uA (row: 230), efficiency about 75.6 - 1.2 = 74.4 % | absent (measured and stated) |
+| M2 | The pads' pin-to-VBAT diode is forward biased at every window start | The bridge and system benches print its forward charge per window of its own side (the bridge bench had halved it: failure log 107); a layout note in `ip/esd.spice` | Merged runs, system bench: at most 12.7 / 22.5 / 27.3 / 9.3 pC a window (tt / ss_cold / ss_hot / ff_hot), against about 600 pC delivered. The layout is not drawn | absent as a figure; the layout note stands unbuilt |
+| M3 | The flow's constraints assume 3 ns of ZS0 setup and a 1.60 V slow corner | Slow corner ss, -40 C, 1.44 V (below VCTL's 1.52 V low in the package); each corner takes the ZS0 setup measured at its analog corners (3.19 ns slow, ss_cold; 1.65 ns fast, ff_hot); P8B's hold budget 1.0 ns from the window bench | Merged runs, flow bench: 0 violations, slack 0.1135 ns slow, 0.1322 ns fast; with 1.65 ns at the slow corner too, -0.2038 ns (printed as slack_slow_zs0_1p65_ns; six variants tried, failure log 113). Merged system runs: ZS0 setup at least 2.11 / 3.20 / 3.37 / 1.64 ns | absent with each corner's own margin; 1.65 ns at the slow corner not closed |
+| M4 | The layout tests skip without klayout.db | `tests/test_layout.py` fails at collection without the module | A copy without klayout.db: 1 error (before: 1 skipped) | absent |
+| M5 | The system deck stopped at a pad diode's internal node at nearby bench values | Sweep runs (coil 3.0 to 4.5 ohm, CLK 45 to 55 %); the step size printed (step_min_ps, steps_under_1ps) | Sweep runs: all eight finished, 23 windows each, reverse charge 0.10 to 0.39 %; the smallest steps 0.02 to 0.51 ps. The circuit of 11ff92b at CLK 55 % also finished here. But a duty run (tt, CLK 70 %, commit 40640e6) stopped at 30.2 us at xdut.xesb.xdn.a1, and the floor bench without its floor stopped at the same node at a window opening below 1 mA (failure log 112, 118). No run shows the cause; not mended. Merged runs: the 70 % run finished | failing (open: the cause is not shown) |
+| M6 | The netlists' comments are long narratives | Style pass, with the error model | Not done | open |
+| M7 | The drawn comparator is wire-dominated | Shorter D2, X and Y nodes in `layout/zcd.py` | Not done: the floor (G3) does not need zcd_a and zcd_b within tau | open |
