@@ -79,7 +79,9 @@ ESD and the damped decoupling in the top, and the package (1 nH and 0.1 ohm on V
 VSS) between the board's supplies and the chip; its bridge bench runs the power path alone with
 the package, the ESD and the decoupling; its floor bench runs the receiver without zcd_s on a
 decaying tank with no carrier. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot
-(1.62 V, 85 C), ff_hot (1.98 V, 85 C). Verdicts: CI_VERDICTS
+(1.62 V, 85 C), ff_hot (1.98 V, 85 C). Verdicts: broadcoil SIGNOFF OPEN (every row met but
+model_agreement, which is pending: no model yet); zcd SIGNOFF PASS. The same figures came from
+`signoff sim` on the working tree of that commit before it (merged runs, review table).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -92,8 +94,8 @@ decaying tank with no carrier. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C
 | startup | <= 30 us | 15.8 us | 15.8 us | 15.8 us | 15.8 us |
 | cal_time | <= 20 us | 11.5 us | 11.5 us | 11.5 us | 11.5 us |
 | control_current | <= 230 uA at tt | 50.9 uA | (44.2 uA) | (47.5 uA) | (69.4 uA) |
-| offset_trimmed (worst of 20 a corner) | <= 2 mV | CI_OFFSET | | | |
-| offset_untrimmed (reported) | | CI_UNTRIM | | | |
+| offset_trimmed (worst of 20 a corner) | <= 2 mV | 0.70 mV worst over the four corners (ss_cold; 80 samples, the comparator extracted); the comparator alone in signoff/zcd.toml: met (20 samples at tt) | | | |
+| offset_untrimmed (reported) | | 0.009 to 6.05 mV over the 80 samples | | | |
 | model_agreement | <= 10 % | no model yet (pending) | | | |
 | logic_bench, logic_reset | 0, 0 | 0 failures; 0 unknown outputs | | | |
 | flow_violations, slack_slow, slack_fast | 0, >= 0, >= 0 ns | 0; 0.1135 ns; 0.1322 ns (the logic top; slow corner ss, -40 C, 1.44 V) | | | |
@@ -121,7 +123,9 @@ pin common mode at the vC peaks 1.05 / 1.36 / 1.36 / 0.91 mV; forward drain-to-n
 2.5e-08 / 2.3e-07 / 3.9e-07 / 6.6e-08 pC a cycle; the pads' pin-to-VBAT diode's forward charge
 at most 12.7 / 22.5 / 27.3 / 9.3 pC a window; at the chip, vBAT 1.75-1.96 / 1.57-1.80 /
 1.56-1.76 / 1.93-2.10 V, VCTL at most 67 / 41 / 47 / 92 mV below the board's vBAT, the chip's
-ground bouncing 87 / 61 / 67 / 111 mV. CI_FAULTS The drawn comparator: 115.2 um x 141.5 um each,
+ground bouncing 87 / 61 / 67 / 111 mV. Planted faults: cal_sar_inverted_decision caught by logic_bench (336 failures);
+diode_cut_dropped caught by bridge_reverse_charge at every corner (1976 to 29992 %);
+window_floor_dropped caught by floor_reverse_charge at every corner (2.39 to 19.8 %). The drawn comparator: 115.2 um x 141.5 um each,
 DRC and LVS clean, its planted layout fault caught by LVS.
 
 **At the application's edges** (review runs; docs/review.md, G1 to G5 and M5). CLK high for 30
@@ -205,20 +209,22 @@ the trim, no longer follows 1/vBAT: within -7.7 to +9.5 % of the law at 1.62 and
 the trim runs, -6.8 to +10.5 % in the runs on 8d5662e (within the plan's +-20 %).
 
 **Bench run times** (one core a run, this machine; from the clean-clone sign-off run of
-da7f16c unless named): system bench 23.7 to 25.8 CPU-minutes a corner with the drawn comparator
-extracted (read from the four runs' CPU time while they ran, four at once beside the offset
-bench; 23.6 to 26.4 with the comparator's schematic in the run of a6a3176). The design review's
-aim is 20: not met. ngspice holds its step tolerance at 1 in any deck with XSPICE devices, the
-points are then the truncation error of ordinary gate edges, and every looser setting tried
-stepped over S_R's closing and moved the reverse charge (failure log 43 to 45, 75 to 77 and 95
-to 101); the CPU time of one and the same run moves by up to a half with the machine's load. With
-the package, the review run (schematic comparator), 42 to 46 CPU-minutes a corner. Offset bench
-about 0.37 CPU-minutes a sample with the comparator extracted, 80 samples; bridge bench about a
-minute a corner, and again under its planted fault; the drawn comparator's configuration about
-3 minutes with its DRC, LVS and 20 extracted samples; flow bench about 3 minutes; logic bench
-seconds; sr_switch, ground_pair, diode_leak about 10 s; zcd benches 80 to 140 s; window bench
-about 3 minutes. CI wall time: 30.9 minutes (`.ci/run` on a clean clone of da7f16c; 31 on
-a6a3176 with the comparator's schematic; the plan aims at 30, the design review allows 45).
+3d99c80, read from each run's start and end while four system runs and, at their end, four
+review runs shared the eight cores): system bench with the package 17.8 / 21.0 / 21.2 / 21.1
+CPU-minutes (ss_hot / ss_cold / tt / ff_hot); the package design runs gave 12.3 to 14.9 with it
+and 12.3 without it at tt (53,299 and 44,454 time points) on a quieter machine. The design
+review's aim of 20 is still not met at three corners (F1): ngspice holds its step tolerance at 1
+in any deck with XSPICE devices, and every looser setting tried stepped over S_R's closing
+(failure log 43 to 45, 75 to 77 and 95 to 101); the CPU time of one and the same run moves by up
+to a half with the machine's load. Floor bench 2.7 to 4.0 minutes a corner, and 2.2 to 2.5
+under its planted fault; bridge bench about 18 s a corner, and again under its planted fault;
+offset bench about 0.4 CPU-minutes a sample (80 samples; the earlier runs' figure); the drawn
+comparator's configuration about 3 minutes with its DRC, LVS and 20 extracted samples; flow
+bench about 4 minutes; logic bench seconds; sr_switch, ground_pair, diode_leak about 10 s;
+zcd benches 80 to 140 s; window bench about 3 minutes. The whole sign-off run, faults included,
+comes to about 155 CPU-minutes (within 200). CI wall time: 28.3 minutes (`.ci/run` on a clean
+clone of 3d99c80 with an empty HOME; 30.9 on da7f16c; the plan aims at 30, the design review
+allows 45).
 
 ## Pins
 
@@ -240,7 +246,7 @@ a6a3176 with the comparator's schematic; the plan aims at 30, the design review 
 On a fresh machine, from the project's root:
 
 - `make sim`: the main job, the system bench at the typical corner with the drawn comparator
-  extracted (about 26 minutes of one core); prints every figure of the run.
+  extracted and the package (about 15 to 21 minutes of one core); prints every figure of the run.
 - `make test`: what CI runs: the measurement code's unit tests, then `signoff run` on the
   configuration `signoff/broadcoil.toml` (every row at every corner, mismatch samples, the
   logic bench, the flow and the planted faults) and, side by side, on the drawn comparator's

@@ -42,7 +42,7 @@ commit), whose circuit has the window's state logic in SystemVerilog. Runs:
 | R6 | Body-diode current goes to the substrate | nwell = max(PIN, VBAT) selector; drain-to-nwell junction charge per cycle (device model's junction current, forward part) | Sign-off run: at most 3e-8 / 5e-8 / 1.1e-6 / 2e-7 pC a cycle (tt / ss_cold / ss_hot / ff_hot). EN runs (ff_hot): at most 1.96e-7 pC a cycle; zcd_s offset run (tt): 2.97e-8 pC. Bridge bench: 2e-8 / 5e-8 / 7e-7 / 8e-8 pC (tt / ss_cold / ss_hot / ff_hot) | absent |
 | R7 | Trimmed at one common mode, used at another | Offset bench: cal_sar's search through d_cosim, trip point at CM 0, +15, +30 mV, 20 samples a corner; system bench: pin CM at the vC peaks | Sign-off run: worst trimmed offset 0.72 / 0.65 / 0.69 / 0.57 mV (tt / ss_cold / ss_hot / ff_hot, 20 samples each), 0.76 mV worst at +15 and +30 mV; untrimmed sigma 2.2 mV. System bench, pin CM at the vC peaks: 0.32 / 0.34 / 0.46 / 0.34 mV (tt / ss_cold / ss_hot / ff_hot). Bridge bench: pin CM with S_R closed under 0.07 mV at every corner | absent |
 | R8 | A fixed tau is a constant 75 mV load | Model sweep of EMF 50 to 300 mV (model not built); transistor runs at 100 and 250 mV; a run with no EMF (`make review-no-emf`) printing i_ctrl | No-EMF run (tt, 50 us): calibration done 11.5 us after EN, no window opened, highest pin 0.35 mV, control current 17.3 uA (mean of the last 12 us; comparators, window and drivers idle). The EMF runs at 100 and 250 mV were not run | open (model; EMF runs missing) |
-| R9 | CI time | Each bench's measured time in the README; CI wall time | README, section Results: bench times. Clean-clone `.ci/run` of da7f16c (the drawn comparator extracted in the receiver): 30.9 minutes (the system bench 23.7 to 25.8 CPU-minutes a corner); of a6a3176: 31 minutes (the system bench 23.6 to 26.4 CPU-minutes a corner, four at once, the offset and bridge benches beside them); of 124dca0: 29.8 minutes; of e79b903: 47; the sign-off run of 6102817 took 100. The plan aims at 30 minutes | absent: at the 30-minute aim (the system bench itself still over F1's 20 CPU-minutes) |
+| R9 | CI time | Each bench's measured time in the README; CI wall time | README, section Results: bench times. Clean-clone `.ci/run` of da7f16c (the drawn comparator extracted in the receiver): 30.9 minutes (the system bench 23.7 to 25.8 CPU-minutes a corner); of a6a3176: 31 minutes (the system bench 23.6 to 26.4 CPU-minutes a corner, four at once, the offset and bridge benches beside them); of 124dca0: 29.8 minutes; of e79b903: 47; the sign-off run of 6102817 took 100. Clean-clone `.ci/run` of 3d99c80 (the package in the system bench, the floor bench and its fault; about 155 CPU-minutes): 28.3 minutes. The plan aims at 30 minutes | absent: at the 30-minute aim (the system bench itself still over F1's 20 CPU-minutes) |
 | R10 | The model cannot agree from offset, delay and R_on alone | The model with three inputs and with all | Model not built | open (model) |
 | R11 | pfet off-leakage at ff_hot | diode_leak bench at ff_hot; the system bench's reverse_pct at ff_hot | diode_leak at ff_hot: 323 nA from VBAT, 0.065 % of the delivered charge (budget 0.5 %); sign-off run, reverse_pct at ff_hot: 0.52 % worst cycle (median 0.49 %) | absent |
 | S1 | A hold-off on half-period length stops power at offsets the 2 mV row accepts | The window judges whole periods (rising edge to rising edge, 800 to 1200 ns), where a comparator offset cancels; a system run with 2 mV on zcd_s (zcd_s offset run) | zcd_s offset run (tt): eff_pct 75.8 % (679 uW), settled within 1.2 %, start-up 15.8 us, reverse charge 0.40 % worst, 22 windows in 50 us. The marks moved about 95 ns: windows came 1.41 and 1.60 us apart by turns, centred 35 ns after the current peak on average (63 ns worst). One window was missing at 27 us; its cause was the simulator, not the circuit (failure log, entry 38). Window bench, tt and ss_cold: a 700 ns period restarts the hold-off (10 edges), the side alternation is kept. T_q is a fixed delay, not ratiometric | absent at tt |
@@ -100,7 +100,7 @@ Runs named below, besides those above:
 | F1 | One whole-receiver run costs 84 to 91 CPU-minutes a corner | The window's state logic as SystemVerilog in the one d_cosim instance (`rtl/window_ctl.sv`), the same deck timed before and after; the tolerances tried on the same deck (tolerance runs); each bench's time in the README | Speed runs at tt: the first 14 us took 523 s before and 227 s after the logic moved (8,204 and 7,311 points). Tolerance runs to 22 us at tt: 751 s at reltol 1e-4, 492 s at 1e-3 (29,316 and 15,166 points), the four windows' figures within a few tenths of a percent; trtol changed nothing; chgtol 1e-13 with reltol 1e-3 opened no window; a 20 ns cap read the power 2 to 3 % low (failure log 75 to 77). reltol 1e-3 over 50 us at the four corners: every row within 0.2 points of reltol 1e-4, the same 23 windows. Clean-clone sign-off run (reltol 1e-3, the timers trimmed, the pads' ESD in the top): the system bench took 23.6 to 26.4 minutes a corner (one core each, four at once beside the offset bench); CI wall time 31 minutes (47 before). Most points now sit at the edges of zcd_s and of the edge pulse (about 440 points in 30 ns around one edge). Step-control runs: ngspice holds trtol at 1 in any deck with XSPICE devices (the logic's bridges), so `.options trtol` never acted; at that bound the points are the truncation error of ordinary gate edges (about 170 at each zcd_s edge, 480 at each window, 30 at each zcd_a or zcd_b edge and CLK edge, and the 5 ns cap between), not a chattering node; raised with `set xtrtol` 2, 3 or 7, single steps of 0.6 to 2 ns jumped across S_R's closing and moved the reverse charge from 0.50 to 0.57 to 0.62 % at 18 to 22 CPU-minutes (failure log 96 to 99); the same 50 us run at tt took 25.2 and 19.2 CPU-minutes with equal points as the machine's load changed (101). With the drawn comparator extracted in the receiver and the edge pulse 2 ns later: 26.3 to 28.4 CPU-minutes a corner in the extracted runs (four at once; 42,390 to 45,347 points), 23.7 to 25.8 in the extracted sign-off run (CI wall time 30.9 minutes), against 23.6 to 26.4 in the clean-clone sign-off run (42,400 points at tt) | failing: over the 20 CPU-minute aim; the looser step controls that would reach it step over S_R's closing |
 | F2 | ss_cold lost its windows; a row once met parked in pending | The window's flip-flops out of the matrix (they flipped in cut steps); one short period costs one window, two in a row restart the hold-off; the system bench prints missed windows and hold-off restarts after the first window | Extracted sign-off run: missed windows 0 / 0 / 0 / 0, hold-off restarts 0 / 0 / 0 / 0, efficiency 76.0 / 75.4 / 74.3 / 70.9 %. Clean-clone sign-off run: missed windows 0 / 0 / 0 / 0, hold-off restarts 0 / 0 / 0 / 0 (tt / ss_cold / ss_hot / ff_hot); efficiency 76.2 / 76.2 / 74.2 / 71.2 %. Logic bench: one short period keeps the hold-off and costs one window, two restart it (window_ctl_tb, cases 2 and 3) | absent: every row met at every corner |
 | F3 | The pin devices are driven past their rating | System bench prints each pin device's largest VDS, VGS, VGD and its ns a window above 1.95 V and 2.2 V; the bridge bench the same, with the package | Extracted sign-off run, largest across the pin devices (tt / ss_cold / ss_hot / ff_hot): 2.81 / 2.74 / 2.52 / 2.85 V, above 2.2 V for at most 0.78 / 1.18 / 1.01 / 0.66 ns a window. Clean-clone sign-off run, largest across the pin devices (tt / ss_cold / ss_hot / ff_hot): 2.81 / 2.73 / 2.52 / 2.85 V (a ground-pair nfet's VGD; S_R and the clamp near it), above 2.2 V for at most 0.78 / 1.18 / 1.02 / 0.65 ns a window; pins -0.34 to 2.79, -0.36 to 2.71, -0.29 to 2.48, -0.30 to 2.83 V, lower than the 3.05 V of the run of e79b903 (two system runs at tt with the package on commit 3226a13 at reltol 1e-3: adding the pads' ESD alone took the pins' peak from 3.08 to 2.92 V). With the package (package runs) the pins reach 2.97 / 2.95 / 2.71 / 3.04 V. A hold level on the armed pfet's gate brought the pins to 2.28 V (tt) and 2.37 V (ff_hot) in the bridge bench, but broke the bridge at ss_cold (33 %) and cost 3 points at ff_hot: reverted (failure log 49 to 53). The cause stands: the pin rises at about 4 V/ns (24 mA into about 6 pF) and the pfet's gate is on 0.3 to 0.8 ns after S_R opens; at ff_hot vBAT is 1.98 V, so every device across the supply sits above 1.95 V all the time | failing |
-| F4 | The benches feed the chip from ideal supplies | The bridge bench with a package model (1 nH, 0.1 ohm on VBAT, VCTL, VSS) and the pads' ESD on LA and LB (`ip/esd.spice`), now a sign-off bench with the project's row bridge_reverse_charge at every corner; the pads' ESD in the receiver's top; the system bench with the package (package runs); the system bench prints VCTL's droop, vBAT at the chip and the chip's ground bounce | Clean-clone sign-off run: bridge_reverse_charge 0.55 / 0.53 / 0.48 / 0.62 % (at most 2; tt / ss_cold / ss_hot / ff_hot); the system bench (ESD in the top, no package) efficiency 76.2 / 76.2 / 74.2 / 71.2 %. Package runs: efficiency 75.8 / 75.7 / 73.9 / 70.7 %, reverse charge 0.58 / 0.54 / 0.49 / 0.66 %, 23 windows, none missed; VCTL droops 145 / 98 / 103 / 199 mV below vBAT, vBAT at the chip swings 1.18-2.28 / 1.15-2.13 / 1.13-1.96 / 1.33-2.35 V, the chip's ground moves 266 / 191 / 200 / 303 mV; about 45 CPU-minutes a corner against about 26 without the package, so the sign-off's system deck keeps the board's supplies at the chip's pins. 108 pF of MIM on VBAT held vBAT at the chip within 1.72 to 1.89 V in the bridge bench but read 3.8 % reverse charge: not taken | absent in the package runs (every row met); the sign-off's system bench has no package |
+| F4 | The benches feed the chip from ideal supplies | The bridge bench with a package model (1 nH, 0.1 ohm on VBAT, VCTL, VSS) and the pads' ESD on LA and LB (`ip/esd.spice`), now a sign-off bench with the project's row bridge_reverse_charge at every corner; the pads' ESD in the receiver's top; the system bench with the package (package runs); the system bench prints VCTL's droop, vBAT at the chip and the chip's ground bounce | Clean-clone sign-off run: bridge_reverse_charge 0.55 / 0.53 / 0.48 / 0.62 % (at most 2; tt / ss_cold / ss_hot / ff_hot); the system bench (ESD in the top, no package) efficiency 76.2 / 76.2 / 74.2 / 71.2 %. Package runs: efficiency 75.8 / 75.7 / 73.9 / 70.7 %, reverse charge 0.58 / 0.54 / 0.49 / 0.66 %, 23 windows, none missed; VCTL droops 145 / 98 / 103 / 199 mV below vBAT, vBAT at the chip swings 1.18-2.28 / 1.15-2.13 / 1.13-1.96 / 1.33-2.35 V, the chip's ground moves 266 / 191 / 200 / 303 mV; about 45 CPU-minutes a corner against about 26 without the package, so the sign-off's system deck keeps the board's supplies at the chip's pins. 108 pF of MIM on VBAT held vBAT at the chip within 1.72 to 1.89 V in the bridge bench but read 3.8 % reverse charge: not taken | absent in the package runs (every row met); since commit 3d99c80 the sign-off's system bench has the package (G1 below) |
 | F5 | The trim is found at one temperature and supply and used across the range | Range runs; and recalibration in service: cal_sar searches again every 8,192 clocks (8.2 ms) | Range runs, worst held-code residual over 20 samples: search at tt 27 C 1.22 mV; at -20 C 1.92 mV; at 85 C 1.22 mV; at 1.62 V 1.37 mV; at 1.98 V 1.22 mV; ss search at -20 C 2.03 mV (one sample, at 85 C and 1.98 V); ss at 85 C 1.17 mV; ff at 85 C 1.22 mV. Supply moves the residual by at most 0.15 mV. Logic bench: the search runs again 8,192 clocks after DONE and finds the moved offsets (cal_sar_tb). The receiver was not simulated through a recalibration (over 8 ms) | absent by design in the logic; not simulated in the receiver |
 | L1 | S_R and a pfet overlap 0.07 to 0.19 ns at each closing; the interlock fault is unbuilt | System bench's dead times by the channel-diode measure; the interlock slips in the bridge bench (interlock runs); a planted fault | Clean-clone sign-off run, pfet off to S_R on: -0.11 / -0.20 / -0.16 / -0.07 ns (negative: overlap of a pfet still conducting as a channel diode). Interlock runs: the slip the review names (GOFF dropped from the diodes' turn-on) moved nothing (80.57 against 80.55 %, reverse 0.548 against 0.547 % at tt; 0.530 and 0.686 % at ss_cold and ff_hot): the pin-high sense already waits for S_R to be off. PGOFF dropped from S_R's closing moved nothing either (0.522 / 0.516 / 0.668 %). CUT dropped from the diode's enable read 3301 % at tt: planted as diode_cut_dropped, which fails bridge_reverse_charge at every corner (1784 to 17567 %) | the named slip cannot fail a row here (runs); the planted fault is caught |
 | L2 | No noise estimate of the comparator | `.noise` at the trip point (`benches/zcd_noise.sp`), input-referred, 1 kHz to 23 MHz (the decision time on a 40 uV/ns ramp); an estimate: ngspice has no periodic noise analysis | 262 / 230 / 307 / 303 uV rms (tt / ss_cold / ss_hot / ff_hot); half a code plus three sigma 1.43 / 1.26 / 1.63 / 1.64 mV, within 2 mV. With a 100 MHz band (the 20 mV step's delay) 572 to 685 uV, and 2.76 mV at ss_hot | estimate within budget at the slow-ramp band, over it at 100 MHz |
@@ -116,11 +116,13 @@ Runs named below, besides those above:
 
 Runs named below:
 
-- *merged runs*: `signoff sim signoff/broadcoil.toml BENCH --corner C` on the working tree that
-  became commit 3d99c80, 2026-12-22 (the drawn comparator extracted, the other blocks'
+- *merged runs*: `signoff sim signoff/broadcoil.toml BENCH --corner C` on the working tree of
+  commit 3d99c80, 2026-12-22 (the drawn comparator extracted, the other blocks'
   schematics): the system bench (now with the package) at the four corners and at tt with CLK
   high for 30 and 70 % of its period, the bridge and floor benches at the four corners, the
-  flow and logic benches. Each system run 22 to 24 CPU-minutes, six at once.
+  flow and logic benches. Each system run 22 to 24 CPU-minutes, six at once. The clean-clone
+  `.ci/run` of 3d99c80 (28.3 minutes, green) gave the same figures for every row, and caught the
+  three planted faults (window_floor_dropped: 2.39 to 19.8 % at the four corners).
 - *package design runs*: the bridge bench and `make review-package` (the system bench with the
   package, then a review case) at the four corners, on the power path's working trees of
   2026-12-22 (commit 028f9c4 for the package runs), before the window's floor and the
