@@ -693,3 +693,11 @@ Runs on the working tree of 2026-12-22 on
    the comparator rises after T_q has ended; the waveforms were not kept to show it. Fix: a
    window refused when T_q ends stays refused until its arm clears (the window's dynamic node
    held).
+
+## Review cases
+
+121. **The zcd_s offset review case no longer applied** (`patch --dry-run` on commit 11ff92b:
+     the hunk's context still named an earlier zcd_a line, `xza VSS lb_s za zen`, and matched
+     only with fuzz 2 at an offset of 17 lines; on the tree with the window's floor it failed).
+     Fix: the patch made again against the current top, same change (2 mV in series with zcd_s's
+     + input).
