@@ -133,11 +133,11 @@ and 70 % of its period (system bench at tt, working tree of commit 3d99c80, with
 every row met, 23 windows, efficiency 75.63 and 75.62 % (75.59 % at 50 %), the windows' centre
 within 0.3 ns of the 50 % run; the window bench found the same timer code at 10 to 90 % (tt,
 ss_cold) and 30 to 70 % (ff_hot). The carrier removed for 20 us and restored, and a weaker
-coupling (system bench at tt, on the floor's working tree before the package was merged): no
-window opened at under 14.7 mA, none returned more than 1.01 % of its charge, and each left the
-battery at least 307 pC; windows resumed 5.7 us after the carrier returned; at EMF 100 and 80 mV
-the battery took 302 and 158 uW (75.8 and 61.9 % of their own P_O'), at 50 mV it gave 37 uW,
-the receiver's own idle current. The coil at 3.0 to 4.5 ohm and CLK at 45 to 55 % (eight system
+coupling (system bench at tt, working tree of 3d99c80, with the package): no window opened at
+under 14.7 mA, none returned more than 1.81 % of its charge, and each left the battery at least
+299 pC; windows resumed 5.7 us after the carrier returned; at EMF 100 and 80 mV the receiver
+delivered 75.2 and 58.1 % of their own P_O', at 50 mV the battery gave 37 uW, the receiver's
+own idle current with one window in 50 us. The coil at 3.0 to 4.5 ohm and CLK at 45 to 55 % (eight system
 runs at tt, the power path's working tree without the package): every run finished with its
 figures, reverse charge at most 0.39 %.
 

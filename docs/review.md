@@ -141,7 +141,7 @@ Runs named below:
 |---|---|---|---|---|
 | G1 | In its package vBAT at the chip swings by half a volt; undamped decoupling rang the battery current below zero | Damped decoupling in its own block (`ip/supply_decap.spice`): VBAT 1.0 nF of stacked MIM through 2 ohm; VCTL 108 pF direct and 432 pF through 3 ohm (about 0.36 mm2 of MIM); the bridge bench (package, ESD, the decoupling) at the four corners; the system bench with the package at the four corners, now the sign-off's system bench | Merged runs, tt / ss_cold / ss_hot / ff_hot: bridge_reverse_charge 0.030 / 0.025 / 0.023 / 0.358 % (0.55 / 0.53 / 0.48 / 0.62 % before, without VBAT decoupling); system bench with the package: efficiency 75.6 / 74.6 / 73.6 / 70.5 %, reverse charge 0.37 / 0.16 / 0.13 / 1.45 % worst cycle, every row met, 23 windows, none missed; vBAT at the chip 1.75-1.96 / 1.57-1.80 / 1.56-1.76 / 1.93-2.10 V, at most 143 / 158 / 118 / 105 mV from the board's rail (aim 0.1 V: not reached), VCTL at most 81 / 53 / 58 / 107 mV from it, the chip's ground 87 / 61 / 67 / 111 mV. At ff_hot the worst cycle's 1.45 % is charge drawn back through the VBAT pin for about 40 ns after S_R closes, while VCTL draws 10.6 mA from the same rail (failure log 108; not mended, within the row). Cost (package design runs): 13.1 / 14.9 / 12.3 / 12.5 CPU-minutes with the package against 12.3 without at tt, 53,299 against 44,454 time points (1.20 times): the package bench replaced the bench without it in the sign-off | absent (the 0.1 V aim for the supplies at the chip not reached) |
 | G2 | A clock whose duty cycle is off 50 % stops every window | The calibration ramp timed over a whole CLK period (rising edge to rising edge, 596 fF); window bench at the four corners and at 10 to 90 % high time; system bench at tt with CLK high for 30 and 70 % (`make review-duty`, `make review-window-duty`) | Duty runs, window bench: trim code 12 / 9 / 9 / 15, T_q 200.3 / 209.8 / 203.4 / 196.9 ns, tau 31.5 / 34.1 / 32.4 / 30.9 ns (tt / ss_cold / ss_hot / ff_hot), every window open; at 10, 30, 70 and 90 % high time (tt, ss_cold) and 30 and 70 % (ff_hot) the same code, T_q and tau within 0.1 ns of the 50 % run; before the change, 30 % searched to code 31 and no window opened. Merged runs, system bench at tt: at 30 % and 70 % every row met, 23 windows, none missed, centres -2.9 and -2.7 ns against -2.6 ns at 50 % (T_q within 0.3 ns of the 50 % run), efficiency 75.63 and 75.62 % against 75.59 %, reverse charge 0.37 % each. cal_time 11.5 us at every corner. At ff_hot the timers run one code step shorter than with the half-period ramp (T_q -1.8 %; failure log 111) | absent |
-| G3 | Windows at small tank current drive charge back from the battery | The window's current floor: zcd_a and zcd_b across S_R with their trip two codes up once calibrated; a window opens only if the armed side's comparator reads the current's direction when T_q ends, and a refused window stays refused until its arm clears; the floor bench (decaying tank, no carrier) with the project's row floor_reverse_charge at every corner and the planted fault window_floor_dropped; the system bench with the carrier removed and at low EMF (`make review-low-current`) | Merged runs, floor bench: worst window 0.28 / 0.23 / 0.27 / 0.37 % (tt / ss_cold / ss_hot / ff_hot). Floor runs: floor bench windows refused at 4.9 to 11.9 mA and opened at 11.7 mA and above (the four corners); the fault at tt opened windows at 21.0, 11.7 and 4.7 mA, returning 0.59, 1.37 and 10.75 %. System bench at tt: carrier removed 25 to 45 us, run to 80 us: 27 windows, one in the gap (at 22.1 mA, 0.7 us after the carrier went), none below 22.1 mA, worst 0.56 %, windows back 5.74 us after the carrier returned (one hold-off restart), every run finished; EMF 100 mV: 17 windows at 15.8 to 27.7 mA, worst 0.89 %, 302 uW into the battery (75.8 % of its own P_O'; 156 uW in the review's run without the floor); EMF 80 mV: 12 windows at 15.1 to 22.2 mA, worst 0.96 %, 158 uW (the review's run: -15 uW); EMF 50 mV: one window (14.7 mA, 1.01 %), and the battery gives 37 uW net, the receiver's own 20.8 uA with no windows to cover it. Every window in these runs delivered more than it returned and drew (at least 307 pC net). Not built: the pfet's release by its own zero-current sense inside a window (zcd_a and zcd_b now sense across S_R, which the window opens); CUT releases it at tau, and the floor keeps every opened window above the 5.7 mA a window takes | absent for the windows; open: net battery drain at EMF 50 mV (the receiver's idle current with no carrier worth taking: the plan's sleep without a carrier), and the release by the pfet's own sense |
+| G3 | Windows at small tank current drive charge back from the battery | The window's current floor: zcd_a and zcd_b across S_R with their trip two codes up once calibrated; a window opens only if the armed side's comparator reads the current's direction when T_q ends, and a refused window stays refused until its arm clears; the floor bench (decaying tank, no carrier) with the project's row floor_reverse_charge at every corner and the planted fault window_floor_dropped; the system bench with the carrier removed and at low EMF (`make review-low-current`) | Merged runs, floor bench: worst window 0.28 / 0.23 / 0.27 / 0.37 % (tt / ss_cold / ss_hot / ff_hot). Floor runs: floor bench windows refused at 4.9 to 11.9 mA and opened at 11.7 mA and above (the four corners); the fault at tt opened windows at 21.0, 11.7 and 4.7 mA, returning 0.59, 1.37 and 10.75 %. System bench at tt: carrier removed 25 to 45 us, run to 80 us: 27 windows, one in the gap (at 22.1 mA, 0.7 us after the carrier went), none below 22.1 mA, worst 0.56 %, windows back 5.74 us after the carrier returned (one hold-off restart), every run finished; EMF 100 mV: 17 windows at 15.8 to 27.7 mA, worst 0.89 %, 302 uW into the battery (75.8 % of its own P_O'; 156 uW in the review's run without the floor); EMF 80 mV: 12 windows at 15.1 to 22.2 mA, worst 0.96 %, 158 uW (the review's run: -15 uW); EMF 50 mV: one window (14.7 mA, 1.01 %), and the battery gives 37 uW net, the receiver's own 20.8 uA with no windows to cover it. Every window in these runs delivered more than it returned and drew (at least 307 pC net). Merged runs (the same four cases at tt on the working tree of 3d99c80, with the package and the damped decoupling; *G3 merged runs*): carrier gap: 27 windows (6 before, 1 in the gap, 20 after), none opening below 22.3 mA, worst 0.54 %, each leaving at least 538 pC, windows back 5.74 us after the carrier returned (one hold-off restart), efficiency 75.2 % over the last 12 us, the run finished; EMF 100 mV: 16 windows at 16.1 mA and above, worst 1.46 %, at least 344 pC each, 341 uW from the first window on (75.2 % of its own P_O'); EMF 80 mV: 12 windows at 14.8 mA and above, worst 1.78 %, at least 301 pC each, 58.1 % of its own P_O'; EMF 50 mV: one window at 14.7 mA, 1.81 %, 299 pC, and the battery gives 37 uW net (its idle 20.8 uA). With the package the weak-EMF windows return more (1.46 to 1.81 % against 0.89 to 1.01 %), within the 2 % row; not traced. Not built: the pfet's release by its own zero-current sense inside a window (zcd_a and zcd_b now sense across S_R, which the window opens); CUT releases it at tau, and the floor keeps every opened window above the 5.7 mA a window takes | absent for the windows; open: net battery drain at EMF 50 mV (the receiver's idle current with no carrier worth taking: the plan's sleep without a carrier), and the release by the pfet's own sense |
 | G4 | The pin-high sense node follows the pin to 2.8 V | A 20 um lvt nfet in series with the sense pfet, its gate on VCTL (active_diode); every device with a terminal on a pin, a sense line or SN printed by the bridge and system benches (sense pfet, SN limiter and load, XA1, nwell selector, main pfets, ground pair, S_R, clamp, ESD, the comparators' input switches) | Merged runs, system bench: XA1's gate (SN) at most 1.17 / 0.93 / 1.02 / 1.43 V (2.73 V before); the SN limiter at most 1.80 V (ss_cold); the sense pfet 2.18 / 2.07 / 1.96 / 2.32 V; the comparators' input switches 2.18 / 2.02 / 1.96 / 2.33 V (above 2.2 V for at most 0.22 ns a window at ff_hot). The limit cost turn-on time: opening dead time 0.42-0.78 / 0.37-0.71 / 0.37-0.70 / 0.47-0.88 ns in the system bench (0.77 to 1.13 ns in the bridge bench; plan 0.2 to 0.8; failure log 105) | absent for SN; the opening dead time over 0.8 ns at ff_hot |
 | G5 | The ground pair is not the specification's device | nfet_01v8 at 1.2 mm; the ground_pair bench at the four corners; the bridge and system benches | ground_pair bench: R_on 0.64 / 0.68 / 0.91 / 0.71 ohm (tt / ss_cold / ss_hot / ff_hot; 1.08 mm gave 1.0075 ohm at ss_hot, failure log 102); off-leakage at ff_hot 6 nA (6.9 uA for the lvt pair). Rows: merged runs above | absent |
 | F3 | (first review, continued) Pins and pin devices above 2.2 V | Three attempts, each with bridge runs at the four corners (failure log 106): the damped decoupling (kept), an nfet-follower soft turn-off of the main pfet (reverted), a 1 mm lvt pfet clamp from each pin to VBAT (reverted: its leakage read 100 % reverse charge at ff_hot) | Merged runs, system bench: largest device voltage 2.84 / 2.76 / 2.55 / 2.88 V (a ground-pair nfet's VGD), above 2.2 V for at most 0.83 / 1.27 / 1.10 / 0.71 ns a window; pins -0.38 to 2.82, -0.40 to 2.74, -0.33 to 2.52, -0.34 to 2.86 V. The pin is caught at both window edges by the off pfet's channel, at its gate plus \|Vtp\| plus the overdrive for about 20 mA, about 0.9 V above vBAT; a clamp under 2.2 V at ff_hot (vBAT 1.98 V) would have to pass 24 mA within 0.2 V of vBAT and not leak | failing, after three recorded attempts |
