@@ -80,8 +80,8 @@ VSS) between the board's supplies and the chip; its bridge bench runs the power 
 the package, the ESD and the decoupling; its floor bench runs the receiver without zcd_s on a
 decaying tank with no carrier. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot
 (1.62 V, 85 C), ff_hot (1.98 V, 85 C). Verdicts: broadcoil SIGNOFF OPEN (every row met but
-model_agreement, which is pending: no model yet); zcd SIGNOFF PASS. The same figures came from
-`signoff sim` on the working tree of that commit before it (merged runs, review table).
+model_agreement, which is pending: no model yet); zcd SIGNOFF PASS. `signoff sim` runs of the same
+circuit before that commit gave the same figures (the merged runs of the review table).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -94,7 +94,7 @@ model_agreement, which is pending: no model yet); zcd SIGNOFF PASS. The same fig
 | startup | <= 30 us | 15.8 us | 15.8 us | 15.8 us | 15.8 us |
 | cal_time | <= 20 us | 11.5 us | 11.5 us | 11.5 us | 11.5 us |
 | control_current | <= 230 uA at tt | 50.9 uA | (44.2 uA) | (47.5 uA) | (69.4 uA) |
-| offset_trimmed (worst of 20 a corner) | <= 2 mV | 0.70 mV worst over the four corners (ss_cold; 80 samples, the comparator extracted); the comparator alone in signoff/zcd.toml: met (20 samples at tt) | | | |
+| offset_trimmed (worst of 20 a corner) | <= 2 mV | 0.70 mV worst over the four corners (ss_cold; 80 samples, the comparator extracted); the comparator alone in signoff/zcd.toml: 0.64 mV at tt (20 samples) | | | |
 | offset_untrimmed (reported) | | 0.009 to 6.05 mV over the 80 samples | | | |
 | model_agreement | <= 10 % | no model yet (pending) | | | |
 | logic_bench, logic_reset | 0, 0 | 0 failures; 0 unknown outputs | | | |
