@@ -138,8 +138,8 @@ under 14.7 mA, none returned more than 1.81 % of its charge, and each left the b
 299 pC; windows resumed 5.7 us after the carrier returned; at EMF 100 and 80 mV the receiver
 delivered 75.2 and 58.1 % of their own P_O', at 50 mV the battery gave 37 uW, the receiver's
 own idle current with one window in 50 us. The coil at 3.0 to 4.5 ohm and CLK at 45 to 55 % (eight system
-runs at tt, the power path's working tree without the package): every run finished with its
-figures, reverse charge at most 0.39 %.
+runs at tt, the power path's working tree without the package; the two far corners again on
+3d99c80 with it): every run finished with its figures, reverse charge at most 1.07 %.
 
 ![System bench at ss_hot](docs/plots/system_ss_hot.png)
 

@@ -149,6 +149,6 @@ Runs named below:
 | M2 | The pads' pin-to-VBAT diode is forward biased at every window start | The bridge and system benches print its forward charge per window of its own side (the bridge bench had halved it: failure log 107); a layout note in `ip/esd.spice` | Merged runs, system bench: at most 12.7 / 22.5 / 27.3 / 9.3 pC a window (tt / ss_cold / ss_hot / ff_hot), against about 600 pC delivered. The layout is not drawn | absent as a figure; the layout note stands unbuilt |
 | M3 | The flow's constraints assume 3 ns of ZS0 setup and a 1.60 V slow corner | Slow corner ss, -40 C, 1.44 V (below VCTL's 1.52 V low in the package); each corner takes the ZS0 setup measured at its analog corners (3.19 ns slow, ss_cold; 1.65 ns fast, ff_hot); P8B's hold budget 1.0 ns from the window bench | Merged runs, flow bench: 0 violations, slack 0.1135 ns slow, 0.1322 ns fast; with 1.65 ns at the slow corner too, -0.2038 ns (printed as slack_slow_zs0_1p65_ns; six variants tried, failure log 113). Merged system runs: ZS0 setup at least 2.11 / 3.20 / 3.37 / 1.64 ns | absent with each corner's own margin; 1.65 ns at the slow corner not closed |
 | M4 | The layout tests skip without klayout.db | `tests/test_layout.py` fails at collection without the module | A copy without klayout.db: 1 error (before: 1 skipped) | absent |
-| M5 | The system deck stopped at a pad diode's internal node at nearby bench values | Sweep runs (coil 3.0 to 4.5 ohm, CLK 45 to 55 %); the step size printed (step_min_ps, steps_under_1ps) | Sweep runs: all eight finished, 23 windows each, reverse charge 0.10 to 0.39 %; the smallest steps 0.02 to 0.51 ps. The circuit of 11ff92b at CLK 55 % also finished here. But a duty run (tt, CLK 70 %, commit 40640e6) stopped at 30.2 us at xdut.xesb.xdn.a1, and the floor bench without its floor stopped at the same node at a window opening below 1 mA (failure log 112, 118). No run shows the cause; not mended. Merged runs: the 70 % run finished | failing (open: the cause is not shown) |
+| M5 | The system deck stopped at a pad diode's internal node at nearby bench values | Sweep runs (coil 3.0 to 4.5 ohm, CLK 45 to 55 %); the step size printed (step_min_ps, steps_under_1ps) | Sweep runs: all eight finished, 23 windows each, reverse charge 0.10 to 0.39 %; the smallest steps 0.02 to 0.51 ps. The circuit of 11ff92b at CLK 55 % also finished here. But a duty run (tt, CLK 70 %, commit 40640e6) stopped at 30.2 us at xdut.xesb.xdn.a1, and the floor bench without its floor stopped at the same node at a window opening below 1 mA (failure log 112, 118). No run shows the cause; not mended. Merged runs (working tree of 3d99c80, with the package): the 70 % run finished, and the sweep's two far corners, coil 4.5 ohm with CLK at 45 % and 3.0 ohm with 55 %, finished with every row met (23 windows each, reverse charge 1.07 and 0.31 %, efficiency 72.3 and 75.8 % of each coil's own P_O'; smallest steps 0.13 and 0.006 ps) | failing (open: the cause is not shown) |
 | M6 | The netlists' comments are long narratives | Style pass, with the error model | Not done | open |
 | M7 | The drawn comparator is wire-dominated | Shorter D2, X and Y nodes in `layout/zcd.py` | Not done: the floor (G3) does not need zcd_a and zcd_b within tau | open |
