@@ -230,13 +230,13 @@ allows 45).
 
 | Pin | Type | Direction | Range | What it does |
 |---|---|---|---|---|
-| LA, LB | power | inout | -0.2 V to vBAT + 0.3 V (vBAT + 1.2 V for under 1 ns at a window) | coil and resonant capacitor |
+| LA, LB | power | inout | -0.2 V to vBAT + 0.3 V, but at a window's edges down to -0.40 V (below -0.2 V for at most 0.22 ns a window) and up to vBAT + 1.2 V (above vBAT + 0.3 V for at most 1.44 ns a window): the system runs' pins and the bridge bench's times in Results | coil and resonant capacitor |
 | VBAT | power | output | 1.62 to 1.98 V | storage rail, fed by the active diodes |
 | VCTL | supply | input | = vBAT | control supply |
 | VSS | ground | | 0 V | |
-| IBIAS | analog | input | 1 uA into the pin | bias reference |
+| IBIAS | analog | input | 1 uA into the pin, from a source with little capacitance: the line is held at VSS while EN is low, and must settle well before the search's first decision, 7 us after EN (the benches drive it from an ideal 1 uA source with 10 Mohm to VSS and no capacitance; no run here puts capacitance on the pin) | bias reference |
 | CLK | digital | input | 0 / VCTL, 1 MHz, high for 30 to 70 % of its period (runs below) | calibration clock and the timers' reference |
-| EN | digital | input | 0 / VCTL | enable: low keeps S_R closed, diodes and comparators off |
+| EN | digital | input | 0 / VCTL; must be low while VCTL comes up (the logic has no power-on reset) | enable: low keeps S_R closed, diodes and comparators off, and clears the calibration; the search starts on CLK after EN rises |
 | N1 | digital | input | 0 / VCTL | strap: 0 = a window every third vC peak, 1 = every peak |
 | CAL_DONE | digital | output | 0 / VCTL | calibration finished |
 | TRIM_S/A/B[4:0] | digital | output | 0 / VCTL | the three comparators' trim codes |

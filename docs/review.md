@@ -112,7 +112,7 @@ Runs named below, besides those above:
 | L8 | Windows centre 14 to 28 ns after the current peak | System bench's window centre, now against the free current peak (fitted over the 400 ns before each window: the largest \|i\| sat at the opening of every early window, so the earlier measure read about half the window, failure log 93); T_q set for the drawn comparator's delays | Clean-clone sign-off run (schematic comparator), the new measure on its waveforms: -0.3 / +13.9 / -3.8 / -11.7 ns (tt / ss_cold / ss_hot / ff_hot; the earlier measure read 14.6 / 17.5 / 14.2 / 14.5). Extracted runs, T_q 200 ns: +36.4 / +60.1 / +34.4 / +20.9 ns, efficiency 73.8 / 71.6 / 72.3 / 69.7 %; T_q 165 ns: -0.1 ns at tt, 76.0 %. Extracted sign-off run (T_q 163 ns): -0.4 / +25.4 / -1.2 / -16.4 ns, efficiency 76.0 / 75.4 / 74.3 / 70.9 %. The spread over the corners is the comparator's delay over process and temperature (zcd step delay 5.3 to 8.5 ns against 3 ns on the schematic; its slow crossing about 35 ns later extracted, failure log 92 and 94) | centred at tt; ss_cold late and ff_hot early by the comparator's spread (open) |
 | X1 | Crossings (each block's shortest bench outside the sign-off's corners) | Crossing runs; trim runs | Met at every crossing: sr_switch (R_on 0.153 to 0.301 ohm, drive 1.08 to 1.15 C_G V, edges within 0.86 ns), ground_pair (0.50 to 0.98 ohm), diode_leak (at most 0.040 % of delivered charge), sr_latch (no truth-table error), zcd_trim (LSB 1.17 to 1.39 mV, monotonic), zcd_mismatch (sigma 2.05 to 3.14 mV), the bridge's reverse charge (0.41 to 0.59 %). The window, mended by its timers trimmed against CLK (trim runs, failure log 85 to 88): every window opens at the four corners and six crossings (trim code 4 to 26), T_q within -0.6 to +2.7 % of 200 ns, tau within -7.7 to +9.5 % of its law, P8B tripping at 814 to 828 ns and TMO at 1209 to 1234 ns after a rising edge. Still failing: the comparator's rising delay on 40 uV/ns is 47.3 ns at sf (40; failure log 66); the bridge's largest terminal voltage is 3.16 V at ff_1v98_cold (F3) | failing (zcd at sf, F3): listed, not mended; the window mended |
 
-## Review of the closed corners (G1 to G5, M1 to M7)
+## Review of the closed corners (G1 to G5, M1 to M7, D1)
 
 Runs named below:
 
@@ -152,3 +152,4 @@ Runs named below:
 | M5 | The system deck stopped at a pad diode's internal node at nearby bench values | Sweep runs (coil 3.0 to 4.5 ohm, CLK 45 to 55 %); the step size printed (step_min_ps, steps_under_1ps) | Sweep runs: all eight finished, 23 windows each, reverse charge 0.10 to 0.39 %; the smallest steps 0.02 to 0.51 ps. The circuit of 11ff92b at CLK 55 % also finished here. But a duty run (tt, CLK 70 %, commit 40640e6) stopped at 30.2 us at xdut.xesb.xdn.a1, and the floor bench without its floor stopped at the same node at a window opening below 1 mA (failure log 112, 118). No run shows the cause; not mended. Merged runs (working tree of 3d99c80, with the package): the 70 % run finished, and the sweep's two far corners, coil 4.5 ohm with CLK at 45 % and 3.0 ohm with 55 %, finished with every row met (23 windows each, reverse charge 1.07 and 0.31 %, efficiency 72.3 and 75.8 % of each coil's own P_O'; smallest steps 0.13 and 0.006 ps) | failing (open: the cause is not shown) |
 | M6 | The netlists' comments are long narratives | Style pass, with the error model | Not done | open |
 | M7 | The drawn comparator is wire-dominated | Shorter D2, X and Y nodes in `layout/zcd.py` | Not done: the floor (G3) does not need zcd_a and zcd_b within tau | open |
+| D1 | Pin table: EN at power-up, the IBIAS source, the pins' low end | Read: EN is the logic's only reset; IBIAS sits at VSS while EN is low; the pin figures in the README's Results | The pin table states each | open (no run with capacitance on IBIAS) |
