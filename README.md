@@ -230,7 +230,7 @@ allows 45).
 
 | Pin | Type | Direction | Range | What it does |
 |---|---|---|---|---|
-| LA, LB | power | inout | -0.2 V to vBAT + 0.3 V, but at a window's edges down to -0.40 V (below -0.2 V for at most 0.22 ns a window) and up to vBAT + 1.2 V (above vBAT + 0.3 V for at most 1.44 ns a window): the system runs' pins and the bridge bench's times in Results | coil and resonant capacitor |
+| LA, LB | power | inout | -0.2 V to vBAT + 0.3 V, but at a window's edges down to -0.40 V (below -0.2 V for at most 0.22 ns a window) and up to vBAT + 1.2 V (above vBAT + 0.3 V for at most 1.44 ns a window): the pins from the sign-off run's system bench (the comparator extracted, the other blocks' schematics), the times from the bridge bench (schematic), both in Results | coil and resonant capacitor |
 | VBAT | power | output | 1.62 to 1.98 V | storage rail, fed by the active diodes |
 | VCTL | supply | input | = vBAT | control supply |
 | VSS | ground | | 0 V | |
